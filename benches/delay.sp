@@ -21,7 +21,7 @@ Bid     id  0  v = (time < tstep0) ? -27.5 : 10*floor(floor((time - tstep0)/tclk
 .control
 set num_threads=1
 save v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 10p 93n
+tran 100p 93n
 set wr_singlescale
 set wr_vecnames
 wrdata delay.txt v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)

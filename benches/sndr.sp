@@ -15,17 +15,18 @@ valley-flash sndr bench
 Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 
 .param fsig   = {7/128/tclk}
-.param trec0  = {tclk0 + 8*tclk}
-.param tstop  = {tclk0 + 136*tclk + 0.5n}
 Vid     id  0  sin(0 35 {fsig} {tclk0 - 0.25*tclk})
-
-.meas tran supply_a avg i(Vdd) from=trec0 to={trec0 + 128*tclk}
-.meas tran power_mw param='-supply_a*vdd*1000'
 
 .control
 set num_threads=1
-save v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(Vdd)
-tran 10p 455.85n
+save v(vdd) v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(Vdd)
+tran 100p 455.85n
+
+* mean supply power over the 128 recorded cycles
+meas tran supply_a  avg i(Vdd)  from=28.667n to=455.33n
+meas tran supply_v  avg v(vdd)  from=28.667n to=455.33n
+let power_mw = -supply_a*supply_v*1000
+print power_mw
 set wr_singlescale
 set wr_vecnames
 wrdata sndr.txt v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)

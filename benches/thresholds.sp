@@ -21,7 +21,7 @@ Bid     id  0  v = (time < tstep0) ? -28.5 : (floor((time - tstep0)/tclk) <= 114
 .control
 set num_threads=1
 save v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 10p 785n
+tran 100p 785n
 set wr_singlescale
 set wr_vecnames
 wrdata thresholds.txt v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)

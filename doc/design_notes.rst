@@ -1,0 +1,81 @@
+==========================
+valley-flash design notes
+==========================
+
+Each entry is a design failure met while the circuit was built, with its
+cause and the fix. Figures are from schematic runs of ``signoff sim`` at the
+corner named, or from the development decks described in the entry.
+
+1. Common-mode loop without compensation
+========================================
+
+The first common-mode loop crossed unity near 300 MHz with no phase margin
+left at any corner, because the sense node was the only high-impedance node
+and carried about 50 fF. A 0.9 pF gate capacitor brought the crossing to
+75 MHz, where the fold node, the fan-out diode and the CMFB load still cost
+about 90 degrees. The sense node now carries about 4 pF of nfet_01v8 gate
+(W = 24 um, L = 20 um), which puts the crossing near 25 MHz with 55 to 60
+degrees of margin (stability bench, tt, ss_cold and ff_hot).
+
+2. Dummy drains leaking at 125 C
+================================
+
+The unused unit positions first used off pfet_01v8_lvt cascodes with their
+gates at vdd. At ff_hot, five of them leaked 1.17 uA into q1p, which shifted
+the outer thresholds by more than 1 uA. The dummies are now pfet_01v8 of the
+same size, which leak picoamperes there.
+
+3. Common-mode trim out of range at ff_hot
+==========================================
+
+With a 200 uA fixed sink and a 40 uA CMFB tail, the trim needed 108 uA at
+ff_hot (source return current 46 uA plus a strong fold source) and the loop
+railed. The fixed sink is now 180 uA and the trim is twice a 60 uA-tail
+half, 0 to 120 uA, which the three corners need as 30 to 73 uA.
+
+4. Fold source out of saturation at ss_cold
+===========================================
+
+A 1 um by 1 um lvt diode for the cascode bias left the fold source 0.16 V
+at ss_cold, at the edge of saturation. The diode is now W = 0.5 um, which
+gives the fold source and every reference unit about 0.3 V.
+
+5. Summing-node impedance above 100 Ohm
+=======================================
+
+The first summing stage measured 200 to 600 Ohm at 100 MHz. Two causes were
+found. The common-gate device at L = 0.15 um had gm/gds near 14, so the fold
+node's signal swing came back into the summing node. The fold node swing also
+drove the common-gate Cgd, which loaded the booster output as about 300 fF
+and put the booster's own unity gain near 150 MHz. The common-gate device is
+now L = 0.25 um, and the booster runs at 80 uA (W = 80 um, L = 0.25 um) so
+that its gm outruns that load. The zin bench now reads 53 to 78 Ohm on the
+schematic at tt, ss_cold and ff_hot.
+
+6. Signal lost in the fold source
+=================================
+
+The fold node moved 16 mV for a 5 uA input, and the 300 um fold source lost
+4.6 % of the signal through its output resistance, a gain error that scales
+every threshold. A wider folded cascode (W = 66 um) halved the swing, and the
+loss is now 2.5 %. Step 2 takes the rest up.
+
+7. Full-scale step not settled within one cycle
+===============================================
+
+On the function staircase the first decision after a jump from +40 uA to
+-40 uA was wrong. The fan-out branch fell to 7.5 uA there, and its diode node
+carried eight gates of 3.5 um2, so the branch settled with a time constant
+of 1.2 ns. The fan-out now runs at I_M = 47.5 uA (each comparison node has a
+four-unit base source, the sense node eight), and the mirror devices are
+L = 0.5 um. The branch now settles in about 0.5 ns and the staircase converts
+without error at tt, ss_cold and ff_hot. The smaller mirror devices cost
+matching, which step 2 must recover.
+
+8. Operating point lost by a measure
+====================================
+
+The function bench failed its transient operating point at tt while the zin
+bench, with the same circuit, converged. The cause was ``.meas ... par()``
+lines, which ngspice turns into behavioural sources inside the netlist. The
+measures now run in the control block.
