@@ -71,10 +71,10 @@ XMS2   qn    rst   vmid  vss  sky130_fd_pr__nfet_01v8_lvt W=20   L=0.35 ad=5.8  
 * Clamp
 *------------------------------------------------------------------------------
 
-* 25 uA at 0.74 V across the pair at ss_cold, smallest W that keeps both
-* nodes 40 mV inside their limits
-XMC1   qp    qp    qn    vss  sky130_fd_pr__nfet_01v8_lvt W=6    L=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* A pair at +-40 uA pushes 32.5 uA through the clamp. W = 20 keeps both nodes
+* inside 0.35 V to vdd - 0.4 V at ss_cold with the reset pedestal counted.
+XMC1   qp    qp    qn    vss  sky130_fd_pr__nfet_01v8_lvt W=20   L=0.35 ad=5.8   as=5.8   pd=40.58 ps=40.58
 * mirror of XMC1
-XMC2   qn    qn    qp    vss  sky130_fd_pr__nfet_01v8_lvt W=6    L=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMC2   qn    qn    qp    vss  sky130_fd_pr__nfet_01v8_lvt W=20   L=0.35 ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 .ends vf_reset
