@@ -39,7 +39,7 @@ test: setup
 
 spectrum: setup
 	signoff sim signoff/valley_flash.toml sndr --corner tt
-	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png build/sndr_spectrum.png
+	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png doc/sndr_spectrum.png --title "schematic, tt, 1.8 V, 27 C"
 
 # ------------------------------------------------------------------------------
 # Sign-off

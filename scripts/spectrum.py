@@ -45,7 +45,7 @@ def main():
     ax_codes.set_xlabel("sample")
     ax_codes.set_ylabel("code")
     ax_codes.set_title(f"{arguments.title}, SNDR {figure:.2f} dB")
-    ax_power.stem(bins[1:], level[1:], basefmt=" ")
+    ax_power.stem(bins[1:], level[1:], basefmt=" ", bottom=-60)
     ax_power.set_ylim(-60, 5)
     ax_power.set_xlabel("bin (of 128, clock 300 MHz)")
     ax_power.set_ylabel("dBc")
