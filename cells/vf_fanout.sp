@@ -7,7 +7,7 @@
 
 * input diode
 XMc0  in   vcn  s0  vss  sky130_fd_pr__nfet_01v8_lvt  W=6  L=0.5  ad=1.74  as=1.74  pd=12.6  ps=12.6  $ lvt cascode for headroom under the q window
-XMb0  s0   in   vss vss  sky130_fd_pr__nfet_01v8      W=1.75 L=0.5 ad=0.51 as=0.51  pd=4.1   ps=4.1   $ gm/Id near 5 at 47.5 uA keeps the diode pole near 250 MHz
+XMb0  s0   in   vss vss  sky130_fd_pr__nfet_01v8      W=1.75 L=0.5 ad=0.51 as=0.51  pd=4.1   ps=4.1   $ L = 0.5 keeps eight gates light, so a 40 uA fall settles within a cycle
 
 * comparison outputs
 XMc1  o1   vcn  s1  vss  sky130_fd_pr__nfet_01v8_lvt  W=6  L=0.5  ad=1.74  as=1.74  pd=12.6  ps=12.6

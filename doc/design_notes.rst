@@ -79,3 +79,22 @@ The function bench failed its transient operating point at tt while the zin
 bench, with the same circuit, converged. The cause was ``.meas ... par()``
 lines, which ngspice turns into behavioural sources inside the netlist. The
 measures now run in the control block.
+
+9. Outer comparison nodes below their window at ss_cold
+=======================================================
+
+With the 6 um clamp, q1p and q6n fell to 0.33 V on the function staircase at
+ss_cold, 21 mV under the 0.35 V floor. A pair at +-40 uA pushes 32.5 uA
+through the clamp, and the reset pedestal lowers both nodes by about 0.1 V
+when the switches open. The clamp devices are now W = 20 um, which holds the
+nodes 26 mV inside the floor and 28 mV inside the ceiling there (rows
+q_window_low and q_window_high).
+
+10. Threshold gain error
+========================
+
+The nominal thresholds at tt sit 0.875 uA outside ideal at the outer pair,
+with the outer thresholds pushed outward. A DC sweep of the core gave 97.6 %
+of the differential input in the fan-out copies: 1.9 % is lost in the fold
+source's output resistance and 0.6 % in the fan-out mirror. This is not
+fixed yet and is carried in the thresholds row of signoff/pending.

@@ -63,7 +63,7 @@ The table gives the worst figure of each row and where it fell.
 |---|---|---|---|---|
 | sndr | at least 16 dB | 18.61 dB | tt | met |
 | thresholds (10 mismatch samples a corner) | at most 3 uA | beyond 3.5 uA in 20 of 30 samples | every corner | not met, pending |
-| thresholds, nominal (`signoff sim ... thresholds --corner tt --samples 0`) | at most 3 uA | 1.125 uA | tt | met without mismatch |
+| thresholds, nominal (`signoff sim signoff/valley_flash.toml thresholds --corner tt --samples 0`) | at most 3 uA | 0.875 uA | tt | met without mismatch |
 | delay | at most 1.4 ns | 0.863 ns | ss_cold, 125 C | met |
 | delay, stretch | at most 1.0 ns | 0.863 ns | ss_cold, 125 C | met |
 | zin | at most 100 Ohm | 82.4 Ohm | ff_hot, 125 C | met |
