@@ -125,9 +125,10 @@ figures.
 The times below were taken on this project's 8-core machine and are records,
 not timed tests. One 136-cycle sndr transient at tt took 3 min 55 s of CPU
 time on one core in `make spectrum` (the plan's budget is 3.5 min), of which
-about 12 s is the kit's model set-up. The whole sign-off run took 32.6 min of
-wall time and 240 min of CPU time, most of it the 30 thresholds runs of 7 to
-8 min each.
+about 12 s is the kit's model set-up. The whole of .ci/run on a fresh clone
+with an empty HOME (set-up, tests and `signoff run`) took 29.1 min of wall
+time and 214 min of CPU time, most of it the 30 thresholds runs of 6 to 8 min
+each.
 
 ## 6. Documents
 
