@@ -11,15 +11,9 @@ valley-flash stability bench
 
 .include ../cells/vf_core.sp
 
-* supplies, references and source impedance
-Vdd     vdd    0      {vdd}
-Vmid    vmids  0      {vmid}
-Rmid    vmids  vmid   50
-Iref    iref   0      40u
-Rsp     inp    vmids  10k
-Csp     inp    vmids  0.2p
-Rsn     inn    vmids  10k
-Csn     inn    vmids  0.2p
+* supplies, references and source impedance, no input current
+.include drive.sp
+Vid     id     0      0
 
 * core, loops open at the probes
 Xcore   inp inn iref vmid q1p q2p q3p q4p q5p q6p q1n q2n q3n q4n q5n q6n
