@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import delay, function, sndr, thresholds
+from . import delay, function, margin, sndr, thresholds
 from .record import MeasureError
 
 MODULES = {
@@ -17,6 +17,7 @@ MODULES = {
     "thresholds": thresholds,
     "delay":      delay,
     "function":   function,
+    "margin":     margin,
 }
 
 

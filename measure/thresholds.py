@@ -31,10 +31,12 @@ class Thresholds:
         return self.threshold - THRESHOLDS_UA
 
 
-def _last_cycle(bits, value, name, ramp):
+def _last_cycle(bits, value, name, ramp, levels):
     """Last cycle of a ramp part whose bit equals value, checked to have a successor."""
     if bits.all() or not bits.any():
-        raise MeasureError(f"{name} stays {int(bits[0])} over the whole {ramp} ramp")
+        raise MeasureError(f"{name} stays {int(bits[0])} over the whole {ramp} ramp "
+                           f"({levels.min():+.2f} to {levels.max():+.2f} uA), so its "
+                           f"threshold lies beyond the range that the bench can measure")
     last = np.flatnonzero(bits == value)[-1]
     if last == len(bits) - 1:
         raise MeasureError(f"{name} is still {value} at the end of the {ramp} ramp")
@@ -58,9 +60,9 @@ def find_thresholds(levels, bits):
 
     up, down = np.empty(len(OUTPUTS)), np.empty(len(OUTPUTS))
     for k, name in enumerate(OUTPUTS):
-        last = _last_cycle(bits[:top + 1, k], 0, name, "up")
+        last = _last_cycle(bits[:top + 1, k], 0, name, "up", up_levels)
         up[k] = (up_levels[last] + up_levels[last + 1]) / 2
-        last = _last_cycle(bits[top + 1:, k], 1, name, "down")
+        last = _last_cycle(bits[top + 1:, k], 1, name, "down", down_levels)
         down[k] = (down_levels[last] + down_levels[last + 1]) / 2
     return Thresholds(up, down)
 

@@ -127,6 +127,15 @@ def test_stuck_output(tmp_path):
                                                                    path, VDD)
 
 
+def test_threshold_below_the_ramp(tmp_path):
+    bits = ideal_bits(STAIRCASE)
+    bits[:, 0] = True
+    path = write_record(tmp_path / "t.txt", STAIRCASE, bits)
+    message = measure_error(thresholds.measure, path, VDD)
+    assert "v(t1) stays 1 over the whole up ramp (-28.50 to +28.50 uA)" in message
+    assert "beyond the range" in message
+
+
 def test_output_that_never_releases(tmp_path):
     bits = ideal_bits(STAIRCASE)
     bits[len(UP):, 5] = True
