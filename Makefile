@@ -7,10 +7,11 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SNDR_RUN := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
+SNDR_TITLE := schematic, tt, 1.8 V, 27 C
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum signoff clean
+.PHONY: all setup tools test spectrum plots offsets signoff clean
 
 all: test
 
@@ -39,7 +40,13 @@ test: setup
 
 spectrum: setup
 	signoff sim signoff/valley_flash.toml sndr --corner tt
-	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png doc/sndr_spectrum.png --title "schematic, tt, 1.8 V, 27 C"
+	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png build/sndr_spectrum.png --title "$(SNDR_TITLE)"
+
+# ------------------------------------------------------------------------------
+# Committed plots
+# ------------------------------------------------------------------------------
+plots: spectrum
+	cp build/sndr_spectrum.png doc/sndr_spectrum.png
 
 # ------------------------------------------------------------------------------
 # Sign-off
