@@ -1,16 +1,17 @@
 # ------------------------------------------------------------------------------
 # Makefile
-# Set-up, tests, spectrum and sign-off of valley-flash
+# Set-up, tests, spectrum, layout and sign-off of valley-flash
 # ------------------------------------------------------------------------------
 
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SNDR_RUN := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum signoff clean
+.PHONY: all setup tools test spectrum layout layout-plot signoff clean
 
 all: test
 
@@ -40,6 +41,17 @@ test: setup
 spectrum: setup
 	signoff sim signoff/valley_flash.toml sndr --corner tt
 	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png doc/sndr_spectrum.png --title "schematic, tt, 1.8 V, 27 C"
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The script takes well under a second, so the GDS is always redrawn.
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/vf_core.py build/layout/vf_core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/vf_core.gds doc/vf_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -1,0 +1,555 @@
+# ------------------------------------------------------------------------------
+# vf_core.py
+# Device table and row layout of the core
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+
+import klayout.db as db
+
+# ==============================================================================
+# Devices
+# ==============================================================================
+# One line per schematic instance, nets as in the flattened core. W is the
+# instance's total width (W x m). In a strip row, nf splits it into gates on
+# one diffusion; in the reference grid (group ref_grid), nf counts the unit
+# sources that it is built from. Group row.p and row.n are the two halves of
+# a mirrored row, listed in the same order.
+
+DEVICES = """
+# name              type      W      L      nf  drain        gate    source      group
+
+# summing stages
+sump.Mcg            nfet_lvt  100    0.25   10  sump.fold    gcgp    inp         sum_n.p
+sump.Mbst           nfet      80     0.25   8   gp           inp     vss         sum_n.p
+sump.Msnk           nfet      36     1      4   inp          vbn     vss         sum_n.p
+sump.Mtrm           nfet      8      1      2   inp          trimi   vss         sum_n.p
+sumn.Mcg            nfet_lvt  100    0.25   10  sumn.fold    gcgn    inn         sum_n.n
+sumn.Mbst           nfet      80     0.25   8   gn           inn     vss         sum_n.n
+sumn.Msnk           nfet      36     1      4   inn          vbn     vss         sum_n.n
+sumn.Mtrm           nfet      8      1      2   inn          trimi   vss         sum_n.n
+sump.Mfld           pfet      300    1.5    20  sump.fold    iref    vdd         sum_p.p
+sump.Mbld           pfet      96     1.5    8   gp           iref    vdd         sum_p.p
+sump.Mfc            pfet_lvt  66     0.5    6   dp           vbpc    sump.fold   sum_p.p
+sumn.Mfld           pfet      300    1.5    20  sumn.fold    iref    vdd         sum_p.n
+sumn.Mbld           pfet      96     1.5    8   gn           iref    vdd         sum_p.n
+sumn.Mfc            pfet_lvt  66     0.5    6   dn           vbpc    sumn.fold   sum_p.n
+
+# fan-out, input device in the middle of each half
+fanp.Mb1            nfet      1.75   0.5    1   fanp.s1      dp      vss         fan_b.p
+fanp.Mb2            nfet      1.75   0.5    1   fanp.s2      dp      vss         fan_b.p
+fanp.Mb3            nfet      1.75   0.5    1   fanp.s3      dp      vss         fan_b.p
+fanp.Mb0            nfet      1.75   0.5    1   fanp.s0      dp      vss         fan_b.p
+fanp.Mb7            nfet      1.75   0.5    1   fanp.s7      dp      vss         fan_b.p
+fanp.Mb4            nfet      1.75   0.5    1   fanp.s4      dp      vss         fan_b.p
+fanp.Mb5            nfet      1.75   0.5    1   fanp.s5      dp      vss         fan_b.p
+fanp.Mb6            nfet      1.75   0.5    1   fanp.s6      dp      vss         fan_b.p
+fann.Mb1            nfet      1.75   0.5    1   fann.s1      dn      vss         fan_b.n
+fann.Mb2            nfet      1.75   0.5    1   fann.s2      dn      vss         fan_b.n
+fann.Mb3            nfet      1.75   0.5    1   fann.s3      dn      vss         fan_b.n
+fann.Mb0            nfet      1.75   0.5    1   fann.s0      dn      vss         fan_b.n
+fann.Mb7            nfet      1.75   0.5    1   fann.s7      dn      vss         fan_b.n
+fann.Mb4            nfet      1.75   0.5    1   fann.s4      dn      vss         fan_b.n
+fann.Mb5            nfet      1.75   0.5    1   fann.s5      dn      vss         fan_b.n
+fann.Mb6            nfet      1.75   0.5    1   fann.s6      dn      vss         fan_b.n
+fanp.Mc1            nfet_lvt  6      0.5    1   q1p          vcn     fanp.s1     fan_c.p
+fanp.Mc2            nfet_lvt  6      0.5    1   q2p          vcn     fanp.s2     fan_c.p
+fanp.Mc3            nfet_lvt  6      0.5    1   q3p          vcn     fanp.s3     fan_c.p
+fanp.Mc0            nfet_lvt  6      0.5    1   dp           vcn     fanp.s0     fan_c.p
+fanp.Mc7            nfet_lvt  6      0.5    1   sense        vcn     fanp.s7     fan_c.p
+fanp.Mc4            nfet_lvt  6      0.5    1   q4p          vcn     fanp.s4     fan_c.p
+fanp.Mc5            nfet_lvt  6      0.5    1   q5p          vcn     fanp.s5     fan_c.p
+fanp.Mc6            nfet_lvt  6      0.5    1   q6p          vcn     fanp.s6     fan_c.p
+fann.Mc1            nfet_lvt  6      0.5    1   q1n          vcn     fann.s1     fan_c.n
+fann.Mc2            nfet_lvt  6      0.5    1   q2n          vcn     fann.s2     fan_c.n
+fann.Mc3            nfet_lvt  6      0.5    1   q3n          vcn     fann.s3     fan_c.n
+fann.Mc0            nfet_lvt  6      0.5    1   dn           vcn     fann.s0     fan_c.n
+fann.Mc7            nfet_lvt  6      0.5    1   sense        vcn     fann.s7     fan_c.n
+fann.Mc4            nfet_lvt  6      0.5    1   q4n          vcn     fann.s4     fan_c.n
+fann.Mc5            nfet_lvt  6      0.5    1   q5n          vcn     fann.s5     fan_c.n
+fann.Mc6            nfet_lvt  6      0.5    1   q6n          vcn     fann.s6     fan_c.n
+
+# common-mode loop and bias sinks
+cmfb.Mcc            nfet      24     20     2   vss          sense   vss         cmfb_n
+cmfb.Mtl            nfet      12     1      2   cmfb.tail    vbn     vss         cmfb_n
+cmfb.Min1           nfet_lvt  4      0.5    1   cmfb.a       sense   cmfb.tail   cmfb_n
+cmfb.Min2           nfet_lvt  4      0.5    1   cmfb.b       vmid    cmfb.tail   cmfb_n
+cmfb.Mtd            nfet      4      1      1   trimo        trimo   vss         cmfb_n
+ref.Mn              nfet      4      1      1   vbn          vbn     vss         cmfb_n
+ref.Spc             nfet      1      1      1   vbpc         vbn     vss         cmfb_n
+ref.Mc              nfet      0.42   2      1   vcn          vcn     vss         cmfb_n
+cmfb.Mla            pfet_lvt  4      0.5    1   cmfb.a       cmfb.a  vdd         cmfb_p
+cmfb.Mlb            pfet_lvt  4      0.5    1   cmfb.b       cmfb.b  vdd         cmfb_p
+cmfb.Mo             pfet_lvt  4      0.5    1   trimo        cmfb.b  vdd         cmfb_p
+ref.Mpc             pfet_lvt  0.5    1      1   vbpc         vbpc    vdd         cmfb_p
+
+# reference cascodes and dummy drains
+ref.Cm              pfet_lvt  32     0.5    8   iref         vbpc    ref.mc      ref_c
+ref.Cn              pfet_lvt  16     0.5    4   vbn          vbpc    ref.bn1     ref_c
+ref.Cc              pfet_lvt  4      0.5    1   vcn          vbpc    ref.bc1     ref_c
+ref.Ccm             pfet_lvt  76     0.5    19  sense        vbpc    ref.scm     ref_c
+ref.Cp1             pfet_lvt  28     0.5    7   q1p          vbpc    ref.sp1     ref_c
+ref.Dp1             pfet      20     0.5    5   q1p          vdd     vdd         ref_c
+ref.Cn6             pfet_lvt  28     0.5    7   q6n          vbpc    ref.sn6     ref_c
+ref.Dn6             pfet      20     0.5    5   q6n          vdd     vdd         ref_c
+ref.Cp2             pfet_lvt  32     0.5    8   q2p          vbpc    ref.sp2     ref_c
+ref.Dp2             pfet      16     0.5    4   q2p          vdd     vdd         ref_c
+ref.Cn5             pfet_lvt  32     0.5    8   q5n          vbpc    ref.sn5     ref_c
+ref.Dn5             pfet      16     0.5    4   q5n          vdd     vdd         ref_c
+ref.Cp3             pfet_lvt  36     0.5    9   q3p          vbpc    ref.sp3     ref_c
+ref.Dp3             pfet      12     0.5    3   q3p          vdd     vdd         ref_c
+ref.Cn4             pfet_lvt  36     0.5    9   q4n          vbpc    ref.sn4     ref_c
+ref.Dn4             pfet      12     0.5    3   q4n          vdd     vdd         ref_c
+ref.Cp4             pfet_lvt  40     0.5    10  q4p          vbpc    ref.sp4     ref_c
+ref.Dp4             pfet      8      0.5    2   q4p          vdd     vdd         ref_c
+ref.Cn3             pfet_lvt  40     0.5    10  q3n          vbpc    ref.sn3     ref_c
+ref.Dn3             pfet      8      0.5    2   q3n          vdd     vdd         ref_c
+ref.Cp5             pfet_lvt  44     0.5    11  q5p          vbpc    ref.sp5     ref_c
+ref.Dp5             pfet      4      0.5    1   q5p          vdd     vdd         ref_c
+ref.Cn2             pfet_lvt  44     0.5    11  q2n          vbpc    ref.sn2     ref_c
+ref.Dn2             pfet      4      0.5    1   q2n          vdd     vdd         ref_c
+ref.Cp6             pfet_lvt  48     0.5    12  q6p          vbpc    ref.sp6     ref_c
+ref.Cn1             pfet_lvt  48     0.5    12  q1n          vbpc    ref.sn1     ref_c
+
+# reference unit sources
+ref.Um1:8           pfet      6      1.5    1   ref.mc       iref    vdd         ref_grid
+ref.Un              pfet      24     1.5    4   ref.bn1      iref    vdd         ref_grid
+ref.Uc              pfet      6      1.5    1   ref.bc1      iref    vdd         ref_grid
+ref.Bp1             pfet      24     1.5    4   ref.sp1      iref    vdd         ref_grid
+ref.Up1_1:3         pfet      6      1.5    1   ref.sp1      iref    vdd         ref_grid
+ref.Bp2             pfet      24     1.5    4   ref.sp2      iref    vdd         ref_grid
+ref.Up2_1:4         pfet      6      1.5    1   ref.sp2      iref    vdd         ref_grid
+ref.Bp3             pfet      24     1.5    4   ref.sp3      iref    vdd         ref_grid
+ref.Up3_1:5         pfet      6      1.5    1   ref.sp3      iref    vdd         ref_grid
+ref.Bp4             pfet      24     1.5    4   ref.sp4      iref    vdd         ref_grid
+ref.Up4_1:6         pfet      6      1.5    1   ref.sp4      iref    vdd         ref_grid
+ref.Bp5             pfet      24     1.5    4   ref.sp5      iref    vdd         ref_grid
+ref.Up5_1:7         pfet      6      1.5    1   ref.sp5      iref    vdd         ref_grid
+ref.Bp6             pfet      24     1.5    4   ref.sp6      iref    vdd         ref_grid
+ref.Up6_1:8         pfet      6      1.5    1   ref.sp6      iref    vdd         ref_grid
+ref.Bn1             pfet      24     1.5    4   ref.sn1      iref    vdd         ref_grid
+ref.Un1_1:8         pfet      6      1.5    1   ref.sn1      iref    vdd         ref_grid
+ref.Bn2             pfet      24     1.5    4   ref.sn2      iref    vdd         ref_grid
+ref.Un2_1:7         pfet      6      1.5    1   ref.sn2      iref    vdd         ref_grid
+ref.Bn3             pfet      24     1.5    4   ref.sn3      iref    vdd         ref_grid
+ref.Un3_1:6         pfet      6      1.5    1   ref.sn3      iref    vdd         ref_grid
+ref.Bn4             pfet      24     1.5    4   ref.sn4      iref    vdd         ref_grid
+ref.Un4_1:5         pfet      6      1.5    1   ref.sn4      iref    vdd         ref_grid
+ref.Bn5             pfet      24     1.5    4   ref.sn5      iref    vdd         ref_grid
+ref.Un5_1:4         pfet      6      1.5    1   ref.sn5      iref    vdd         ref_grid
+ref.Bn6             pfet      24     1.5    4   ref.sn6      iref    vdd         ref_grid
+ref.Un6_1:3         pfet      6      1.5    1   ref.sn6      iref    vdd         ref_grid
+ref.Ucm_1:11        pfet      6      1.5    1   ref.scm      iref    vdd         ref_grid
+ref.Bcm             pfet      48     1.5    8   ref.scm      iref    vdd         ref_grid
+"""
+
+# ==============================================================================
+# Floorplan
+# ==============================================================================
+# Rows from the bottom up. A mirrored row puts its .p half left of the axis
+# and its .n half, reversed, to the right. Fan-out halves get a dummy at both
+# ends. The CMFB rows sit next to the reference rows.
+
+ROWS = [
+    # name      style     dummies
+    ("sum_n",   "mirror", False),
+    ("sum_p",   "mirror", False),
+    ("fan_b",   "mirror", True),
+    ("fan_c",   "mirror", True),
+    ("cmfb_n",  "pack",   False),
+    ("cmfb_p",  "pack",   False),
+    ("ref_c",   "pack",   False),
+    ("ref_grid", "grid",  False),
+]
+
+PORTS = ("inp inn iref vmid q1p q2p q3p q4p q5p q6p q1n q2n q3n q4n q5n q6n "
+         "gp gcgp gn gcgn trimo trimi vdd vss").split()
+
+ROW_WIDTH_MAX = 90.0    # a packed row wraps beyond this
+TAP_PITCH     = 12.0    # substrate or well tap at least this often in a row
+GRID_ROWS     = 7       # unit rows of the reference grid, ring excluded
+POWER_NETS    = ("vdd", "vss")
+
+# ==============================================================================
+# Layers and rules
+# ==============================================================================
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "met3_label": (70, 5), "met3_pin": (70, 16), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+}
+
+SD       = 0.36    # source or drain stripe between gates
+GAP      = 0.70    # between diffusions in a row
+TAP_W    = 0.41
+CONTACT  = 0.17
+LICON_SP = 0.17
+MCON_SP  = 0.19
+BAR_GAP  = 0.30    # diffusion to gate bar
+BAR_H    = 0.33
+BAR_MIN  = 0.45
+TRACK_W  = 0.30
+TRACK_P  = 0.60
+COLUMN_W = 0.40
+COLUMN_P = 0.80
+POWER_W  = 1.20
+M1_W     = 0.26
+VIA1     = 0.15
+VIA2     = 0.20
+BAND_GAP = 0.80    # track band to diffusion
+
+
+# ==============================================================================
+# Table parsing
+# ==============================================================================
+def read_devices():
+    devices = []
+    for line in DEVICES.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        name, kind, width, length, fingers, drain, gate, source, group = fields
+        copies = [name]
+        if ":" in name:
+            stem, last = name.split(":")
+            base = stem.rstrip("0123456789")
+            copies = [f"{base}{index}" for index in range(int(stem[len(base):]), int(last) + 1)]
+        for copy in copies:
+            devices.append(dict(name=copy, kind=kind, w=float(width), l=float(length),
+                                nf=int(fingers), d=drain, g=gate, s=source, group=group))
+    return devices
+
+
+def strips(device, reverse=False):
+    """Columns alternate source and drain, so fingers share diffusion.
+
+    A wide device is cut into diffusions of an even number of fingers, so
+    that a tap can stand between them within the latch-up distance."""
+    nf, length = device["nf"], device["l"]
+    most = max(1, int((TAP_PITCH - SD) // (SD + length)))
+    most = most - most % 2 if most > 1 else 1
+    out = []
+    for first in range(0, nf, most):
+        count = min(most, nf - first)
+        columns = [device["s"] if index % 2 == 0 else device["d"] for index in range(count + 1)]
+        out.append(dict(kind=device["kind"], w=round(device["w"] / nf, 3), l=length,
+                        columns=columns[::-1] if reverse else columns, gate=device["g"],
+                        name=device["name"]))
+    return out[::-1] if reverse else out
+
+
+def dummy(like, body):
+    return dict(kind=like["kind"], w=like["w"], l=like["l"], columns=[body, body],
+                gate=body, name="dummy")
+
+
+def body_of(kind):
+    return "vdd" if kind.startswith("pfet") else "vss"
+
+
+def with_taps(elements, body):
+    """Taps at both ends and wherever the diffusion runs on past TAP_PITCH."""
+    out = [dict(kind="tap", net=body)]
+    run = 0.0
+    for element in elements:
+        width = element_width(element)
+        if run + width > TAP_PITCH and run > 0:
+            out.append(dict(kind="tap", net=body))
+            run = 0.0
+        out.append(element)
+        run += width + GAP
+    out.append(dict(kind="tap", net=body))
+    return out
+
+
+def element_width(element):
+    if element["kind"] == "tap":
+        return TAP_W
+    fingers = len(element["columns"]) - 1
+    return len(element["columns"]) * SD + fingers * element["l"]
+
+
+def row_width(elements):
+    return sum(element_width(element) for element in elements) + GAP * (len(elements) - 1)
+
+
+# ==============================================================================
+# Placement styles
+# ==============================================================================
+def place_mirror(devices, name, dummies):
+    left = [part for device in devices if device["group"] == name + ".p"
+            for part in strips(device)]
+    right = [part for device in devices if device["group"] == name + ".n"
+             for part in strips(device, reverse=True)]
+    right.reverse()
+    body = body_of(left[0]["kind"])
+    if dummies:
+        left = [dummy(left[0], body)] + left + [dummy(left[-1], body)]
+        right = [dummy(right[0], body)] + right + [dummy(right[-1], body)]
+    return [with_taps(left, body)[:-1] + with_taps(right, body)]
+
+
+def place_pack(devices, name):
+    rows, current = [], []
+    for device in devices:
+        if device["group"] != name:
+            continue
+        parts = strips(device)
+        if current and row_width(current + parts) > ROW_WIDTH_MAX:
+            rows.append(current)
+            current = []
+        current += parts
+    rows.append(current)
+    return [with_taps(row, body_of(row[0]["kind"])) for row in rows]
+
+
+def place_grid(devices, name):
+    """Common-centroid unit grid with a dummy ring.
+
+    Units of one node sit in point-symmetric pairs about the grid centre. A
+    node with an odd count puts its last unit opposite that of its partner
+    node, and those singles take the most central places. Adjacent units
+    share their source, so every pair of columns is one diffusion."""
+    units = []
+    for device in devices:
+        if device["group"] == name:
+            units += [device] * device["nf"]
+    unit = units[0]
+    unit_w = unit["w"] / unit["nf"]
+    rows = GRID_ROWS
+    pairs = 1
+    while 2 * rows * pairs < len(units) or (2 * rows * pairs - len(units)) % 4:
+        pairs += 1
+    columns = 2 * pairs
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+
+    def mirror(cell):
+        return (rows - 1 - cell[0], columns - 1 - cell[1])
+
+    def distance(cell):
+        return math.hypot(cell[0] - centre[0], (cell[1] - centre[1]) * 0.2)
+
+    slots = sorted({min((r, p), (rows - 1 - r, pairs - 1 - p))
+                    for r in range(rows) for p in range(pairs)},
+                   key=lambda slot: -math.hypot(slot[0] - centre[0], slot[1] - (pairs - 1) / 2))
+    spare = set()
+    while len(spare) < 2 * rows * pairs - len(units):
+        r, p = slots.pop(0)
+        spare |= {(r, 2 * p), (r, 2 * p + 1), mirror((r, 2 * p)), mirror((r, 2 * p + 1))}
+    cells = [(r, c) for r in range(rows) for c in range(columns) if (r, c) not in spare]
+    twins = sorted({min(cell, mirror(cell)) for cell in cells}, key=distance)
+
+    count = {}
+    for device in units:
+        count[device["d"]] = count.get(device["d"], 0) + 1
+    odd = sorted(net for net in count if count[net] % 2)
+    grid = {}
+    for index in range(0, len(odd), 2):
+        cell = twins.pop(0)
+        grid[cell], grid[mirror(cell)] = odd[index], odd[index + 1]
+        count[odd[index]] -= 1
+        count[odd[index + 1]] -= 1
+    total = dict(count)
+    for cell in twins:
+        net = max((net for net in count if count[net] > 0),
+                  key=lambda net: (count[net] / total[net], net))
+        grid[cell] = grid[mirror(cell)] = net
+        count[net] -= 2
+
+    cell_strip = dict(kind=unit["kind"], w=unit_w, l=unit["l"], gate=unit["g"], name="unit")
+    ring = dict(cell_strip, columns=["vdd"] * 3, gate="vdd", name="dummy")
+    out = [[ring] * (pairs + 2)]
+    for r in range(rows):
+        row = [ring]
+        for p in range(pairs):
+            if (r, 2 * p) in spare:
+                row.append(ring)
+            else:
+                row.append(dict(cell_strip, columns=[grid[(r, 2 * p)], unit["s"], grid[(r, 2 * p + 1)]]))
+        out.append(row + [ring])
+    out.append([ring] * (pairs + 2))
+    return [with_taps(row, body_of(unit["kind"])) for row in out]
+
+
+# ==============================================================================
+# Drawing
+# ==============================================================================
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("vf_core")
+        self.regions = {name: db.Region() for name in LAYERS}
+        self.tracks = {}          # (net, y) -> [x points]
+        self.rows = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        grid = 0.005
+        snap = [round(value / grid) * grid for value in (x0, y0, x1, y1)]
+        self.regions[layer].insert(db.DBox(*snap).to_itype(self.layout.dbu))
+
+    def array(self, layer, xc, y0, y1, size, space):
+        """Square cuts centred on xc, evenly filling y0..y1."""
+        count = max(1, int((y1 - y0 + space) // (size + space)))
+        span = count * size + (count - 1) * space
+        start = (y0 + y1 - span) / 2
+        for index in range(count):
+            y = start + index * (size + space)
+            self.box(layer, xc - size / 2, y, xc + size / 2, y + size)
+        return start, start + span
+
+    def contact_column(self, xc, y0, y1, net, track_y):
+        """Licon, li, mcon and a met1 drop to the net's track below."""
+        low, high = self.array("licon", xc, y0, y1, CONTACT, LICON_SP)
+        self.box("li", xc - CONTACT / 2, low - 0.08, xc + CONTACT / 2, high + 0.08)
+        m_low, m_high = self.array("mcon", xc, low, high, CONTACT, MCON_SP)
+        self.box("met1", xc - M1_W / 2, track_y - 0.16, xc + M1_W / 2, m_high + 0.06)
+        self.via1(xc, track_y, net)
+
+    def via1(self, x, y, net):
+        self.box("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+        self.tracks.setdefault((net, y), []).append(x)
+
+    def draw_row(self, elements, y):
+        kind = next(element["kind"] for element in elements if element["kind"] != "tap")
+        below = sorted({net for element in elements
+                        for net in (element.get("columns") or [element.get("net")])})
+        above = sorted({element["gate"] for element in elements if element["kind"] != "tap"})
+        height = max(element["w"] for element in elements if element["kind"] != "tap")
+        track_below = {net: y + 0.5 + TRACK_P * index for index, net in enumerate(below)}
+        y_diff = y + 0.5 + TRACK_P * len(below) + BAND_GAP
+        y_gate = y_diff + height + BAR_GAP + BAR_H + BAND_GAP
+        track_above = {net: y_gate + TRACK_P * index for index, net in enumerate(above)}
+        top = y_gate + TRACK_P * len(above) + 0.3
+
+        x = -row_width(elements) / 2
+        pmos = kind.startswith("pfet")
+        for element in elements:
+            width = element_width(element)
+            implant = x - GAP / 2, y_diff - 0.3, x + width + GAP / 2, y_diff + height + 0.3
+            if element["kind"] == "tap":
+                self.box("tap", x, y_diff, x + TAP_W, y_diff + height)
+                self.box("nsdm" if pmos else "psdm", *implant)
+                self.contact_column(x + TAP_W / 2, y_diff + 0.12, y_diff + height - 0.12,
+                                    element["net"], track_below[element["net"]])
+            else:
+                self.draw_strip(element, x, y_diff, track_below, track_above)
+                self.box("psdm" if pmos else "nsdm", *implant)
+            x += width + GAP
+        x_left = -row_width(elements) / 2
+        if pmos:
+            self.box("nwell", x_left - 0.5, y_diff - 0.5, x_left + row_width(elements) + 0.5,
+                     y_diff + height + 0.5)
+        self.rows.append((y, top))
+        return top
+
+    def draw_strip(self, element, x, y, track_below, track_above):
+        w, l = element["w"], element["l"]
+        width = element_width(element)
+        self.box("diff", x, y, x + width, y + w)
+        if element["kind"].endswith("lvt"):
+            self.box("lvtn", x - 0.25, y - 0.25, x + width + 0.25, y + w + 0.25)
+        for index, net in enumerate(element["columns"]):
+            xc = x + index * (SD + l) + SD / 2
+            self.contact_column(xc, y + 0.06, y + w - 0.06, net, track_below[net])
+        bar_y = y + w + BAR_GAP
+        first, last = x + SD, x + width - SD
+        for index in range(len(element["columns"]) - 1):
+            x0 = x + SD + index * (SD + l)
+            self.box("poly", x0, y - 0.13, x0 + l, bar_y + BAR_H)
+        middle = (first + last) / 2
+        half = max(last - first, BAR_MIN) / 2
+        self.box("poly", middle - half, bar_y, middle + half, bar_y + BAR_H)
+        cut_y = bar_y + (BAR_H - CONTACT) / 2
+        count = max(1, int((2 * half - 0.2 + LICON_SP) // (CONTACT + LICON_SP)))
+        span = count * CONTACT + (count - 1) * LICON_SP
+        for index in range(count):
+            cx = middle - span / 2 + index * (CONTACT + LICON_SP)
+            self.box("licon", cx, cut_y, cx + CONTACT, cut_y + CONTACT)
+        self.box("npc", middle - span / 2 - 0.1, cut_y - 0.1, middle + span / 2 + 0.1,
+                 cut_y + CONTACT + 0.1)
+        self.box("li", middle - half, cut_y, middle + half, cut_y + CONTACT)
+        self.box("mcon", middle - CONTACT / 2, cut_y, middle + CONTACT / 2, cut_y + CONTACT)
+        gate_y = track_above[element["gate"]]
+        self.box("met1", middle - M1_W / 2, cut_y - 0.06, middle + M1_W / 2, gate_y + 0.16)
+        self.via1(middle, gate_y, element["gate"])
+
+    def route(self):
+        """Met2 tracks per row, met3 columns for nets that leave a track."""
+        per_net = {}
+        for (net, y) in self.tracks:
+            per_net.setdefault(net, []).append(y)
+        spread = [x for xs in self.tracks.values() for x in xs]
+        x_min, x_max = min(spread), max(spread)
+        columns = {}
+        left, right = x_min - 2.0, x_max + 2.0
+        for net in sorted(per_net, key=lambda net: (net not in POWER_NETS, net)):
+            if len(per_net[net]) < 2 and net not in PORTS:
+                continue
+            points = [x for (other, y), xs in self.tracks.items() if other == net for x in xs]
+            width = POWER_W if net in POWER_NETS else COLUMN_W
+            if sum(points) / len(points) < 0:
+                left -= width / 2
+                columns[net] = (left, width)
+                left -= COLUMN_P - COLUMN_W + width / 2
+            else:
+                right += width / 2
+                columns[net] = (right, width)
+                right += COLUMN_P - COLUMN_W + width / 2
+        for (net, y), xs in self.tracks.items():
+            span = list(xs)
+            if net in columns:
+                x, width = columns[net]
+                span.append(x)
+                self.box("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
+            self.box("met2", min(span) - 0.3, y - TRACK_W / 2, max(span) + 0.3, y + TRACK_W / 2)
+        for net, (x, width) in columns.items():
+            ys = per_net[net]
+            y0, y1 = min(ys) - 0.3, max(ys) + 0.3
+            self.box("met3", x - width / 2, y0, x + width / 2, y1)
+            if net in PORTS:
+                self.box("met3_pin", x - width / 2, y0, x + width / 2, y0 + 1.0)
+                label = db.DText(net, db.DTrans(x, y0 + 0.5))
+                self.top.shapes(self.layout.layer(*LAYERS["met3_label"])).insert(label)
+        missing = [net for net in PORTS if net not in columns]
+        if missing:
+            raise SystemExit(f"ports without a net in the table: {missing}")
+
+    def write(self, path):
+        closing = {"lvtn": 0.19, "npc": 0.14}
+        for name, region in self.regions.items():
+            region.merge()
+            if name in closing:
+                size = int(round(closing[name] / self.layout.dbu))
+                region = region.sized(size).sized(-size)
+            self.top.shapes(self.layout.layer(*LAYERS[name])).insert(region)
+        self.layout.write(path)
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+def main():
+    devices = read_devices()
+    drawing = Drawing()
+    y = 0.0
+    for name, style, dummies in ROWS:
+        if style == "mirror":
+            rows = place_mirror(devices, name, dummies)
+        elif style == "grid":
+            rows = place_grid(devices, name)
+        else:
+            rows = place_pack(devices, name)
+        for elements in rows:
+            y = drawing.draw_row(elements, y)
+    drawing.route()
+    drawing.write(sys.argv[1])
+    box = drawing.top.dbbox()
+    print(f"vf_core: {len(devices)} devices, {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
