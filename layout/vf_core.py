@@ -478,37 +478,40 @@ class Drawing:
         self.via1(middle, gate_y, element["gate"])
 
     def route(self):
-        """Met2 tracks per row, met3 columns for nets that leave a track."""
+        """Met2 tracks per row, met3 straps for nets that leave a track.
+
+        Each strap stands near the middle of its net's connections, on the
+        nearest free place of a 0.8 um grid, so that straps stay short."""
         per_net = {}
-        for (net, y) in self.tracks:
-            per_net.setdefault(net, []).append(y)
-        spread = [x for xs in self.tracks.values() for x in xs]
-        x_min, x_max = min(spread), max(spread)
-        columns = {}
-        left, right = x_min - 2.0, x_max + 2.0
-        for net in sorted(per_net, key=lambda net: (net not in POWER_NETS, net)):
+        for (net, y), xs in self.tracks.items():
+            per_net.setdefault(net, []).append((y, xs))
+        order = sorted(per_net, key=lambda net: (net not in POWER_NETS, -len(per_net[net]), net))
+        columns, taken = {}, []
+        for net in order:
             if len(per_net[net]) < 2 and net not in PORTS:
                 continue
-            points = [x for (other, y), xs in self.tracks.items() if other == net for x in xs]
+            points = sorted(x for y, xs in per_net[net] for x in xs)
+            ys = [y for y, xs in per_net[net]]
+            y0, y1 = min(ys) - 0.3, max(ys) + 0.3
             width = POWER_W if net in POWER_NETS else COLUMN_W
-            if sum(points) / len(points) < 0:
-                left -= width / 2
-                columns[net] = (left, width)
-                left -= COLUMN_P - COLUMN_W + width / 2
-            else:
-                right += width / 2
-                columns[net] = (right, width)
-                right += COLUMN_P - COLUMN_W + width / 2
+            home = round(points[len(points) // 2] / COLUMN_P)
+            outward = 1 if home >= 0 else -1
+            for step in range(1000):
+                x = (home + outward * ((step + 1) // 2) * (1 if step % 2 else -1)) * COLUMN_P
+                if all(abs(x - other) >= (width + other_width) / 2 + 0.3
+                       or y1 + 0.3 < other_y0 or other_y1 + 0.3 < y0
+                       for other, other_width, other_y0, other_y1 in taken):
+                    break
+            taken.append((x, width, y0, y1))
+            columns[net] = (x, width, y0, y1)
         for (net, y), xs in self.tracks.items():
             span = list(xs)
             if net in columns:
-                x, width = columns[net]
+                x = columns[net][0]
                 span.append(x)
                 self.box("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
             self.box("met2", min(span) - 0.3, y - TRACK_W / 2, max(span) + 0.3, y + TRACK_W / 2)
-        for net, (x, width) in columns.items():
-            ys = per_net[net]
-            y0, y1 = min(ys) - 0.3, max(ys) + 0.3
+        for net, (x, width, y0, y1) in columns.items():
             self.box("met3", x - width / 2, y0, x + width / 2, y1)
             if net in PORTS:
                 self.box("met3_pin", x - width / 2, y0, x + width / 2, y0 + 1.0)
