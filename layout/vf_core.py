@@ -11,11 +11,12 @@ import klayout.db as db
 # ==============================================================================
 # Devices
 # ==============================================================================
-# One line per schematic instance, nets as in the flattened core. W is the
-# instance's total width (W x m). In a strip row, nf splits it into gates on
-# one diffusion; in the reference grid (group ref_grid), nf counts the unit
-# sources that it is built from. Group row.p and row.n are the two halves of
-# a mirrored row, listed in the same order.
+# One line per schematic instance, nets as in the flattened core (sump.fold
+# is net fold of Xsump), and a name such as ref.Um1:8 for eight like units.
+# W is the instance's total width (W x m). In a strip row, nf splits it into
+# gates on one diffusion; in the reference grid (group ref_grid), nf counts
+# the unit sources that it is built from. Groups row.p and row.n are the two
+# halves of a mirrored row, listed in the same order.
 
 DEVICES = """
 # name              type      W      L      nf  drain        gate    source      group
@@ -29,11 +30,11 @@ sumn.Mcg            nfet_lvt  100    0.25   10  sumn.fold    gcgn    inn        
 sumn.Mbst           nfet      80     0.25   8   gn           inn     vss         sum_n.n
 sumn.Msnk           nfet      36     1      4   inn          vbn     vss         sum_n.n
 sumn.Mtrm           nfet      8      1      2   inn          trimi   vss         sum_n.n
-sump.Mfld           pfet      300    1.5    20  sump.fold    iref    vdd         sum_p.p
-sump.Mbld           pfet      96     1.5    8   gp           iref    vdd         sum_p.p
+sump.Mfld           pfet      300    1.5    12  sump.fold    iref    vdd         sum_p.p
+sump.Mbld           pfet      96     1.5    4   gp           iref    vdd         sum_p.p
 sump.Mfc            pfet_lvt  66     0.5    6   dp           vbpc    sump.fold   sum_p.p
-sumn.Mfld           pfet      300    1.5    20  sumn.fold    iref    vdd         sum_p.n
-sumn.Mbld           pfet      96     1.5    8   gn           iref    vdd         sum_p.n
+sumn.Mfld           pfet      300    1.5    12  sumn.fold    iref    vdd         sum_p.n
+sumn.Mbld           pfet      96     1.5    4   gn           iref    vdd         sum_p.n
 sumn.Mfc            pfet_lvt  66     0.5    6   dn           vbpc    sumn.fold   sum_p.n
 
 # fan-out, input device in the middle of each half
@@ -70,7 +71,7 @@ fann.Mc4            nfet_lvt  6      0.5    1   q4n          vcn     fann.s4    
 fann.Mc5            nfet_lvt  6      0.5    1   q5n          vcn     fann.s5     fan_c.n
 fann.Mc6            nfet_lvt  6      0.5    1   q6n          vcn     fann.s6     fan_c.n
 
-# common-mode loop and bias sinks
+# common-mode amplifier, its capacitor and the bias diodes it copies
 cmfb.Mcc            nfet      24     20     2   vss          sense   vss         cmfb_n
 cmfb.Mtl            nfet      12     1      2   cmfb.tail    vbn     vss         cmfb_n
 cmfb.Min1           nfet_lvt  4      0.5    1   cmfb.a       sense   cmfb.tail   cmfb_n
@@ -79,10 +80,12 @@ cmfb.Mtd            nfet      4      1      1   trimo        trimo   vss        
 ref.Mn              nfet      4      1      1   vbn          vbn     vss         cmfb_n
 ref.Spc             nfet      1      1      1   vbpc         vbn     vss         cmfb_n
 ref.Mc              nfet      0.42   2      1   vcn          vcn     vss         cmfb_n
-cmfb.Mla            pfet_lvt  4      0.5    1   cmfb.a       cmfb.a  vdd         cmfb_p
-cmfb.Mlb            pfet_lvt  4      0.5    1   cmfb.b       cmfb.b  vdd         cmfb_p
-cmfb.Mo             pfet_lvt  4      0.5    1   trimo        cmfb.b  vdd         cmfb_p
-ref.Mpc             pfet_lvt  0.5    1      1   vbpc         vbpc    vdd         cmfb_p
+
+# common-mode loads beside the reference cascodes
+cmfb.Mla            pfet_lvt  4      0.5    1   cmfb.a       cmfb.a  vdd         ref_c
+cmfb.Mlb            pfet_lvt  4      0.5    1   cmfb.b       cmfb.b  vdd         ref_c
+cmfb.Mo             pfet_lvt  4      0.5    1   trimo        cmfb.b  vdd         ref_c
+ref.Mpc             pfet_lvt  0.5    1      1   vbpc         vbpc    vdd         ref_c
 
 # reference cascodes and dummy drains
 ref.Cm              pfet_lvt  32     0.5    8   iref         vbpc    ref.mc      ref_c
@@ -147,9 +150,10 @@ ref.Bcm             pfet      48     1.5    8   ref.scm      iref    vdd        
 # ==============================================================================
 # Floorplan
 # ==============================================================================
-# Rows from the bottom up. A mirrored row puts its .p half left of the axis
-# and its .n half, reversed, to the right. Fan-out halves get a dummy at both
-# ends. The CMFB rows sit next to the reference rows.
+# Rows from the bottom up, each centred on the axis. A mirrored row puts its
+# .p half left of the axis and its .n half, reversed, to the right. Fan-out
+# halves get a dummy at both ends. The CMFB sits between the fan-out and the
+# references, its loads in the reference cascode rows.
 
 ROWS = [
     # name      style     dummies
@@ -158,7 +162,6 @@ ROWS = [
     ("fan_b",   "mirror", True),
     ("fan_c",   "mirror", True),
     ("cmfb_n",  "pack",   False),
-    ("cmfb_p",  "pack",   False),
     ("ref_c",   "pack",   False),
     ("ref_grid", "grid",  False),
 ]
@@ -167,8 +170,8 @@ PORTS = ("inp inn iref vmid q1p q2p q3p q4p q5p q6p q1n q2n q3n q4n q5n q6n "
          "gp gcgp gn gcgn trimo trimi vdd vss").split()
 
 ROW_WIDTH_MAX = 90.0    # a packed row wraps beyond this
-TAP_PITCH     = 12.0    # substrate or well tap at least this often in a row
-GRID_ROWS     = 7       # unit rows of the reference grid, ring excluded
+TAP_PITCH     = 20.0    # longest diffusion run between taps; latch-up needs 15 um to a tap
+GRID_ROWS     = 5       # unit rows of the reference grid, ring excluded
 POWER_NETS    = ("vdd", "vss")
 
 # ==============================================================================
@@ -293,12 +296,13 @@ def place_mirror(devices, name, dummies):
 
 
 def place_pack(devices, name):
+    """Table order, wrapped into rows of about equal width."""
+    groups = [strips(device) for device in devices if device["group"] == name]
+    total = row_width([part for parts in groups for part in parts])
+    target = total / math.ceil(total / ROW_WIDTH_MAX)
     rows, current = [], []
-    for device in devices:
-        if device["group"] != name:
-            continue
-        parts = strips(device)
-        if current and row_width(current + parts) > ROW_WIDTH_MAX:
+    for parts in groups:
+        if current and row_width(current + parts) > target + 1.0:
             rows.append(current)
             current = []
         current += parts
@@ -319,6 +323,12 @@ def place_grid(devices, name):
             units += [device] * device["nf"]
     unit = units[0]
     unit_w = unit["w"] / unit["nf"]
+    for device in units:
+        if (device["w"] / device["nf"], device["l"], device["g"], device["s"], device["kind"]) != \
+                (unit_w, unit["l"], unit["g"], unit["s"], unit["kind"]):
+            raise SystemExit(f"{device['name']} is no unit of {name}")
+    if len(units) % 2:
+        raise SystemExit(f"{name}: units share sources in pairs, so their count must be even")
     rows = GRID_ROWS
     pairs = 1
     while 2 * rows * pairs < len(units) or (2 * rows * pairs - len(units)) % 4:
