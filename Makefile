@@ -7,7 +7,7 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SNDR_RUN := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

@@ -239,14 +239,13 @@ def strips(device, reverse=False):
         count = min(most, nf - first)
         columns = [device["s"] if index % 2 == 0 else device["d"] for index in range(count + 1)]
         out.append(dict(kind=device["kind"], w=round(device["w"] / nf, 3), l=length,
-                        columns=columns[::-1] if reverse else columns, gate=device["g"],
-                        name=device["name"]))
+                        columns=columns[::-1] if reverse else columns, gate=device["g"]))
     return out[::-1] if reverse else out
 
 
 def dummy(like, body):
     return dict(kind=like["kind"], w=like["w"], l=like["l"], columns=[body, body],
-                gate=body, name="dummy")
+                gate=body)
 
 
 def body_of(kind):
@@ -355,13 +354,19 @@ def place_grid(devices, name):
     count = {}
     for device in units:
         count[device["d"]] = count.get(device["d"], 0) + 1
-    odd = sorted(net for net in count if count[net] % 2)
+    odd = sorted((net for net in count if count[net] % 2), key=lambda net: (count[net], net))
+    partners = []
+    while odd:
+        net = odd.pop(0)
+        match = next((other for other in odd if count[other] == count[net]), odd[0])
+        odd.remove(match)
+        partners.append((net, match))
     grid = {}
-    for index in range(0, len(odd), 2):
+    for first, second in partners:
         cell = twins.pop(0)
-        grid[cell], grid[mirror(cell)] = odd[index], odd[index + 1]
-        count[odd[index]] -= 1
-        count[odd[index + 1]] -= 1
+        grid[cell], grid[mirror(cell)] = first, second
+        count[first] -= 1
+        count[second] -= 1
     total = dict(count)
     for cell in twins:
         net = max((net for net in count if count[net] > 0),
@@ -369,8 +374,8 @@ def place_grid(devices, name):
         grid[cell] = grid[mirror(cell)] = net
         count[net] -= 2
 
-    cell_strip = dict(kind=unit["kind"], w=unit_w, l=unit["l"], gate=unit["g"], name="unit")
-    ring = dict(cell_strip, columns=["vdd"] * 3, gate="vdd", name="dummy")
+    cell_strip = dict(kind=unit["kind"], w=unit_w, l=unit["l"], gate=unit["g"])
+    ring = dict(cell_strip, columns=[unit["s"]] * 3, gate=unit["s"])
     out = [[ring] * (pairs + 2)]
     for r in range(rows):
         row = [ring]
@@ -394,7 +399,6 @@ class Drawing:
         self.top = self.layout.create_cell("vf_core")
         self.regions = {name: db.Region() for name in LAYERS}
         self.tracks = {}          # (net, y) -> [x points]
-        self.rows = []
 
     def box(self, layer, x0, y0, x1, y1):
         grid = 0.005
@@ -415,8 +419,8 @@ class Drawing:
         """Licon, li, mcon and a met1 drop to the net's track below."""
         low, high = self.array("licon", xc, y0, y1, CONTACT, LICON_SP)
         self.box("li", xc - CONTACT / 2, low - 0.08, xc + CONTACT / 2, high + 0.08)
-        m_low, m_high = self.array("mcon", xc, low, high, CONTACT, MCON_SP)
-        self.box("met1", xc - M1_W / 2, track_y - 0.16, xc + M1_W / 2, m_high + 0.06)
+        top = self.array("mcon", xc, low, high, CONTACT, MCON_SP)[1]
+        self.box("met1", xc - M1_W / 2, track_y - 0.16, xc + M1_W / 2, top + 0.06)
         self.via1(xc, track_y, net)
 
     def via1(self, x, y, net):
@@ -453,7 +457,6 @@ class Drawing:
         if pmos:
             self.box("nwell", x_left - 0.5, y_diff - 0.5, x_left + row_width(elements) + 0.5,
                      y_diff + height + 0.5)
-        self.rows.append((y, top))
         return top
 
     def draw_strip(self, element, x, y, track_below, track_above):
