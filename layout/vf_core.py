@@ -428,7 +428,9 @@ class Drawing:
         self.tracks.setdefault((net, y), []).append(x)
 
     def draw_row(self, elements, y):
-        kind = next(element["kind"] for element in elements if element["kind"] != "tap")
+        kinds = {element["kind"][:4] for element in elements if element["kind"] != "tap"}
+        if len(kinds) != 1:
+            raise SystemExit(f"a row holds one polarity, not {sorted(kinds)}")
         below = sorted({net for element in elements
                         for net in (element.get("columns") or [element.get("net")])})
         above = sorted({element["gate"] for element in elements if element["kind"] != "tap"})
@@ -440,7 +442,7 @@ class Drawing:
         top = y_gate + TRACK_P * len(above) + 0.3
 
         x = -row_width(elements) / 2
-        pmos = kind.startswith("pfet")
+        pmos = kinds == {"pfet"}
         for element in elements:
             width = element_width(element)
             implant = x - GAP / 2, y_diff - 0.3, x + width + GAP / 2, y_diff + height + 0.3
