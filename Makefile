@@ -1,17 +1,18 @@
 # ------------------------------------------------------------------------------
 # Makefile
-# Set-up, tests, spectrum and sign-off of valley-flash
+# Set-up, tests, spectrum, layout and sign-off of valley-flash
 # ------------------------------------------------------------------------------
 
-VENV     := build/venv
-PYTHON   := $(VENV)/bin/python3
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SNDR_RUN := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
-SNDR_TITLE := schematic, tt, 1.8 V, 27 C
+VENV           := build/venv
+PYTHON         := $(VENV)/bin/python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SNDR_RUN       := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
+SNDR_TITLE     := extracted core, tt, 1.8 V, 27 C
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout layout-plot signoff clean
 
 all: test
 
@@ -38,20 +39,31 @@ setup: tools $(VENV)/.done
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-spectrum: setup
+spectrum: setup layout
 	signoff sim signoff/valley_flash.toml sndr --corner tt
 	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png build/sndr_spectrum.png --title "$(SNDR_TITLE)"
 
 # ------------------------------------------------------------------------------
 # Committed plots
 # ------------------------------------------------------------------------------
-plots: spectrum
+plots: spectrum layout-plot
 	cp build/sndr_spectrum.png doc/sndr_spectrum.png
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The script takes well under a second, so the GDS is always redrawn.
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/vf_core.py build/layout/vf_core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/vf_core.gds doc/vf_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: setup
+signoff: setup layout
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
