@@ -3,7 +3,8 @@
 * Seven-level current-mode adder-quantizer, top level
 *------------------------------------------------------------------------------
 * Comparator k takes q_kn on its positive input, because more input current
-* pulls q_kp down. Wire loads are estimates and leave with the drawn core.
+* pulls q_kp down. The wire loads below are estimates for the nets between
+* the drawn core and the comparators, whose wiring is not drawn yet.
 
 .subckt vf_quantizer inp inn clk iref vmid t1 t2 t3 t4 t5 t6 vdd vss
 
@@ -38,11 +39,6 @@ Xrst6  q6p q6n strobe done6 vmid vdd vss  vf_reset
 *==============================================================================
 * estimated wire loads
 *==============================================================================
-Cwinp   inp     vss  20f
-Cwinn   inn     vss  20f
-Cwgp    gp      vss  5f
-Cwgn    gn      vss  5f
-Cwtrim  trim    vss  10f
 Cwstb   strobe  vss  60f
 Cwq1p   q1p     vss  10f
 Cwq2p   q2p     vss  10f
