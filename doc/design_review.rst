@@ -89,10 +89,13 @@ the case, and "pending" where the covering part is not built yet.
        time of one long run recorded.
      - CPU time in the README
 
-2. Second review
-================
+2. Review of the revised fan-out and matching plan
+=================================================
 
-A second reading of the plan found one more case, on the comparison nodes.
+The first cut failed the thresholds row under mismatch, and the plan's
+matching budget, fan-out and headroom were revised. A reviewer who had no
+part in the revision read it against the requirements and found five more
+faults, numbered on from the first review.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +107,69 @@ A second reading of the plan found one more case, on the comparison nodes.
      - Fix
      - Covered by
    * - 10
+     - A flipped-voltage-follower input is no faster than a diode, because
+       only the input step charges the gate line. With 0.85 pF of copies
+       at 27.5 uA the line settles with 5.4 ns, and the +40 to -40 uA jump
+       reads code 4 in the next cycle.
+     - fails function
+     - A non-inverting driver that charges the gate line from its own
+       current.
+     - function row at every corner (first cycle after each +-40 uA jump)
+   * - 11
+     - A common-source amplifier from the mirror input to its gate line is
+       positive feedback and latches at a rail. A non-inverting OTA in its
+       place leaves two poles under 2 MHz.
+     - blocks function, fails stability
+     - Non-inverting driver with its own compensation, start-up from a
+       supply ramp shown.
+     - stability row (fan-out loops), startup rows
+   * - 12
+     - The new loop had no break point for Tian's probe, and the stability
+       bench ran at zero input only, while the mirror's gm spans 83 to
+       203 uS over +-40 uA.
+     - blocks stability
+     - Driver output and gate line as two ports of vf_fanout, joined in
+       vf_core. The stability bench builds the core from its blocks and
+       breaks each loop at 0 and +-40 uA.
+     - stability row at every corner, -40 C and 125 C
+   * - 13
+     - At the sizes first named the matching budget came to about 1.0 uA,
+       not 0.78 uA, and the fold source could not run at gm/Id 5 on the
+       master's gate.
+     - fails thresholds
+     - Sinks of at least 230 um2, fold sources of at least 1200 um2 on a
+       bias line of their own, larger reference units and comparator
+       pair, a budget line for the driver offset.
+     - offsets bench (``make offsets``, doc/matching.rst), thresholds row
+       with ten samples at every corner
+   * - 14
+     - A fold node at 1.12 V with 0.5 V on the fold source needs the
+       folded-cascode gate at 0.25 to 0.32 V, which the shared cascode
+       bias cannot give without capping the comparison nodes near 1.09 V.
+       The booster output already measured 1.448 V at ss_cold against a
+       1.42 V ceiling.
+     - risks zin at ss_cold, comparison-node window
+     - A replica bias of its own for the folded-cascode gate, and a lower
+       booster output.
+     - function bench stack voltages at ss_cold and ff_hot, zin row,
+       q_window rows
+
+3. Cases found in design
+========================
+
+The cases below were found by simulation while the circuit was built, and
+were worked as the review's findings were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
      - At ss, -40 C with comparator 6 at its threshold, pairs 1 to 3 carry
        15 to 25 uA for 1.6 ns on about 40 fF and leave the 0.35 V to
        vdd - 0.4 V window by up to 0.6 V. Their mirror devices enter triode
