@@ -7,10 +7,11 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SNDR_RUN := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
+OFFSETS  := build/signoff/offsets
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum signoff clean
+.PHONY: all setup tools test spectrum offsets signoff clean
 
 all: test
 
@@ -40,6 +41,14 @@ test: setup
 spectrum: setup
 	signoff sim signoff/valley_flash.toml sndr --corner tt
 	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png doc/sndr_spectrum.png --title "schematic, tt, 1.8 V, 27 C"
+
+# 100 fixed-seed mismatch samples of the core's static offsets a corner
+offsets: setup
+	@for corner in tt ss_cold; do \
+	  signoff sim signoff/valley_flash.toml offsets --corner $$corner --samples 100 -j 2 \
+	    --out $(OFFSETS)/$$corner >/dev/null || exit 1; \
+	  $(PYTHON) scripts/offset_stats.py $(OFFSETS)/$$corner/spec --corner $$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sign-off
