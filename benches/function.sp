@@ -21,7 +21,8 @@ Bid     id  0  v = (time < tstep0) ? -40 : (floor((time - tstep0)/tclk/3) <= 8) 
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp) v(xdut.gp) v(xdut.xcore.xsump.fold) v(xdut.xcore.dp) v(xdut.xcore.vbpc) v(xdut.xcore.xfanp.s1) v(xdut.xcore.sense) v(xdut.q1p) v(xdut.q1n) v(xdut.q6p) v(xdut.q6n)
+save v(vdd) v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp) v(xdut.gp) v(xdut.xcore.xsump.fold) v(xdut.xcore.dp) v(xdut.xcore.vbpc) v(xdut.xcore.vbfc) v(xdut.xcore.xfanp.s1) v(xdut.xcore.sense) v(xdut.q1p) v(xdut.q1n) v(xdut.q6p) v(xdut.q6n)
+save @m.xdut.xcore.xsump.xmtrm.msky130_fd_pr__nfet_01v8[id]
 tran 100p 119.2n
 
 * stacks of the headroom table, reset phase at 0 uA
@@ -29,16 +30,22 @@ meas tran op_vdd_v         find v(vdd)                    at=49.5n
 meas tran op_x_v           find v(inp)                    at=49.5n
 meas tran op_g_v           find v(xdut.gp)                at=49.5n
 meas tran op_fold_v        find v(xdut.xcore.xsump.fold)  at=49.5n
-meas tran op_fc_gate_v     find v(xdut.xcore.vbpc)        at=49.5n
+meas tran op_fc_gate_v     find v(xdut.xcore.vbfc)        at=49.5n
+meas tran op_vbpc_v        find v(xdut.xcore.vbpc)        at=49.5n
 meas tran op_d_v           find v(xdut.xcore.dp)          at=49.5n
 meas tran op_mirror_vds_v  find v(xdut.xcore.xfanp.s1)    at=49.5n
 meas tran op_sense_v       find v(xdut.xcore.sense)       at=49.5n
+meas tran op_trim_a        find @m.xdut.xcore.xsump.xmtrm.msky130_fd_pr__nfet_01v8[id]  at=49.5n
+let op_sink_vds_v  = op_x_v
 let op_g_room_v    = op_vdd_v - op_g_v
-let op_fold_room_v = op_vdd_v - op_fold_v
+let op_fold_vsd_v  = op_vdd_v - op_fold_v
 let op_fc_vsd_v    = op_fold_v - op_d_v
+let op_trim_ua     = op_trim_a*1e6
+print op_sink_vds_v
 print op_g_room_v
-print op_fold_room_v
+print op_fold_vsd_v
 print op_fc_vsd_v
+print op_trim_ua
 
 * comparison-node window, outer pairs, after two cycles
 meas tran q1p_min_v  min v(xdut.q1p)  from=8.67n to=119n

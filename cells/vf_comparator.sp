@@ -15,8 +15,8 @@
 XMT   tail  clk   vss   vss  sky130_fd_pr__nfet_01v8     W=4    L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ Vgs = vdd, sized for ss_cold
 
 * input pair
-XM1   dp    inp   tail  vss  sky130_fd_pr__nfet_01v8_lvt W=12   L=0.3  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 4.1 mV sigma; wide enough to decide 0.12 V under vmid
-XM2   dn    inn   tail  vss  sky130_fd_pr__nfet_01v8_lvt W=12   L=0.3  ad=3.48  as=3.48  pd=24.58 ps=24.58
+XM1   dp    inp   tail  vss  sky130_fd_pr__nfet_01v8_lvt W=19.2 L=0.3  ad=5.568 as=5.568 pd=38.98 ps=38.98  $ 3.2 mV pair sigma; wide enough to decide 0.12 V under vmid
+XM2   dn    inn   tail  vss  sky130_fd_pr__nfet_01v8_lvt W=19.2 L=0.3  ad=5.568 as=5.568 pd=38.98 ps=38.98
 
 * cross-coupled pairs
 XM3   op    on    dp    vss  sky130_fd_pr__nfet_01v8     W=2    L=0.2  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ L = 0.2 holds their offset near 2 mV

@@ -9,8 +9,8 @@
 + gp gcgp gn gcgn trimo trimi vdd vss
 
 * summing stages
-Xsump  inp  dp  gp  gcgp  trimi  iref  vbpc  vbn  vdd  vss  vf_summing
-Xsumn  inn  dn  gn  gcgn  trimi  iref  vbpc  vbn  vdd  vss  vf_summing
+Xsump  inp  dp  gp  gcgp  trimi  iref  vbf  vbfc  vbs  vdd  vss  vf_summing
+Xsumn  inn  dn  gn  gcgn  trimi  iref  vbf  vbfc  vbs  vdd  vss  vf_summing
 
 * common-mode loop
 Xcmfb  sense  trimo  vmid  vbn  vdd  vss  vf_cmfb
@@ -20,6 +20,7 @@ Xfanp  dp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vcn  vss  vf_fanout
 Xfann  dn  q1n  q2n  q3n  q4n  q5n  q6n  sense  vcn  vss  vf_fanout
 
 * references
-Xref   iref  q1p  q2p  q3p  q4p  q5p  q6p  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbpc  vbn  vcn  vdd  vss  vf_references
+Xref   iref  q1p  q2p  q3p  q4p  q5p  q6p  q1n  q2n  q3n  q4n  q5n  q6n  sense  vmid  vbpc  vbn  vcn
++      vbs  vbf  vbfc  vdd  vss  vf_references
 
 .ends vf_core
