@@ -11,14 +11,14 @@
 *==============================================================================
 * master, 8 units at iref = 40 uA
 *==============================================================================
-XUm1     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6   $ iref as on a 6/1.5 unit at 5 uA
-XUm2     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6
-XUm3     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6
-XUm4     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6
-XUm5     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6
-XUm6     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6
-XUm7     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6
-XUm8     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.51   L=2.12 ad=2.7579 as=2.7579 pd=19.6   ps=19.6
+XUm1     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9   $ iref as on a 6/1.5 unit at 5 uA
+XUm2     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
+XUm3     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
+XUm4     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
+XUm5     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
+XUm6     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
+XUm7     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
+XUm8     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
 XCm      iref  vbpc  mc    vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8 $ unit cascode, one per unit
 
 *==============================================================================
@@ -41,7 +41,7 @@ XMc      vcn   vcn   vss   vss  sky130_fd_pr__nfet_01v8     W=0.42   L=2    ad=0
 * vbs, 20 uA, density of the bias sinks
 XUs      bs1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
 XCs      vbs   vbpc  bs1   vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
-XMs      vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     W=8.65   L=5.5  ad=2.5085 as=2.5085 pd=17.88  ps=17.88
+XMs      vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     W=10.17  L=6.5  ad=2.9493 as=2.9493 pd=20.92  ps=20.92
 * The summing nodes take more common-mode current from the vmid return as vmid
 * rises and the booster threshold falls. Current from vmid into the diode
 * follows that, so the trim stays near mid-range at every corner.
@@ -67,144 +67,144 @@ XSr      vbfc  vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=20     L=1    ad=5
 * comparison nodes
 *==============================================================================
 * p1, 3 units and the base
-XBp1     sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUp1_1   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp1_2   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp1_3   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBp1     sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUp1_1   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp1_2   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp1_3   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCp1     p1    vbpc  sp1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=7
 XDp1     p1    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=5 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p2, 4 units and the base
-XBp2     sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUp2_1   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp2_2   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp2_3   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp2_4   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBp2     sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUp2_1   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp2_2   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp2_3   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp2_4   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCp2     p2    vbpc  sp2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
 XDp2     p2    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p3, 5 units and the base
-XBp3     sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUp3_1   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp3_2   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp3_3   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp3_4   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp3_5   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBp3     sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUp3_1   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp3_2   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp3_3   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp3_4   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp3_5   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCp3     p3    vbpc  sp3   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=9
 XDp3     p3    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p4, 6 units and the base
-XBp4     sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUp4_1   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp4_2   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp4_3   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp4_4   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp4_5   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp4_6   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBp4     sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUp4_1   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp4_2   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp4_3   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp4_4   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp4_5   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp4_6   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCp4     p4    vbpc  sp4   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=10
 XDp4     p4    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p5, 7 units and the base
-XBp5     sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUp5_1   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp5_2   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp5_3   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp5_4   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp5_5   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp5_6   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp5_7   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBp5     sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUp5_1   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp5_2   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp5_3   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp5_4   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp5_5   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp5_6   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp5_7   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCp5     p5    vbpc  sp5   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=11
 XDp5     p5    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p6, 8 units and the base
-XBp6     sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUp6_1   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp6_2   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp6_3   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp6_4   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp6_5   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp6_6   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp6_7   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUp6_8   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBp6     sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUp6_1   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp6_2   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp6_3   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp6_4   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp6_5   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp6_6   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp6_7   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUp6_8   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCp6     p6    vbpc  sp6   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=12
 
 * n1, 8 units and the base
-XBn1     sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUn1_1   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn1_2   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn1_3   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn1_4   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn1_5   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn1_6   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn1_7   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn1_8   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBn1     sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUn1_1   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn1_2   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn1_3   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn1_4   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn1_5   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn1_6   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn1_7   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn1_8   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCn1     n1    vbpc  sn1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=12
 
 * n2, 7 units and the base
-XBn2     sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUn2_1   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn2_2   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn2_3   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn2_4   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn2_5   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn2_6   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn2_7   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBn2     sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUn2_1   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn2_2   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn2_3   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn2_4   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn2_5   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn2_6   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn2_7   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCn2     n2    vbpc  sn2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=11
 XDn2     n2    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n3, 6 units and the base
-XBn3     sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUn3_1   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn3_2   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn3_3   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn3_4   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn3_5   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn3_6   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBn3     sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUn3_1   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn3_2   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn3_3   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn3_4   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn3_5   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn3_6   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCn3     n3    vbpc  sn3   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=10
 XDn3     n3    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n4, 5 units and the base
-XBn4     sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUn4_1   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn4_2   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn4_3   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn4_4   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn4_5   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBn4     sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUn4_1   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn4_2   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn4_3   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn4_4   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn4_5   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCn4     n4    vbpc  sn4   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=9
 XDn4     n4    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n5, 4 units and the base
-XBn5     sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUn5_1   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn5_2   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn5_3   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn5_4   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBn5     sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUn5_1   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn5_2   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn5_3   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn5_4   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCn5     n5    vbpc  sn5   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
 XDn5     n5    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n6, 3 units and the base
-XBn6     sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=37.44  L=2.12 ad=10.8576 as=10.8576 pd=75.46  ps=75.46  $ four units of base current, one instance
-XUn6_1   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn6_2   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUn6_3   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
+XBn6     sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
+XUn6_1   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn6_2   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUn6_3   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
 XCn6     n6    vbpc  sn6   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=7
 XDn6     n6    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=5 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 *==============================================================================
 * common-mode sense node, 19 units
 *==============================================================================
-XUcm_1   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_2   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_3   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_4   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_5   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_6   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_7   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_8   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_9   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_10  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XUcm_11  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=9.36   L=2.12 ad=2.7144 as=2.7144 pd=19.3   ps=19.3
-XBcm     scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=74.88  L=2.12 ad=21.7152 as=21.7152 pd=150.34 ps=150.34 $ eight units of base current
+XUcm_1   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_2   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_3   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_4   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_5   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_6   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_7   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_8   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_9   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_10  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XUcm_11  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBcm     scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=95.68  L=2.6  ad=27.7472 as=27.7472 pd=191.94 ps=191.94 $ eight units of base current
 XCcm     cm    vbpc  scm   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=19
 
 .ends vf_references

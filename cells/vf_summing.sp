@@ -8,14 +8,14 @@
 .subckt vf_summing in out g gcg trim vbp vbf vbfc vbs vdd vss
 
 * common-gate device
-XMcg   fold  gcg   in    vss  sky130_fd_pr__nfet_01v8_lvt  W=100 L=0.25  ad=29    as=29    pd=200.6  ps=200.6  $ lvt for headroom under g; L=0.25 for output resistance
+XMcg   fold  gcg   in    vss  sky130_fd_pr__nfet_01v8_lvt  W=100 L=0.25  ad=14.5  as=17.4  pd=102.9  ps=123.5  $ lvt for headroom under g; L=0.25 for output resistance; 10 fingers
 
 * Gm booster
-XMbst  g     in    vss   vss  sky130_fd_pr__nfet_01v8      W=120 L=0.15  ad=34.8  as=34.8  pd=240.6  ps=240.6  $ short, so its threshold keeps g under vdd - 0.2 V at ss_cold
+XMbst  g     in    vss   vss  sky130_fd_pr__nfet_01v8      W=120 L=0.15  ad=17.4  as=21.75 pd=122.3  ps=152.9  $ short, so its threshold keeps g under vdd - 0.2 V at ss_cold; 8 fingers
 XMbld  g     vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      W=96  L=1.5   ad=27.84 as=27.84 pd=192.6  ps=192.6  $ sixteen reference units, 80 uA
 
 * bias sink and common-mode trim
-XMsnk  in    vbs   vss   vss  sky130_fd_pr__nfet_01v8      W=80  L=5.5   ad=11.6  as=17.4  pd=81.2   ps=121.7  $ gm/Id near 5 and 440 um2 for matching; 4 fingers, drains shared
+XMsnk  in    vbs   vss   vss  sky130_fd_pr__nfet_01v8      W=94  L=6.5   ad=13.63 as=20.45 pd=95.2   ps=142.8  $ gm/Id near 5 and 610 um2 for matching; 4 fingers, drains shared
 XMtrm  in    trim  vss   vss  sky130_fd_pr__nfet_01v8      W=16  L=4     ad=4.64  as=4.64  pd=32.6   ps=32.6   $ long, so its offset stays small at any trim current
 
 * fold source and folded cascode
