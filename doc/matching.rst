@@ -1,0 +1,107 @@
+=========================
+valley-flash matching
+=========================
+
+1. Static offset of a threshold
+===============================
+
+Threshold k sits where the fan-out copy on q_kp and the one on q_kn differ by
+exactly the reference imbalance of pair k. Every device that carries part of
+the signal or of a reference current moves that point. The bias sinks, trims,
+fold sources, fan-out diodes and boosters shift all six thresholds together,
+while a fan-out copy, a reference base or a unit moves the pairs that it
+feeds. The comparator adds its own input offset, divided by the voltage that
+one microampere builds on the comparison nodes in the integration window.
+
+The row of the specification allows 3 uA on every one of ten fixed-seed
+mismatch samples at each corner. A total sigma of 0.8 uA per threshold leaves
+room for the systematic and measurement terms.
+
+2. Offsets bench
+================
+
+benches/offsets.sp holds every comparison node of vf_core at vmid with its
+own source and ramps the differential input from -50 uA to +50 uA. Threshold
+k is the input at which both sources of pair k carry the same current. The
+ramp is a transient whose steps are far longer than any time constant of the
+core, so each point is a DC solution. The bench prints the figures below.
+
+==================  ==========================================================
+figure              meaning
+==================  ==========================================================
+t1_ua .. t6_ua      threshold minus -25, -15, -5, 5, 15 and 25 uA
+error_max_ua        largest magnitude of t1_ua .. t6_ua
+c1 .. c6            the six thresholds in uA
+==================  ==========================================================
+
+``make offsets`` runs the bench with 100 fixed-seed mismatch samples at tt and
+at ss_cold and prints the mean and sigma of each figure with
+scripts/offset_stats.py. One corner takes about a minute on two cores.
+
+3. Contributions by group
+=========================
+
+The contributions below were found by shifting the gate of one device at a
+time by its kit sigma(Vth) in a development copy of the core and reading the
+six thresholds from the offsets bench. Groups add as root sum of squares, and
+where the six thresholds differ the range is given. The comparator line is an
+estimate from the kit sigma of its input pair and the first cut's other terms.
+
+==========================  ===============================  ============  ============  ========
+group                       size                             tt (uA)       ss_cold (uA)  budget
+==========================  ===============================  ============  ============  ========
+bias sinks                  XMsnk 94/6.5, gm/Id 6.0          0.21          0.24
+trims                       XMtrm 16/4                       0.14          0.11
+sinks and trims                                              0.25          0.27          0.30
+fold sources                XMfld 400/5.5, gm/Id 6.3         0.25          0.28          0.30
+reference units and bases   units 11.96/2.6                  0.23          0.27
+master                      8 units of 12.16/2.6             0.02 to 0.09  0.02 to 0.11
+references                                                   0.23 to 0.25  0.27 to 0.29  0.30
+comparator                  XM1, XM2 19.2/0.3 (lvt)          0.32          0.32          0.30
+boosters                    XMbst 120/0.15, XMbld 96/1.5     0.12          0.12
+cascodes and bias                                            0.02 to 0.03  0.02
+boosters, cascodes, bias                                     0.12          0.12          0.15
+summing, references, bias   every group above but the        0.44 to 0.45  0.48 to 0.49
+                            comparator
+fan-out mirror              XMb0..XMb6 1.75/0.5              1.47 to 1.54  1.81 to 1.86  0.30
+fan-out cascodes            XMc0..XMc6 6/0.5 (lvt)           0.15 to 0.23  0.13 to 0.17
+core                        every group but the comparator   1.56 to 1.61  1.89 to 1.93
+==========================  ===============================  ============  ============  ========
+
+The Monte Carlo figures below come from the offsets bench with 100 fixed-seed
+samples (``make offsets``). The second line was run on a development copy of
+the core whose fan-out devices were ten times larger in area at the same W/L,
+which leaves the other groups to the kit's own mismatch model.
+
+====================================================  ============  ============
+run                                                   tt (uA)       ss_cold (uA)
+====================================================  ============  ============
+core as designed, sigma per threshold                 1.96 to 2.33  2.37 to 2.81
+core with fan-out mismatch made ten times smaller     0.49 to 0.55  0.55 to 0.62
+====================================================  ============  ============
+
+The Monte Carlo total of the core is 0.4 to 0.9 uA above the sensitivity sum,
+because the kit's mismatch of the short fan-out devices exceeds sigma(Vth)
+alone. Without the fan-out the two methods agree within 0.1 uA.
+
+4. Systematic error
+===================
+
+The fold source at L = 5.5 um loses little signal through its output
+resistance, and the array units are 1.6 % smaller than the master units
+(W = 11.96 um against 12.16 um at one length), which cancels the signal lost
+in the fan-out mirror and at the source resistance. The master and the units
+share one length, so the ratio holds at every corner. The nominal offsets
+below are schematic figures of the offsets bench and the thresholds bench
+without mismatch.
+
+============  ======================  =======================
+corner        offsets, largest (uA)   thresholds, error (uA)
+============  ======================  =======================
+tt            0.01                    0.125
+ss_cold       0.05                    0.125
+ff_hot        0.20                    not run
+============  ======================  =======================
+
+The thresholds bench resolves 0.125 uA, so both figures there are at its
+resolution.

@@ -98,6 +98,7 @@ environment in build/venv with the packages of requirements.txt).
 |---|---|
 | `make spectrum` | full-scale sine at 7/128 of the clock at the typical corner, prints the SNDR and writes build/sndr_spectrum.png |
 | `make test` | tests of the measurement code |
+| `make offsets` | 100 fixed-seed mismatch samples of the core's static threshold offsets at tt and ss_cold, prints mean and sigma per threshold |
 
 `make signoff` runs `signoff run` on every configuration in signoff/, as CI
 does (.ci/run).
@@ -119,6 +120,7 @@ figures.
 | delay | T_k - 2.5 uA and T_k + 2.5 uA on alternate cycles, input stepped 0.3 ns after the strobe | delay_ns, wrong_decisions |
 | zin | AC into each summing node with the clock high, source admittance removed | zin_max_ohm |
 | stability | Tian's probe at each booster output and at the CMFB output | phase_margin_deg |
+| offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
 
 ## 5. Run time
 
@@ -133,5 +135,6 @@ each.
 ## 6. Documents
 
 doc/design_notes.rst keeps the design failures met so far with their causes
-and fixes, and doc/design_review.rst the review of the plan with the run that
-covers each case.
+and fixes, doc/design_review.rst the review of the plan with the run that
+covers each case, and doc/matching.rst the threshold offset budget by device
+group.
