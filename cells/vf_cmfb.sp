@@ -8,7 +8,7 @@
 .subckt vf_cmfb sense trim vmid vbn vdd vss
 
 * dominant pole
-XMcc   vss   sense  vss   vss  sky130_fd_pr__nfet_01v8      W=48 L=20   ad=13.92 as=13.92 pd=96.6 ps=96.6 $ about 8 pF of gate, loop crossover near 20 MHz
+XMcc   vss   sense  vss   vss  sky130_fd_pr__nfet_01v8      W=48 L=20   ad=13.92 as=13.92 pd=96.6 ps=96.6 $ about 8 pF of gate, loop crossover near 10 MHz
 
 * input pair and tail
 XMin1  a     sense  tail  vss  sky130_fd_pr__nfet_01v8_lvt  W=20 L=0.5  ad=5.8   as=5.8   pd=40.6 ps=40.6 $ lvt and wide, since vmid-Vgs must clear the tail at 0.81 V and 125 C

@@ -11,7 +11,7 @@
 *==============================================================================
 * master, 8 units at iref = 40 uA
 *==============================================================================
-XUm1     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9   $ iref as on a 6/1.5 unit at 5 uA
+XUm1     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9   $ sized so that a 6/1.5 device on iref carries 5 uA
 XUm2     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
 XUm3     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
 XUm4     mc    iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.16  L=2.6  ad=3.5264 as=3.5264 pd=24.9   ps=24.9
@@ -66,6 +66,10 @@ XSr      vbfc  vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=20     L=1    ad=5
 *==============================================================================
 * comparison nodes
 *==============================================================================
+* Array units are 1.6 % narrower than the master units, which cancels the
+* signal lost in the fan-out mirror and at the source resistance. Both share
+* one length, so the ratio holds at every corner.
+
 * p1, 3 units and the base
 XBp1     sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
 XUp1_1   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5

@@ -12,14 +12,14 @@ XMcg   fold  gcg   in    vss  sky130_fd_pr__nfet_01v8_lvt  W=100 L=0.25  ad=14.5
 
 * Gm booster
 XMbst  g     in    vss   vss  sky130_fd_pr__nfet_01v8      W=120 L=0.15  ad=17.4  as=21.75 pd=122.3  ps=152.9  $ short, so its threshold keeps g under vdd - 0.2 V at ss_cold; 8 fingers
-XMbld  g     vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      W=96  L=1.5   ad=27.84 as=27.84 pd=192.6  ps=192.6  $ sixteen reference units, 80 uA
+XMbld  g     vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      W=96  L=1.5   ad=27.84 as=27.84 pd=192.6  ps=192.6  $ sixteen 6/1.5 devices on iref, 80 uA
 
 * bias sink and common-mode trim
-XMsnk  in    vbs   vss   vss  sky130_fd_pr__nfet_01v8      W=94  L=6.5   ad=13.63 as=20.45 pd=95.2   ps=142.8  $ gm/Id near 5 and 610 um2 for matching; 4 fingers, drains shared
+XMsnk  in    vbs   vss   vss  sky130_fd_pr__nfet_01v8      W=94  L=6.5   ad=13.63 as=20.45 pd=95.2   ps=142.8  $ gm/Id near 6 and 610 um2 for matching; 4 fingers, drains shared
 XMtrm  in    trim  vss   vss  sky130_fd_pr__nfet_01v8      W=16  L=4     ad=4.64  as=4.64  pd=32.6   ps=32.6   $ long, so its offset stays small at any trim current
 
 * fold source and folded cascode
-XMfld  fold  vbf   vdd   vdd  sky130_fd_pr__pfet_01v8      W=400 L=5.5   ad=58    as=65.25 pd=404.6  ps=455.2  $ gm/Id near 5 and 2200 um2 for matching; 16 fingers, drains shared to keep the fold node fast
+XMfld  fold  vbf   vdd   vdd  sky130_fd_pr__pfet_01v8      W=400 L=5.5   ad=58    as=65.25 pd=404.6  ps=455.2  $ gm/Id near 6 and 2200 um2 for matching; 16 fingers, drains shared to keep the fold node fast
 XMfc   out   vbfc  fold  vdd  sky130_fd_pr__pfet_01v8_lvt  W=66  L=0.5   ad=19.14 as=19.14 pd=132.6  ps=132.6  $ high gm holds the fold node, so the fold source loses little signal
 
 .ends vf_summing
