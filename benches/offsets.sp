@@ -40,7 +40,7 @@ save v(id) i(vq1p) i(vq2p) i(vq3p) i(vq4p) i(vq5p) i(vq6p) i(vq1n) i(vq2n) i(vq3
 option method=gear
 tran 0.25m 101m 0 0.25m
 
-* pair balance, more input current lowers the p-side reference surplus
+* balance of each pair
 let b1 = i(vq1p) - i(vq1n)
 let b2 = i(vq2p) - i(vq2n)
 let b3 = i(vq3p) - i(vq3n)
