@@ -9,6 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SNDR_RUN       := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
 SNDR_TITLE     := extracted core, tt, 1.8 V, 27 C
+OFFSETS        := build/signoff/offsets
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -59,6 +60,14 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/vf_core.gds doc/vf_core_layout.png
+
+# 100 fixed-seed mismatch samples of the core's static offsets a corner
+offsets: setup layout
+	@for corner in tt ss_cold; do \
+	  signoff sim signoff/valley_flash.toml offsets --corner $$corner --samples 100 -j 2 \
+	    --out $(OFFSETS)/$$corner >/dev/null || exit 1; \
+	  $(PYTHON) scripts/offset_stats.py $(OFFSETS)/$$corner/spec --corner $$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sign-off
