@@ -93,8 +93,65 @@ q_window_low and q_window_high).
 10. Threshold gain error
 ========================
 
-The nominal thresholds at tt sit 0.875 uA outside ideal at the outer pair,
+The nominal thresholds at tt sat 0.875 uA outside ideal at the outer pair,
 with the outer thresholds pushed outward. A DC sweep of the core gave 97.6 %
-of the differential input in the fan-out copies: 1.9 % is lost in the fold
-source's output resistance and 0.6 % in the fan-out mirror. This is not
-fixed yet and is carried in the thresholds row of signoff/pending.
+of the differential input in the fan-out copies: 1.9 % was lost in the fold
+source's output resistance and 0.6 % in the fan-out mirror. The fold source
+is now 400/5.5 um, and the array's reference units are drawn 1.6 % narrower
+than the master's, which scales every reference by the signal path's own
+gain. Master and units share one length (2.6 um), because units and master
+of different lengths drifted by 0.3 uA between corners. The thresholds bench
+without mismatch now reads 0.125 uA, its resolution, at tt and ss_cold
+(schematic, ``signoff sim signoff/valley_flash.toml thresholds --corner tt
+--samples 0`` and the same at ss_cold).
+
+11. Slow DC sweep of the core
+=============================
+
+A DC sweep of the input in the offsets bench needed gmin stepping at every
+point and took 5.5 minutes a run. The bench now ramps the input as a
+transient whose steps are far longer than any time constant of the core, so
+each point is still a DC solution, and a run takes 1.4 s. Its ramp first
+ended at +-34 uA, beyond which one ss_cold sample moved T1. It now spans
++-50 uA.
+
+12. Fold source at gm/Id 5
+==========================
+
+At gm/Id 5 the fold source needs a source-gate voltage of 1.52 V at
+ss_cold, which leaves its gate at 0.10 V, too low for any sink to feed it.
+The fold source is now W = 400 um, L = 5.5 um (gm/Id near 6.3 at tt) on its
+own bias line, whose diode is fed by a weak-inversion sink so that the gate
+sits at 0.21 V at ss_cold.
+
+13. Booster output above its ceiling
+====================================
+
+The booster output sat at 1.448 V at ss_cold, above vdd - 0.2 V. An lvt
+booster brought it down but cut the booster loop's margin to 44 degrees.
+A short nfet_01v8 (W = 120 um, L = 0.15 um) gives 1.391 V there with 52 to
+57 degrees.
+
+14. Common-mode amplifier tail in triode
+========================================
+
+At ss, 125 C the CMFB pair's common source sat at 0.10 V, its tail left
+saturation and the common-mode loop had no unity-gain crossing. The pair is
+now W = 20 um and the compensation device about 8 pF.
+
+15. Trim range across corners
+=============================
+
+The common-mode current returned through the vmid source resistance varies
+with vmid and with the booster threshold, so the trim needed 8 to 67 uA
+across corners. A 50 kOhm poly resistor from vmid into the sink bias diode
+makes the fixed sinks follow that current, and the trim now runs at 13 to
+44 uA of its 0 to 60 uA range at every corner and both temperatures.
+
+16. Wrong codes at ff_hot after the full-scale jump
+===================================================
+
+After the first resize, the first decision after the +-40 uA jumps was
+wrong twice at ff_hot. The junction of the 400 um fold source slowed the
+fold node. The fold source is drawn as 16 fingers with shared drains, which
+halves that junction.
