@@ -21,8 +21,8 @@ Vid     id     0      0
 Xsump   inp  dp  gp  gcgp  trimi  iref  vbpc  vbn  vdd  0  vf_summing
 Xsumn   inn  dn  gn  gcgn  trimi  iref  vbpc  vbn  vdd  0  vf_summing
 Xcmfb   sense  trimo  vmid  vbn  vdd  0  vf_cmfb
-Xfanp   dp  drvp  glp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vbn  vcn  vdd  0  vf_fanout
-Xfann   dn  drvn  gln  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbn  vcn  vdd  0  vf_fanout
+Xfanp   dp  drvp  glp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vbn  vcn  vbpc  vdd  0  vf_fanout
+Xfann   dn  drvn  gln  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbn  vcn  vbpc  vdd  0  vf_fanout
 Xref    iref  q1p  q2p  q3p  q4p  q5p  q6p  q1n  q2n  q3n  q4n  q5n  q6n  sense
 +       vbpc  vbn  vcn  vdd  0  vf_references
 

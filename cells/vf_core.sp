@@ -15,9 +15,9 @@ Xsumn  inn  dn  gn  gcgn  trimi  iref  vbpc  vbn  vdd  vss  vf_summing
 * common-mode loop
 Xcmfb  sense  trimo  vmid  vbn  vdd  vss  vf_cmfb
 
-* fan-out
-Xfanp  dp  glp  glp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vbn  vcn  vdd  vss  vf_fanout
-Xfann  dn  gln  gln  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbn  vcn  vdd  vss  vf_fanout
+* fan-out, each driver output joined to its own gate line
+Xfanp  dp  glp  glp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vbn  vcn  vbpc  vdd  vss  vf_fanout
+Xfann  dn  gln  gln  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbn  vcn  vbpc  vdd  vss  vf_fanout
 
 * references
 Xref   iref  q1p  q2p  q3p  q4p  q5p  q6p  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbpc  vbn  vcn  vdd  vss  vf_references
