@@ -1,0 +1,81 @@
+valley-flash start-up bench
+*------------------------------------------------------------------------------
+* startup.sp
+* Supply ramp from zero with the clock running
+*------------------------------------------------------------------------------
+* vdd, vmid, the reference current and the clock amplitude all rise from zero
+* over the first microsecond, with no input current. The fan-out branch
+* currents are read 2 us after the ramp, when the common-mode loop has
+* settled, and every decision of the last 40 cycles must give code 3.
+
+.include ../cells/vf_core.sp
+.include ../cells/vf_quantizer.sp
+
+.param tclk  = 3.33333n
+.param tedge = 50p
+.param tramp = 1u
+
+* supplies and references, ramped
+Vdd     vdd    0      pwl(0 0 {tramp} {vdd})
+Bmid    vmids  0      v = {vmid/vdd}*v(vdd)
+Rmid    vmids  vmid   50
+Iref    iref   0      pwl(0 0 {tramp} 40u)
+
+* Norton inputs returned to vmid, no input current
+Rsp     inp    vmids  10k
+Csp     inp    vmids  0.2p
+Rsn     inn    vmids  10k
+Csn     inn    vmids  0.2p
+
+* clock at the supply's level, behind 100 Ohm
+Vphase  phase  0      pulse(0 1 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+Bclk    clks   0      v = v(vdd)*v(phase)
+Rclk    clks   clk    100
+
+* quantizer and encoder register inputs
+Xdut    inp inn clk iref vmid t1 t2 t3 t4 t5 t6 vdd 0  vf_quantizer
+Xload1  t1  0 0 vdd vdd  y1  sky130_fd_sc_hd__inv_2
+Xload2  t2  0 0 vdd vdd  y2  sky130_fd_sc_hd__inv_2
+Xload3  t3  0 0 vdd vdd  y3  sky130_fd_sc_hd__inv_2
+Xload4  t4  0 0 vdd vdd  y4  sky130_fd_sc_hd__inv_2
+Xload5  t5  0 0 vdd vdd  y5  sky130_fd_sc_hd__inv_2
+Xload6  t6  0 0 vdd vdd  y6  sky130_fd_sc_hd__inv_2
+
+.control
+set num_threads=1
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clk) v(vdd)
++ @m.xdut.xcore.xfanp.xmb1.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xfann.xmb1.msky130_fd_pr__nfet_01v8[id]
+tran 100p 3u
+
+* settled branch currents against I_M = 47.5 uA
+meas tran branch_p avg @m.xdut.xcore.xfanp.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.8u to=3u
+meas tran branch_n avg @m.xdut.xcore.xfann.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.8u to=3u
+let error_p = abs(1e6*branch_p - 47.5)
+let error_n = abs(1e6*branch_n - 47.5)
+let branch_error_ua = error_p
+if error_n > branch_error_ua
+  let branch_error_ua = error_n
+end
+print branch_error_ua
+
+* code of each of the last 40 cycles, read 1.5 ns after the rising edge
+let code_errors = 0
+let cycle = 0
+while cycle < 40
+  let tread = 3u - (cycle + 1)*3.33333n + 1.5n - 3.33333n/2
+  meas tran c1 find v(t1) at=$&tread
+  meas tran c2 find v(t2) at=$&tread
+  meas tran c3 find v(t3) at=$&tread
+  meas tran c4 find v(t4) at=$&tread
+  meas tran c5 find v(t5) at=$&tread
+  meas tran c6 find v(t6) at=$&tread
+  let ones = (c1 gt 0.9) + (c2 gt 0.9) + (c3 gt 0.9) + (c4 gt 0.9) + (c5 gt 0.9) + (c6 gt 0.9)
+  if ones ne 3
+    let code_errors = code_errors + 1
+  end
+  let cycle = cycle + 1
+end
+print code_errors
+.endc
+.end
