@@ -6,7 +6,9 @@ valley-flash start-up bench
 * vdd, vmid, the reference current and the clock amplitude all rise from zero
 * over the first microsecond, with no input current. The fan-out branch
 * currents are read 2 us after the ramp, when the common-mode loop has
-* settled, and every decision of the last 40 cycles must give code 3.
+* settled. The input then steps to +20 uA and to -20 uA for 20 cycles each,
+* so that a dead core, whose pairs sit balanced at vmid, cannot pass for a
+* working one.
 
 .include ../cells/vf_core.sp
 .include ../cells/vf_quantizer.sp
@@ -21,7 +23,12 @@ Bmid    vmids  0      v = {vmid/vdd}*v(vdd)
 Rmid    vmids  vmid   50
 Iref    iref   0      pwl(0 0 {tramp} 40u)
 
-* Norton inputs returned to vmid, no input current
+* Norton inputs returned to vmid, +20 uA then -20 uA over the last 40 cycles
+.param tplus  = {tramp + 2u - 40*tclk - tclk/2 + 0.3n}
+.param tminus = {tramp + 2u - 20*tclk - tclk/2 + 0.3n}
+Bid     id     0      v = (time < tplus) ? 0 : (time < tminus) ? 20 : -20
+Gip     vmids  inp    id  0  0.5u
+Gin     inn    vmids  id  0  0.5u
 Rsp     inp    vmids  10k
 Csp     inp    vmids  0.2p
 Rsn     inn    vmids  10k
@@ -49,8 +56,8 @@ save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clk) v(vdd)
 tran 100p 3u
 
 * settled branch currents against I_M = 47.5 uA
-meas tran branch_p avg @m.xdut.xcore.xfanp.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.8u to=3u
-meas tran branch_n avg @m.xdut.xcore.xfann.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.8u to=3u
+meas tran branch_p avg @m.xdut.xcore.xfanp.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.7u to=2.86u
+meas tran branch_n avg @m.xdut.xcore.xfann.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.7u to=2.86u
 let error_p = abs(1e6*branch_p - 47.5)
 let error_n = abs(1e6*branch_n - 47.5)
 let branch_error_ua = error_p
@@ -59,10 +66,11 @@ if error_n > branch_error_ua
 end
 print branch_error_ua
 
-* code of each of the last 40 cycles, read 1.5 ns after the rising edge
+* code of each of the last 38 cycles, read 1.5 ns after the rising edge:
+* one at -20 uA, five at +20 uA
 let code_errors = 0
 let cycle = 0
-while cycle < 40
+while cycle < 38
   let tread = 3u - (cycle + 1)*3.33333n + 1.5n - 3.33333n/2
   meas tran c1 find v(t1) at=$&tread
   meas tran c2 find v(t2) at=$&tread
@@ -71,7 +79,11 @@ while cycle < 40
   meas tran c5 find v(t5) at=$&tread
   meas tran c6 find v(t6) at=$&tread
   let ones = (c1 gt 0.9) + (c2 gt 0.9) + (c3 gt 0.9) + (c4 gt 0.9) + (c5 gt 0.9) + (c6 gt 0.9)
-  if ones ne 3
+  let expected = 5
+  if cycle < 19
+    let expected = 1
+  end
+  if ones ne expected
     let code_errors = code_errors + 1
   end
   let cycle = cycle + 1
