@@ -155,3 +155,50 @@ After the first resize, the first decision after the +-40 uA jumps was
 wrong twice at ff_hot. The junction of the 400 um fold source slowed the
 fold node. The fold source is drawn as 16 fingers with shared drains, which
 halves that junction.
+
+17. Fan-out driver with too little gain
+=======================================
+
+The first gate-line driver had a plain output stage and a gain near 7, so
+the fan-out input moved 26 mV between -40 and +40 uA. The lead network at
+that node turned the movement into an error of 3 to 8 uA that lasted about
+17 ns after each jump. The output stage and the mirror devices behind it
+are now cascoded at equal drain voltages.
+
+18. Common-mode loop inside the fan-out loop
+============================================
+
+The common-mode loop (20 to 38 MHz) closed through the sense copy on the
+driven gate line, inside the fan-out loop, and its phase margin fell to 12
+to 35 degrees. Half of the sense copy now sits behind a low-pass filter,
+which moves the common-mode crossing to 3 to 16 MHz.
+
+19. Charge returned by the lead network
+=======================================
+
+The resistor and capacitor that give the fan-out loop its lead zero store
+the error charge of a slew and return it through the mirror input. With
+5 pF this overshot by about 5 uA. With 20 pF (a 100 um by 100 um MIM
+capacitor a side) the overshoot is about 1 uA.
+
+20. Driver reference kicked by the pair
+=======================================
+
+The slewing input pair disturbed the driver's reference voltage through its
+gate capacitance and cut a notch into the loop gain near 25 MHz at ff_hot.
+The reference now carries 1.25 pF.
+
+21. Input cascode in triode at ff, 125 C
+========================================
+
+With the driver holding the input node at the cascode's own level, the
+input cascode left saturation at ff, 125 C and the copies lost 1.9 % of
+gain. The reference is now shifted up by 5 uA through 20 kOhm.
+
+22. Reference bias at zero current after power-up
+=================================================
+
+On a supply ramp the reference bias stayed dead: vbpc is sunk by a device
+on vbn, and vbn was fed through a cascode whose gate is vbpc. vbpc rested
+near vdd and every cascode was off. The vbn source now has no cascode, so
+vbn follows iref alone and pulls vbpc down.
