@@ -16,26 +16,29 @@ import klayout.db as db
 # W is the instance's total width (W x m). In a strip row, nf splits it into
 # gates on one diffusion; in the reference grid (group ref_grid), nf counts
 # the unit sources that it is built from. Groups row.p and row.n are the two
-# halves of a mirrored row, listed in the same order.
+# halves of a mirrored row, listed in the same order. A resistor (res_po) runs
+# from its drain end at the bottom to its gate end at the top, and its source
+# is the body. A MIM capacitor (mim) has its top plate on the gate and its
+# bottom plate on the drain.
 
 DEVICES = """
 # name              type      W      L      nf  drain        gate    source      group
 
 # summing stages
 sump.Mcg            nfet_lvt  100    0.25   10  sump.fold    gcgp    inp         sum_n.p
-sump.Mbst           nfet      80     0.25   8   gp           inp     vss         sum_n.p
-sump.Msnk           nfet      36     1      4   inp          vbn     vss         sum_n.p
-sump.Mtrm           nfet      8      1      2   inp          trimi   vss         sum_n.p
+sump.Mbst           nfet      120    0.15   8   gp           inp     vss         sum_n.p
+sump.Msnk           nfet      94     6.5    4   inp          vbs     vss         sum_n.p
+sump.Mtrm           nfet      16     4      2   inp          trimi   vss         sum_n.p
 sumn.Mcg            nfet_lvt  100    0.25   10  sumn.fold    gcgn    inn         sum_n.n
-sumn.Mbst           nfet      80     0.25   8   gn           inn     vss         sum_n.n
-sumn.Msnk           nfet      36     1      4   inn          vbn     vss         sum_n.n
-sumn.Mtrm           nfet      8      1      2   inn          trimi   vss         sum_n.n
-sump.Mfld           pfet      300    1.5    12  sump.fold    iref    vdd         sum_p.p
+sumn.Mbst           nfet      120    0.15   8   gn           inn     vss         sum_n.n
+sumn.Msnk           nfet      94     6.5    4   inn          vbs     vss         sum_n.n
+sumn.Mtrm           nfet      16     4      2   inn          trimi   vss         sum_n.n
 sump.Mbld           pfet      96     1.5    4   gp           iref    vdd         sum_p.p
-sump.Mfc            pfet_lvt  66     0.5    6   dp           vbpc    sump.fold   sum_p.p
-sumn.Mfld           pfet      300    1.5    12  sumn.fold    iref    vdd         sum_p.n
+sump.Mfc            pfet_lvt  66     0.5    6   dp           vbfc    sump.fold   sum_p.p
 sumn.Mbld           pfet      96     1.5    4   gn           iref    vdd         sum_p.n
-sumn.Mfc            pfet_lvt  66     0.5    6   dn           vbpc    sumn.fold   sum_p.n
+sumn.Mfc            pfet_lvt  66     0.5    6   dn           vbfc    sumn.fold   sum_p.n
+sump.Mfld           pfet      400    5.5    16  sump.fold    vbf     vdd         sum_f.p
+sumn.Mfld           pfet      400    5.5    16  sumn.fold    vbf     vdd         sum_f.n
 
 # fan-out, input device in the middle of each half
 fanp.Mb1            nfet      1.75   0.5    1   fanp.s1      dp      vss         fan_b.p
@@ -72,25 +75,39 @@ fann.Mc5            nfet_lvt  6      0.5    1   q5n          vcn     fann.s5    
 fann.Mc6            nfet_lvt  6      0.5    1   q6n          vcn     fann.s6     fan_c.n
 
 # common-mode amplifier, its capacitor and the bias diodes it copies
-cmfb.Mcc            nfet      24     20     2   vss          sense   vss         cmfb_n
+cmfb.Mcc            nfet      48     20     4   vss          sense   vss         cmfb_n
 cmfb.Mtl            nfet      12     1      2   cmfb.tail    vbn     vss         cmfb_n
-cmfb.Min1           nfet_lvt  4      0.5    1   cmfb.a       sense   cmfb.tail   cmfb_n
-cmfb.Min2           nfet_lvt  4      0.5    1   cmfb.b       vmid    cmfb.tail   cmfb_n
-cmfb.Mtd            nfet      4      1      1   trimo        trimo   vss         cmfb_n
+cmfb.Min1           nfet_lvt  20     0.5    2   cmfb.a       sense   cmfb.tail   cmfb_n
+cmfb.Min2           nfet_lvt  20     0.5    2   cmfb.b       vmid    cmfb.tail   cmfb_n
+cmfb.Mtd            nfet      16     4      2   trimo        trimo   vss         cmfb_n
 ref.Mn              nfet      4      1      1   vbn          vbn     vss         cmfb_n
 ref.Spc             nfet      1      1      1   vbpc         vbn     vss         cmfb_n
 ref.Mc              nfet      0.42   2      1   vcn          vcn     vss         cmfb_n
 
-# common-mode loads beside the reference cascodes
+# bias sinks of vbs, vbw, vbf and vbfc
+ref.Ms              nfet      10.17  6.5    1   vbs          vbs     vss         bias_n
+ref.Mw              nfet      40     1      4   vbw          vbw     vss         bias_n
+ref.Sf              nfet      40     1      4   vbf          vbw     vss         bias_n
+ref.Sr              nfet      20     1      2   vbfc         vbw     vss         bias_n
+
+# common-mode loads and bias sources beside the reference cascodes
 cmfb.Mla            pfet_lvt  4      0.5    1   cmfb.a       cmfb.a  vdd         ref_c
 cmfb.Mlb            pfet_lvt  4      0.5    1   cmfb.b       cmfb.b  vdd         ref_c
 cmfb.Mo             pfet_lvt  4      0.5    1   trimo        cmfb.b  vdd         ref_c
 ref.Mpc             pfet_lvt  0.5    1      1   vbpc         vbpc    vdd         ref_c
+ref.Un              pfet      24     1.5    4   ref.bn1      iref    vdd         ref_c
+ref.Uc              pfet      6      1.5    1   ref.bc1      iref    vdd         ref_c
+ref.Us              pfet      24     1.5    4   ref.bs1      iref    vdd         ref_c
+ref.Uw              pfet      24     1.5    4   ref.bw1      iref    vdd         ref_c
+ref.Mf              pfet      32     5.5    4   vbf          vbf     vdd         ref_c
+ref.Mr              pfet_lvt  14     0.5    2   vbfc         vbfc    ref.rf      ref_c
 
 # reference cascodes and dummy drains
 ref.Cm              pfet_lvt  32     0.5    8   iref         vbpc    ref.mc      ref_c
 ref.Cn              pfet_lvt  16     0.5    4   vbn          vbpc    ref.bn1     ref_c
 ref.Cc              pfet_lvt  4      0.5    1   vcn          vbpc    ref.bc1     ref_c
+ref.Cs              pfet_lvt  16     0.5    4   vbs          vbpc    ref.bs1     ref_c
+ref.Cw              pfet_lvt  16     0.5    4   vbw          vbpc    ref.bw1     ref_c
 ref.Ccm             pfet_lvt  76     0.5    19  sense        vbpc    ref.scm     ref_c
 ref.Cp1             pfet_lvt  28     0.5    7   q1p          vbpc    ref.sp1     ref_c
 ref.Dp1             pfet      20     0.5    5   q1p          vdd     vdd         ref_c
@@ -115,36 +132,38 @@ ref.Dn2             pfet      4      0.5    1   q2n          vdd     vdd        
 ref.Cp6             pfet_lvt  48     0.5    12  q6p          vbpc    ref.sp6     ref_c
 ref.Cn1             pfet_lvt  48     0.5    12  q1n          vbpc    ref.sn1     ref_c
 
-# reference unit sources
-ref.Um1:8           pfet      6      1.5    1   ref.mc       iref    vdd         ref_grid
-ref.Un              pfet      24     1.5    4   ref.bn1      iref    vdd         ref_grid
-ref.Uc              pfet      6      1.5    1   ref.bc1      iref    vdd         ref_grid
-ref.Bp1             pfet      24     1.5    4   ref.sp1      iref    vdd         ref_grid
-ref.Up1_1:3         pfet      6      1.5    1   ref.sp1      iref    vdd         ref_grid
-ref.Bp2             pfet      24     1.5    4   ref.sp2      iref    vdd         ref_grid
-ref.Up2_1:4         pfet      6      1.5    1   ref.sp2      iref    vdd         ref_grid
-ref.Bp3             pfet      24     1.5    4   ref.sp3      iref    vdd         ref_grid
-ref.Up3_1:5         pfet      6      1.5    1   ref.sp3      iref    vdd         ref_grid
-ref.Bp4             pfet      24     1.5    4   ref.sp4      iref    vdd         ref_grid
-ref.Up4_1:6         pfet      6      1.5    1   ref.sp4      iref    vdd         ref_grid
-ref.Bp5             pfet      24     1.5    4   ref.sp5      iref    vdd         ref_grid
-ref.Up5_1:7         pfet      6      1.5    1   ref.sp5      iref    vdd         ref_grid
-ref.Bp6             pfet      24     1.5    4   ref.sp6      iref    vdd         ref_grid
-ref.Up6_1:8         pfet      6      1.5    1   ref.sp6      iref    vdd         ref_grid
-ref.Bn1             pfet      24     1.5    4   ref.sn1      iref    vdd         ref_grid
-ref.Un1_1:8         pfet      6      1.5    1   ref.sn1      iref    vdd         ref_grid
-ref.Bn2             pfet      24     1.5    4   ref.sn2      iref    vdd         ref_grid
-ref.Un2_1:7         pfet      6      1.5    1   ref.sn2      iref    vdd         ref_grid
-ref.Bn3             pfet      24     1.5    4   ref.sn3      iref    vdd         ref_grid
-ref.Un3_1:6         pfet      6      1.5    1   ref.sn3      iref    vdd         ref_grid
-ref.Bn4             pfet      24     1.5    4   ref.sn4      iref    vdd         ref_grid
-ref.Un4_1:5         pfet      6      1.5    1   ref.sn4      iref    vdd         ref_grid
-ref.Bn5             pfet      24     1.5    4   ref.sn5      iref    vdd         ref_grid
-ref.Un5_1:4         pfet      6      1.5    1   ref.sn5      iref    vdd         ref_grid
-ref.Bn6             pfet      24     1.5    4   ref.sn6      iref    vdd         ref_grid
-ref.Un6_1:3         pfet      6      1.5    1   ref.sn6      iref    vdd         ref_grid
-ref.Ucm_1:11        pfet      6      1.5    1   ref.scm      iref    vdd         ref_grid
-ref.Bcm             pfet      48     1.5    8   ref.scm      iref    vdd         ref_grid
+# reference unit sources, the master wider by 1.6 %
+ref.Um1:8           pfet      12.16  2.6    1   ref.mc       iref    vdd         ref_grid
+ref.Bp1             pfet      47.84  2.6    4   ref.sp1      iref    vdd         ref_grid
+ref.Up1_1:3         pfet      11.96  2.6    1   ref.sp1      iref    vdd         ref_grid
+ref.Bp2             pfet      47.84  2.6    4   ref.sp2      iref    vdd         ref_grid
+ref.Up2_1:4         pfet      11.96  2.6    1   ref.sp2      iref    vdd         ref_grid
+ref.Bp3             pfet      47.84  2.6    4   ref.sp3      iref    vdd         ref_grid
+ref.Up3_1:5         pfet      11.96  2.6    1   ref.sp3      iref    vdd         ref_grid
+ref.Bp4             pfet      47.84  2.6    4   ref.sp4      iref    vdd         ref_grid
+ref.Up4_1:6         pfet      11.96  2.6    1   ref.sp4      iref    vdd         ref_grid
+ref.Bp5             pfet      47.84  2.6    4   ref.sp5      iref    vdd         ref_grid
+ref.Up5_1:7         pfet      11.96  2.6    1   ref.sp5      iref    vdd         ref_grid
+ref.Bp6             pfet      47.84  2.6    4   ref.sp6      iref    vdd         ref_grid
+ref.Up6_1:8         pfet      11.96  2.6    1   ref.sp6      iref    vdd         ref_grid
+ref.Bn1             pfet      47.84  2.6    4   ref.sn1      iref    vdd         ref_grid
+ref.Un1_1:8         pfet      11.96  2.6    1   ref.sn1      iref    vdd         ref_grid
+ref.Bn2             pfet      47.84  2.6    4   ref.sn2      iref    vdd         ref_grid
+ref.Un2_1:7         pfet      11.96  2.6    1   ref.sn2      iref    vdd         ref_grid
+ref.Bn3             pfet      47.84  2.6    4   ref.sn3      iref    vdd         ref_grid
+ref.Un3_1:6         pfet      11.96  2.6    1   ref.sn3      iref    vdd         ref_grid
+ref.Bn4             pfet      47.84  2.6    4   ref.sn4      iref    vdd         ref_grid
+ref.Un4_1:5         pfet      11.96  2.6    1   ref.sn4      iref    vdd         ref_grid
+ref.Bn5             pfet      47.84  2.6    4   ref.sn5      iref    vdd         ref_grid
+ref.Un5_1:4         pfet      11.96  2.6    1   ref.sn5      iref    vdd         ref_grid
+ref.Bn6             pfet      47.84  2.6    4   ref.sn6      iref    vdd         ref_grid
+ref.Un6_1:3         pfet      11.96  2.6    1   ref.sn6      iref    vdd         ref_grid
+ref.Ucm_1:11        pfet      11.96  2.6    1   ref.scm      iref    vdd         ref_grid
+ref.Bcm             pfet      95.68  2.6    8   ref.scm      iref    vdd         ref_grid
+
+# poly resistors of the vbs and vbfc generators
+ref.Rs              res_po    0.35   50     1   vmid         vbs     vss         passive
+ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss         passive
 """
 
 # ==============================================================================
@@ -153,23 +172,28 @@ ref.Bcm             pfet      48     1.5    8   ref.scm      iref    vdd        
 # Rows from the bottom up, each centred on the axis. A mirrored row puts its
 # .p half left of the axis and its .n half, reversed, to the right. Fan-out
 # halves get a dummy at both ends. The CMFB sits between the fan-out and the
-# references, its loads in the reference cascode rows.
+# references, its loads in the reference cascode rows. The fold sources take
+# the bottom row, so that only the fold nodes and vbf run past the summing
+# nodes.
 
 ROWS = [
-    # name      style     dummies
-    ("sum_n",   "mirror", False),
-    ("sum_p",   "mirror", False),
-    ("fan_b",   "mirror", True),
-    ("fan_c",   "mirror", True),
-    ("cmfb_n",  "pack",   False),
-    ("ref_c",   "pack",   False),
-    ("ref_grid", "grid",  False),
+    # name      style      dummies
+    ("sum_f",    "mirror",  False),
+    ("sum_n",    "mirror",  False),
+    ("sum_p",    "mirror",  False),
+    ("fan_b",    "mirror",  True),
+    ("fan_c",    "mirror",  True),
+    ("cmfb_n",   "pack",    False),
+    ("bias_n",   "pack",    False),
+    ("ref_c",    "pack",    False),
+    ("ref_grid", "grid",    False),
+    ("passive",  "passive", False),
 ]
 
 PORTS = ("inp inn iref vmid q1p q2p q3p q4p q5p q6p q1n q2n q3n q4n q5n q6n "
          "gp gcgp gn gcgn trimo trimi vdd vss").split()
 
-ROW_WIDTH_MAX = 90.0    # a packed row wraps beyond this
+ROW_WIDTH_MAX = 200.0   # a packed row wraps beyond this
 TAP_PITCH     = 20.0    # longest diffusion run between taps; latch-up needs 15 um to a tap
 GRID_ROWS     = 5       # unit rows of the reference grid, ring excluded
 POWER_NETS    = ("vdd", "vss")
@@ -182,7 +206,8 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "met3_label": (70, 5), "met3_pin": (70, 16), "nsdm": (93, 44),
-    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "polyres": (66, 13),
+    "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 
 SD       = 0.36    # source or drain stripe between gates
@@ -203,6 +228,15 @@ M1_W     = 0.26
 VIA1     = 0.15
 VIA2     = 0.20
 BAND_GAP = 0.80    # track band to diffusion
+
+RES_W     = 0.35   # high-po body, the 0p35 model
+RES_HEAD  = 2.30   # poly beyond the body at each end, holding the 2.0 um contact slot
+RES_PITCH = 2.20   # keeps each resistor's own 1.27 um implant box 0.84 um from the next
+MIM_EDGE  = 1.00   # capm to the element's edge
+MIM_PIECE = 38.0   # capm wider than 40 um both ways fails the kit's KLayout deck
+MIM_CLEAR = 1.34   # unrelated met3 to capm
+VIA3      = 0.20
+VIA3_P    = 1.00
 
 
 # ==============================================================================
@@ -243,6 +277,17 @@ def strips(device, reverse=False):
     return out[::-1] if reverse else out
 
 
+def passive(device):
+    element = dict(kind=device["kind"], w=device["w"], l=device["l"], columns=[device["d"]],
+                   gate=device["g"])
+    if device["kind"] == "mim":
+        pieces = math.ceil(device["w"] / MIM_PIECE) if min(device["w"], device["l"]) > 40 else 1
+        element.update(pieces=pieces, height=device["l"])
+    else:
+        element.update(height=device["l"] + 2 * RES_HEAD)
+    return element
+
+
 def dummy(like, body):
     return dict(kind=like["kind"], w=like["w"], l=like["l"], columns=[body, body],
                 gate=body)
@@ -270,6 +315,10 @@ def with_taps(elements, body):
 def element_width(element):
     if element["kind"] == "tap":
         return TAP_W
+    if element["kind"] == "res_po":
+        return RES_PITCH - GAP
+    if element["kind"] == "mim":
+        return element["w"] + (element["pieces"] - 1) * MIM_EDGE + 2 * MIM_EDGE
     fingers = len(element["columns"]) - 1
     return len(element["columns"]) * SD + fingers * element["l"]
 
@@ -309,59 +358,94 @@ def place_pack(devices, name):
     return [with_taps(row, body_of(row[0]["kind"])) for row in rows]
 
 
+def place_passive(devices, name):
+    """Resistors and MIM capacitors in table order, with no diffusion and so no taps."""
+    elements = [passive(device) for device in devices if device["group"] == name]
+    return [elements] if elements else []
+
+
 def place_grid(devices, name):
     """Common-centroid unit grid with a dummy ring.
 
     Units of one node sit in point-symmetric pairs about the grid centre. A
     node with an odd count puts its last unit opposite that of its partner
-    node, and those singles take the most central places. Adjacent units
-    share their source, so every pair of columns is one diffusion."""
+    node, and those singles take the most central places. With an odd total
+    the unit left over takes the centre, beside a dummy. Adjacent units share
+    their source, so every pair of columns is one diffusion, and a node whose
+    units have a width of their own fills whole pairs next to the centre."""
     units = []
     for device in devices:
         if device["group"] == name:
-            units += [device] * device["nf"]
+            units += [dict(device, w=device["w"] / device["nf"])] * device["nf"]
     unit = units[0]
-    unit_w = unit["w"] / unit["nf"]
+    width = {}
     for device in units:
-        if (device["w"] / device["nf"], device["l"], device["g"], device["s"], device["kind"]) != \
-                (unit_w, unit["l"], unit["g"], unit["s"], unit["kind"]):
+        if (device["l"], device["g"], device["s"], device["kind"]) != \
+                (unit["l"], unit["g"], unit["s"], unit["kind"]) \
+                or width.setdefault(device["d"], device["w"]) != device["w"]:
             raise SystemExit(f"{device['name']} is no unit of {name}")
-    if len(units) % 2:
-        raise SystemExit(f"{name}: units share sources in pairs, so their count must be even")
+    count = {}
+    for device in units:
+        count[device["d"]] = count.get(device["d"], 0) + 1
+    widths = [device["w"] for device in units]
+    common = max(set(widths), key=widths.count)
+    wide = sorted(net for net in count if width[net] != common)
+    if any(count[net] % 4 for net in wide):
+        raise SystemExit(f"{name}: units of their own width fill twin pairs, so they come in fours")
+    lone = len(units) % 2
     rows = GRID_ROWS
     pairs = 1
-    while 2 * rows * pairs < len(units) or (2 * rows * pairs - len(units)) % 4:
+    while 2 * rows * pairs < len(units) + lone or (2 * rows * pairs - len(units) - lone) % 4 \
+            or lone and pairs % 2 == 0:
         pairs += 1
     columns = 2 * pairs
     centre = ((rows - 1) / 2, (columns - 1) / 2)
+    middle = ((rows - 1) // 2, (pairs - 1) // 2) if lone else None
 
     def mirror(cell):
         return (rows - 1 - cell[0], columns - 1 - cell[1])
 
+    def twin(slot):
+        return (rows - 1 - slot[0], pairs - 1 - slot[1])
+
     def distance(cell):
         return math.hypot(cell[0] - centre[0], (cell[1] - centre[1]) * 0.2)
 
-    slots = sorted({min((r, p), (rows - 1 - r, pairs - 1 - p))
-                    for r in range(rows) for p in range(pairs)},
-                   key=lambda slot: -math.hypot(slot[0] - centre[0], slot[1] - (pairs - 1) / 2))
+    def slot_distance(slot):
+        return math.hypot(slot[0] - centre[0], slot[1] - (pairs - 1) / 2)
+
+    slots = sorted({min(slot, twin(slot)) for slot in
+                    ((r, p) for r in range(rows) for p in range(pairs))} - {middle},
+                   key=lambda slot: -slot_distance(slot))
     spare = set()
-    while len(spare) < 2 * rows * pairs - len(units):
+    while len(spare) < 2 * rows * pairs - len(units) - lone:
         r, p = slots.pop(0)
         spare |= {(r, 2 * p), (r, 2 * p + 1), mirror((r, 2 * p)), mirror((r, 2 * p + 1))}
-    cells = [(r, c) for r in range(rows) for c in range(columns) if (r, c) not in spare]
-    twins = sorted({min(cell, mirror(cell)) for cell in cells}, key=distance)
 
-    count = {}
-    for device in units:
-        count[device["d"]] = count.get(device["d"], 0) + 1
     odd = sorted((net for net in count if count[net] % 2), key=lambda net: (count[net], net))
     partners = []
-    while odd:
+    while len(odd) > 1:
         net = odd.pop(0)
         match = next((other for other in odd if count[other] == count[net]), odd[0])
         odd.remove(match)
         partners.append((net, match))
     grid = {}
+    if lone:
+        grid[(middle[0], 2 * middle[1])] = odd[0]
+        count[odd[0]] -= 1
+
+    # own-width nodes on whole pairs
+    free = sorted((slot for slot in slots if slot != twin(slot)), key=slot_distance)
+    for net in wide:
+        while count[net]:
+            r, p = free.pop(0)
+            for cell in ((r, 2 * p), (r, 2 * p + 1)):
+                grid[cell] = grid[mirror(cell)] = net
+            count[net] -= 4
+
+    cells = [(r, c) for r in range(rows) for c in range(columns)
+             if (r, c) not in spare and (r, c) not in grid and (r, c // 2) != middle]
+    twins = sorted({min(cell, mirror(cell)) for cell in cells}, key=distance)
     for first, second in partners:
         cell = twins.pop(0)
         grid[cell], grid[mirror(cell)] = first, second
@@ -374,16 +458,22 @@ def place_grid(devices, name):
         grid[cell] = grid[mirror(cell)] = net
         count[net] -= 2
 
-    cell_strip = dict(kind=unit["kind"], w=unit_w, l=unit["l"], gate=unit["g"])
-    ring = dict(cell_strip, columns=[unit["s"]] * 3, gate=unit["s"])
+    cell_strip = dict(kind=unit["kind"], l=unit["l"], gate=unit["g"])
+    ring = dict(cell_strip, w=common, columns=[unit["s"]] * 3, gate=unit["s"])
     out = [[ring] * (pairs + 2)]
     for r in range(rows):
         row = [ring]
         for p in range(pairs):
+            left, right = grid.get((r, 2 * p)), grid.get((r, 2 * p + 1))
             if (r, 2 * p) in spare:
                 row.append(ring)
+            elif (r, p) == middle:
+                row.append(dict(cell_strip, w=width[left], columns=[left, unit["s"]]))
+                row.append(dict(cell_strip, w=common, columns=[unit["s"]] * 2, gate=unit["s"]))
             else:
-                row.append(dict(cell_strip, columns=[grid[(r, 2 * p)], unit["s"], grid[(r, 2 * p + 1)]]))
+                if width[left] != width[right]:
+                    raise SystemExit(f"{name}: {left} and {right} share a diffusion")
+                row.append(dict(cell_strip, w=width[left], columns=[left, unit["s"], right]))
         out.append(row + [ring])
     out.append([ring] * (pairs + 2))
     return [with_taps(row, body_of(unit["kind"])) for row in out]
@@ -399,6 +489,7 @@ class Drawing:
         self.top = self.layout.create_cell("vf_core")
         self.regions = {name: db.Region() for name in LAYERS}
         self.tracks = {}          # (net, y) -> [x points]
+        self.keepouts = []        # (x, width, y0, y1) that no strap may take
 
     def box(self, layer, x0, y0, x1, y1):
         grid = 0.005
@@ -428,16 +519,23 @@ class Drawing:
         self.tracks.setdefault((net, y), []).append(x)
 
     def draw_row(self, elements, y):
+        if not elements:
+            return y
         kinds = {element["kind"][:4] for element in elements if element["kind"] != "tap"}
-        if len(kinds) != 1:
+        passive = kinds <= {"res_", "mim"}
+        if len(kinds) != 1 and not passive:
             raise SystemExit(f"a row holds one polarity, not {sorted(kinds)}")
         below = sorted({net for element in elements
                         for net in (element.get("columns") or [element.get("net")])})
         above = sorted({element["gate"] for element in elements if element["kind"] != "tap"})
-        height = max(element["w"] for element in elements if element["kind"] != "tap")
+        height = max(element.get("height", element["w"]) for element in elements
+                     if element["kind"] != "tap")
         track_below = {net: y + 0.5 + TRACK_P * index for index, net in enumerate(below)}
         y_diff = y + 0.5 + TRACK_P * len(below) + BAND_GAP
         y_gate = y_diff + height + BAR_GAP + BAR_H + BAND_GAP
+        if passive:
+            # room for the top plate's met3 landing, clear of capm
+            y_gate += 0.5
         track_above = {net: y_gate + TRACK_P * index for index, net in enumerate(above)}
         top = y_gate + TRACK_P * len(above) + 0.3
 
@@ -446,7 +544,11 @@ class Drawing:
         for element in elements:
             width = element_width(element)
             implant = x - GAP / 2, y_diff - 0.3, x + width + GAP / 2, y_diff + height + 0.3
-            if element["kind"] == "tap":
+            if element["kind"] == "res_po":
+                self.draw_resistor(element, x, y_diff, track_below, track_above)
+            elif element["kind"] == "mim":
+                self.draw_mim(element, x, y_diff, track_below, track_above)
+            elif element["kind"] == "tap":
                 self.box("tap", x, y_diff, x + TAP_W, y_diff + height)
                 self.box("nsdm" if pmos else "psdm", *implant)
                 self.contact_column(x + TAP_W / 2, y_diff + 0.12, y_diff + height - 0.12,
@@ -460,6 +562,64 @@ class Drawing:
             self.box("nwell", x_left - 0.5, y_diff - 0.5, x_left + row_width(elements) + 0.5,
                      y_diff + height + 0.5)
         return top
+
+    def draw_resistor(self, element, x, y, track_below, track_above):
+        """High-po body between two poly heads, each with its 0.19 x 2.0 um slot.
+
+        Magic takes the body as poly under 66/13 and adds back the 0.08 um
+        that it gives each contact, so the length is that of the 66/13 box."""
+        xc = x + element_width(element) / 2
+        top = y + element["height"]
+        self.box("poly", xc - RES_W / 2, y, xc + RES_W / 2, top)
+        self.box("polyres", xc - RES_W / 2, y + RES_HEAD, xc + RES_W / 2, top - RES_HEAD)
+        for layer in ("rpm", "psdm", "npc"):
+            self.box(layer, xc - 0.635, y - 0.2, xc + 0.635, top + 0.2)
+        ends = ((y + 0.15, element["columns"][0], track_below), (top - 2.15, element["gate"], track_above))
+        for low, net, tracks in ends:
+            self.box("licon", xc - 0.095, low, xc + 0.095, low + 2.0)
+            self.box("li", xc - RES_W / 2, low - 0.08, xc + RES_W / 2, low + 2.08)
+            first, last = self.array("mcon", xc, low, low + 2.0, CONTACT, MCON_SP)
+            track_y = tracks[net]
+            self.box("met1", xc - M1_W / 2, min(first - 0.06, track_y - 0.16),
+                     xc + M1_W / 2, max(last + 0.06, track_y + 0.16))
+            self.via1(xc, track_y, net)
+
+    def draw_mim(self, element, x, y, track_below, track_above):
+        """Capm pieces on one met3 plate, with the met4 top plate over via3.
+
+        The bottom plate drops in met3 to a via2 on its track below, and the
+        top plate reaches its track above through a met3 landing that stands
+        MIM_CLEAR off the capm. Straps keep out of the whole footprint."""
+        pieces, height = element["pieces"], element["height"]
+        piece = element["w"] / pieces
+        left = x + MIM_EDGE
+        right = left + element["w"] + (pieces - 1) * MIM_EDGE
+        for index in range(pieces):
+            x0 = left + index * (piece + MIM_EDGE)
+            self.box("capm", x0, y, x0 + piece, y + height)
+            across = max(1, int((piece - 0.6 - VIA3) // VIA3_P) + 1)
+            along = max(1, int((height - 0.6 - VIA3) // VIA3_P) + 1)
+            for i in range(across):
+                for j in range(along):
+                    vx = x0 + piece / 2 + (i - (across - 1) / 2) * VIA3_P
+                    vy = y + height / 2 + (j - (along - 1) / 2) * VIA3_P
+                    self.box("via3", vx - VIA3 / 2, vy - VIA3 / 2, vx + VIA3 / 2, vy + VIA3 / 2)
+        self.box("met3", left - 0.14, y - 0.14, right + 0.14, y + height + 0.14)
+        self.box("met4", left, y, right, y + height)
+
+        bottom, top = element["columns"][0], element["gate"]
+        low, high = track_below[bottom], track_above[top]
+        xb, xt = left + 0.5, right - 0.5
+        self.box("met3", xb - 0.3, low - 0.25, xb + 0.3, y)
+        self.box("via2", xb - VIA2 / 2, low - VIA2 / 2, xb + VIA2 / 2, low + VIA2 / 2)
+        self.tracks.setdefault((bottom, low), []).append(xb)
+        self.box("met4", xt - 0.3, y + height - 0.3, xt + 0.3, high + 0.25)
+        self.box("via3", xt - VIA3 / 2, high - VIA3 / 2, xt + VIA3 / 2, high + VIA3 / 2)
+        self.box("met3", xt - 0.25, high - 0.25, xt + 0.25, high + 0.25)
+        self.box("via2", xt - VIA2 / 2, high - VIA2 / 2, xt + VIA2 / 2, high + VIA2 / 2)
+        self.tracks.setdefault((top, high), []).append(xt)
+        plate = right - left + 0.28
+        self.keepouts.append(((left + right) / 2, plate + 1.8, low - 0.3 - MIM_CLEAR, high + 0.3))
 
     def draw_strip(self, element, x, y, track_below, track_above):
         w, l = element["w"], element["l"]
@@ -501,7 +661,7 @@ class Drawing:
         for (net, y), xs in self.tracks.items():
             per_net.setdefault(net, []).append((y, xs))
         order = sorted(per_net, key=lambda net: (net not in POWER_NETS, -len(per_net[net]), net))
-        columns, taken = {}, []
+        columns, taken = {}, list(self.keepouts)
         for net in order:
             if len(per_net[net]) < 2 and net not in PORTS:
                 continue
@@ -559,6 +719,8 @@ def main():
             rows = place_mirror(devices, name, dummies)
         elif style == "grid":
             rows = place_grid(devices, name)
+        elif style == "passive":
+            rows = place_passive(devices, name)
         else:
             rows = place_pack(devices, name)
         for elements in rows:
