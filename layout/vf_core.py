@@ -24,19 +24,19 @@ import klayout.db as db
 DEVICES = """
 # name              type      W      L      nf  drain        gate    source      group
 
-# summing stages
-sump.Mcg            nfet_lvt  100    0.25   10  sump.fold    gcgp    inp         sum_n.p
-sump.Mbst           nfet      120    0.15   8   gp           inp     vss         sum_n.p
+# summing stages, booster and its load next to the axis to keep gp and gn short
 sump.Msnk           nfet      94     6.5    4   inp          vbs     vss         sum_n.p
 sump.Mtrm           nfet      16     4      2   inp          trimi   vss         sum_n.p
-sumn.Mcg            nfet_lvt  100    0.25   10  sumn.fold    gcgn    inn         sum_n.n
-sumn.Mbst           nfet      120    0.15   8   gn           inn     vss         sum_n.n
+sump.Mcg            nfet_lvt  100    0.25   10  sump.fold    gcgp    inp         sum_n.p
+sump.Mbst           nfet      120    0.15   8   gp           inp     vss         sum_n.p
 sumn.Msnk           nfet      94     6.5    4   inn          vbs     vss         sum_n.n
 sumn.Mtrm           nfet      16     4      2   inn          trimi   vss         sum_n.n
-sump.Mbld           pfet      96     1.5    4   gp           iref    vdd         sum_p.p
+sumn.Mcg            nfet_lvt  100    0.25   10  sumn.fold    gcgn    inn         sum_n.n
+sumn.Mbst           nfet      120    0.15   8   gn           inn     vss         sum_n.n
 sump.Mfc            pfet_lvt  66     0.5    6   dp           vbfc    sump.fold   sum_p.p
-sumn.Mbld           pfet      96     1.5    4   gn           iref    vdd         sum_p.n
+sump.Mbld           pfet      96     1.5    4   gp           iref    vdd         sum_p.p
 sumn.Mfc            pfet_lvt  66     0.5    6   dn           vbfc    sumn.fold   sum_p.n
+sumn.Mbld           pfet      96     1.5    4   gn           iref    vdd         sum_p.n
 sump.Mfld           pfet      400    5.5    16  sump.fold    vbf     vdd         sum_f.p
 sumn.Mfld           pfet      400    5.5    16  sumn.fold    vbf     vdd         sum_f.n
 
@@ -102,35 +102,37 @@ ref.Uw              pfet      24     1.5    4   ref.bw1      iref    vdd        
 ref.Mf              pfet      32     5.5    4   vbf          vbf     vdd         ref_c
 ref.Mr              pfet_lvt  14     0.5    2   vbfc         vbfc    ref.rf      ref_c
 
-# reference cascodes and dummy drains
+# bias and sense cascodes
 ref.Cm              pfet_lvt  32     0.5    8   iref         vbpc    ref.mc      ref_c
 ref.Cn              pfet_lvt  16     0.5    4   vbn          vbpc    ref.bn1     ref_c
 ref.Cc              pfet_lvt  4      0.5    1   vcn          vbpc    ref.bc1     ref_c
 ref.Cs              pfet_lvt  16     0.5    4   vbs          vbpc    ref.bs1     ref_c
 ref.Cw              pfet_lvt  16     0.5    4   vbw          vbpc    ref.bw1     ref_c
 ref.Ccm             pfet_lvt  76     0.5    19  sense        vbpc    ref.scm     ref_c
-ref.Cp1             pfet_lvt  28     0.5    7   q1p          vbpc    ref.sp1     ref_c
-ref.Dp1             pfet      20     0.5    5   q1p          vdd     vdd         ref_c
-ref.Cn6             pfet_lvt  28     0.5    7   q6n          vbpc    ref.sn6     ref_c
-ref.Dn6             pfet      20     0.5    5   q6n          vdd     vdd         ref_c
-ref.Cp2             pfet_lvt  32     0.5    8   q2p          vbpc    ref.sp2     ref_c
-ref.Dp2             pfet      16     0.5    4   q2p          vdd     vdd         ref_c
-ref.Cn5             pfet_lvt  32     0.5    8   q5n          vbpc    ref.sn5     ref_c
-ref.Dn5             pfet      16     0.5    4   q5n          vdd     vdd         ref_c
-ref.Cp3             pfet_lvt  36     0.5    9   q3p          vbpc    ref.sp3     ref_c
-ref.Dp3             pfet      12     0.5    3   q3p          vdd     vdd         ref_c
-ref.Cn4             pfet_lvt  36     0.5    9   q4n          vbpc    ref.sn4     ref_c
-ref.Dn4             pfet      12     0.5    3   q4n          vdd     vdd         ref_c
-ref.Cp4             pfet_lvt  40     0.5    10  q4p          vbpc    ref.sp4     ref_c
-ref.Dp4             pfet      8      0.5    2   q4p          vdd     vdd         ref_c
-ref.Cn3             pfet_lvt  40     0.5    10  q3n          vbpc    ref.sn3     ref_c
-ref.Dn3             pfet      8      0.5    2   q3n          vdd     vdd         ref_c
-ref.Cp5             pfet_lvt  44     0.5    11  q5p          vbpc    ref.sp5     ref_c
-ref.Dp5             pfet      4      0.5    1   q5p          vdd     vdd         ref_c
-ref.Cn2             pfet_lvt  44     0.5    11  q2n          vbpc    ref.sn2     ref_c
-ref.Dn2             pfet      4      0.5    1   q2n          vdd     vdd         ref_c
-ref.Cp6             pfet_lvt  48     0.5    12  q6p          vbpc    ref.sp6     ref_c
-ref.Cn1             pfet_lvt  48     0.5    12  q1n          vbpc    ref.sn1     ref_c
+
+# comparison cascodes and dummy drains, mirrored like the fan-out
+ref.Cp1             pfet_lvt  28     0.5    7   q1p          vbpc    ref.sp1     ref_q.p
+ref.Dp1             pfet      20     0.5    5   q1p          vdd     vdd         ref_q.p
+ref.Cp2             pfet_lvt  32     0.5    8   q2p          vbpc    ref.sp2     ref_q.p
+ref.Dp2             pfet      16     0.5    4   q2p          vdd     vdd         ref_q.p
+ref.Cp3             pfet_lvt  36     0.5    9   q3p          vbpc    ref.sp3     ref_q.p
+ref.Dp3             pfet      12     0.5    3   q3p          vdd     vdd         ref_q.p
+ref.Cp4             pfet_lvt  40     0.5    10  q4p          vbpc    ref.sp4     ref_q.p
+ref.Dp4             pfet      8      0.5    2   q4p          vdd     vdd         ref_q.p
+ref.Cp5             pfet_lvt  44     0.5    11  q5p          vbpc    ref.sp5     ref_q.p
+ref.Dp5             pfet      4      0.5    1   q5p          vdd     vdd         ref_q.p
+ref.Cp6             pfet_lvt  48     0.5    12  q6p          vbpc    ref.sp6     ref_q.p
+ref.Cn1             pfet_lvt  48     0.5    12  q1n          vbpc    ref.sn1     ref_q.n
+ref.Cn2             pfet_lvt  44     0.5    11  q2n          vbpc    ref.sn2     ref_q.n
+ref.Dn2             pfet      4      0.5    1   q2n          vdd     vdd         ref_q.n
+ref.Cn3             pfet_lvt  40     0.5    10  q3n          vbpc    ref.sn3     ref_q.n
+ref.Dn3             pfet      8      0.5    2   q3n          vdd     vdd         ref_q.n
+ref.Cn4             pfet_lvt  36     0.5    9   q4n          vbpc    ref.sn4     ref_q.n
+ref.Dn4             pfet      12     0.5    3   q4n          vdd     vdd         ref_q.n
+ref.Cn5             pfet_lvt  32     0.5    8   q5n          vbpc    ref.sn5     ref_q.n
+ref.Dn5             pfet      16     0.5    4   q5n          vdd     vdd         ref_q.n
+ref.Cn6             pfet_lvt  28     0.5    7   q6n          vbpc    ref.sn6     ref_q.n
+ref.Dn6             pfet      20     0.5    5   q6n          vdd     vdd         ref_q.n
 
 # reference unit sources, the master wider by 1.6 %
 ref.Um1:8           pfet      12.16  2.6    1   ref.mc       iref    vdd         ref_grid
@@ -174,7 +176,9 @@ ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss        
 # halves get a dummy at both ends. The CMFB sits between the fan-out and the
 # references, its loads in the reference cascode rows. The fold sources take
 # the bottom row, so that only the fold nodes and vbf run past the summing
-# nodes.
+# nodes. The comparison cascodes sit right above the fan-out and under the
+# unit grid, mirrored as the fan-out is, so that the two nodes of each pair
+# see the same wiring.
 
 ROWS = [
     # name      style      dummies
@@ -183,10 +187,11 @@ ROWS = [
     ("sum_p",    "mirror",  False),
     ("fan_b",    "mirror",  True),
     ("fan_c",    "mirror",  True),
+    ("ref_q",    "mirror",  False),
+    ("ref_grid", "grid",    False),
+    ("ref_c",    "pack",    False),
     ("cmfb_n",   "pack",    False),
     ("bias_n",   "pack",    False),
-    ("ref_c",    "pack",    False),
-    ("ref_grid", "grid",    False),
     ("passive",  "passive", False),
 ]
 
