@@ -19,7 +19,8 @@ import klayout.db as db
 # halves of a mirrored row, listed in the same order. A resistor (res_po) runs
 # from its drain end at the bottom to its gate end at the top, and its source
 # is the body. A MIM capacitor (mim) has its top plate on the gate and its
-# bottom plate on the drain.
+# bottom plate on the drain. A tenth column gives a body other than the rail,
+# and such a device takes a row, and so a well, of its own.
 
 DEVICES = """
 # name              type      W      L      nf  drain        gate    source      group
@@ -253,7 +254,8 @@ def read_devices():
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        name, kind, width, length, fingers, drain, gate, source, group = fields
+        name, kind, width, length, fingers, drain, gate, source, group = fields[:9]
+        body = fields[9] if len(fields) > 9 else body_of(kind)
         copies = [name]
         if ":" in name:
             stem, last = name.split(":")
@@ -261,7 +263,7 @@ def read_devices():
             copies = [f"{base}{index}" for index in range(int(stem[len(base):]), int(last) + 1)]
         for copy in copies:
             devices.append(dict(name=copy, kind=kind, w=float(width), l=float(length),
-                                nf=int(fingers), d=drain, g=gate, s=source, group=group))
+                                nf=int(fingers), d=drain, g=gate, s=source, b=body, group=group))
     return devices
 
 
@@ -278,7 +280,8 @@ def strips(device, reverse=False):
         count = min(most, nf - first)
         columns = [device["s"] if index % 2 == 0 else device["d"] for index in range(count + 1)]
         out.append(dict(kind=device["kind"], w=round(device["w"] / nf, 3), l=length,
-                        columns=columns[::-1] if reverse else columns, gate=device["g"]))
+                        columns=columns[::-1] if reverse else columns, gate=device["g"],
+                        body=device["b"]))
     return out[::-1] if reverse else out
 
 
@@ -341,7 +344,7 @@ def place_mirror(devices, name, dummies):
     right = [part for device in devices if device["group"] == name + ".n"
              for part in strips(device, reverse=True)]
     right.reverse()
-    body = body_of(left[0]["kind"])
+    body = left[0]["body"]
     if dummies:
         left = [dummy(left[0], body)] + left + [dummy(left[-1], body)]
         right = [dummy(right[0], body)] + right + [dummy(right[-1], body)]
@@ -360,12 +363,20 @@ def place_pack(devices, name):
             current = []
         current += parts
     rows.append(current)
-    return [with_taps(row, body_of(row[0]["kind"])) for row in rows]
+    if len({part["body"] for row in rows for part in row}) > 1:
+        raise SystemExit(f"{name}: a row shares one well, so its devices share one body")
+    return [with_taps(row, row[0]["body"]) for row in rows]
 
 
 def place_passive(devices, name):
-    """Resistors and MIM capacitors in table order, with no diffusion and so no taps."""
-    elements = [passive(device) for device in devices if device["group"] == name]
+    """Resistors and MIM capacitors, with no diffusion and so no taps.
+
+    Groups name.p and name.n are mirrored as in a mirrored row, and group
+    name follows in the middle, in table order."""
+    left = [passive(device) for device in devices if device["group"] == name + ".p"]
+    middle = [passive(device) for device in devices if device["group"] == name]
+    right = [passive(device) for device in devices if device["group"] == name + ".n"][::-1]
+    elements = left + middle + right
     return [elements] if elements else []
 
 
