@@ -538,8 +538,8 @@ class Drawing:
         if not elements:
             return y
         kinds = {element["kind"][:4] for element in elements if element["kind"] != "tap"}
-        passive = kinds <= {"res_", "mim"}
-        if len(kinds) != 1 and not passive:
+        bare = kinds <= {"res_", "mim"}
+        if len(kinds) != 1 and not bare:
             raise SystemExit(f"a row holds one polarity, not {sorted(kinds)}")
         below = sorted({net for element in elements
                         for net in (element.get("columns") or [element.get("net")])})
@@ -549,7 +549,7 @@ class Drawing:
         track_below = {net: y + 0.5 + TRACK_P * index for index, net in enumerate(below)}
         y_diff = y + 0.5 + TRACK_P * len(below) + BAND_GAP
         y_gate = y_diff + height + BAR_GAP + BAR_H + BAND_GAP
-        if passive:
+        if bare:
             # room for the top plate's met3 landing, clear of capm
             y_gate += 0.5
         track_above = {net: y_gate + TRACK_P * index for index, net in enumerate(above)}
