@@ -25,8 +25,9 @@ XCm      iref  vbpc  mc    vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 * bias generation
 *==============================================================================
 * vbn, 20 uA
-XUn      bn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
-XCn      vbn   vbpc  bn1   vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
+* vbn has no cascode, because every cascode hangs on vbpc and vbpc is sunk
+* from vbn. With one, both lines can rest at zero current after power-up.
+XUn      vbn   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
 XMn      vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     W=4      L=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA/sq, mirrored by the CMFB tail
 
 * vbpc, 5 uA
