@@ -23,7 +23,7 @@ import klayout.db as db
 # and such a device takes a row, and so a well, of its own.
 
 DEVICES = """
-# name              type      W      L      nf  drain        gate    source      group
+# name              type      W      L      nf  drain        gate    source      group       body
 
 # summing stages, booster and its load next to the axis to keep gp and gn short
 sump.Msnk           nfet      94     6.5    4   inp          vbs     vss         sum_n.p
@@ -41,39 +41,87 @@ sumn.Mbld           pfet      96     1.5    4   gn           iref    vdd        
 sump.Mfld           pfet      400    5.5    16  sump.fold    vbf     vdd         sum_f.p
 sumn.Mfld           pfet      400    5.5    16  sumn.fold    vbf     vdd         sum_f.n
 
-# fan-out, input device in the middle of each half
-fanp.Mb1            nfet      1.75   0.5    1   fanp.s1      dp      vss         fan_b.p
-fanp.Mb2            nfet      1.75   0.5    1   fanp.s2      dp      vss         fan_b.p
-fanp.Mb3            nfet      1.75   0.5    1   fanp.s3      dp      vss         fan_b.p
-fanp.Mb0            nfet      1.75   0.5    1   fanp.s0      dp      vss         fan_b.p
-fanp.Mb7            nfet      1.75   0.5    1   fanp.s7      dp      vss         fan_b.p
-fanp.Mb4            nfet      1.75   0.5    1   fanp.s4      dp      vss         fan_b.p
-fanp.Mb5            nfet      1.75   0.5    1   fanp.s5      dp      vss         fan_b.p
-fanp.Mb6            nfet      1.75   0.5    1   fanp.s6      dp      vss         fan_b.p
-fann.Mb1            nfet      1.75   0.5    1   fann.s1      dn      vss         fan_b.n
-fann.Mb2            nfet      1.75   0.5    1   fann.s2      dn      vss         fan_b.n
-fann.Mb3            nfet      1.75   0.5    1   fann.s3      dn      vss         fan_b.n
-fann.Mb0            nfet      1.75   0.5    1   fann.s0      dn      vss         fan_b.n
-fann.Mb7            nfet      1.75   0.5    1   fann.s7      dn      vss         fan_b.n
-fann.Mb4            nfet      1.75   0.5    1   fann.s4      dn      vss         fan_b.n
-fann.Mb5            nfet      1.75   0.5    1   fann.s5      dn      vss         fan_b.n
-fann.Mb6            nfet      1.75   0.5    1   fann.s6      dn      vss         fan_b.n
-fanp.Mc1            nfet_lvt  6      0.5    1   q1p          vcn     fanp.s1     fan_c.p
-fanp.Mc2            nfet_lvt  6      0.5    1   q2p          vcn     fanp.s2     fan_c.p
-fanp.Mc3            nfet_lvt  6      0.5    1   q3p          vcn     fanp.s3     fan_c.p
-fanp.Mc0            nfet_lvt  6      0.5    1   dp           vcn     fanp.s0     fan_c.p
-fanp.Mc7            nfet_lvt  6      0.5    1   sense        vcn     fanp.s7     fan_c.p
-fanp.Mc4            nfet_lvt  6      0.5    1   q4p          vcn     fanp.s4     fan_c.p
-fanp.Mc5            nfet_lvt  6      0.5    1   q5p          vcn     fanp.s5     fan_c.p
-fanp.Mc6            nfet_lvt  6      0.5    1   q6p          vcn     fanp.s6     fan_c.p
-fann.Mc1            nfet_lvt  6      0.5    1   q1n          vcn     fann.s1     fan_c.n
-fann.Mc2            nfet_lvt  6      0.5    1   q2n          vcn     fann.s2     fan_c.n
-fann.Mc3            nfet_lvt  6      0.5    1   q3n          vcn     fann.s3     fan_c.n
-fann.Mc0            nfet_lvt  6      0.5    1   dn           vcn     fann.s0     fan_c.n
-fann.Mc7            nfet_lvt  6      0.5    1   sense        vcn     fann.s7     fan_c.n
-fann.Mc4            nfet_lvt  6      0.5    1   q4n          vcn     fann.s4     fan_c.n
-fann.Mc5            nfet_lvt  6      0.5    1   q5n          vcn     fann.s5     fan_c.n
-fann.Mc6            nfet_lvt  6      0.5    1   q6n          vcn     fann.s6     fan_c.n
+# fan-out mirror, input and sense copies in the middle of each half
+fanp.Mb1            nfet      8.5    2      1   fanp.s1      glp     vss         fan_b.p
+fanp.Mb2            nfet      8.5    2      1   fanp.s2      glp     vss         fan_b.p
+fanp.Mb3            nfet      8.5    2      1   fanp.s3      glp     vss         fan_b.p
+fanp.Mb0            nfet      8.5    2      1   fanp.s0      glp     vss         fan_b.p
+fanp.Mb7            nfet      4.25   2      1   fanp.s7      glp     vss         fan_b.p
+fanp.Mf7            nfet      4.25   2      1   fanp.s7      fanp.gf vss         fan_b.p
+fanp.Mb4            nfet      8.5    2      1   fanp.s4      glp     vss         fan_b.p
+fanp.Mb5            nfet      8.5    2      1   fanp.s5      glp     vss         fan_b.p
+fanp.Mb6            nfet      8.5    2      1   fanp.s6      glp     vss         fan_b.p
+fann.Mb1            nfet      8.5    2      1   fann.s1      gln     vss         fan_b.n
+fann.Mb2            nfet      8.5    2      1   fann.s2      gln     vss         fan_b.n
+fann.Mb3            nfet      8.5    2      1   fann.s3      gln     vss         fan_b.n
+fann.Mb0            nfet      8.5    2      1   fann.s0      gln     vss         fan_b.n
+fann.Mb7            nfet      4.25   2      1   fann.s7      gln     vss         fan_b.n
+fann.Mf7            nfet      4.25   2      1   fann.s7      fann.gf vss         fan_b.n
+fann.Mb4            nfet      8.5    2      1   fann.s4      gln     vss         fan_b.n
+fann.Mb5            nfet      8.5    2      1   fann.s5      gln     vss         fan_b.n
+fann.Mb6            nfet      8.5    2      1   fann.s6      gln     vss         fan_b.n
+fanp.Mc1            nfet_lvt  20     0.5    2   q1p          vcn     fanp.s1     fan_c.p
+fanp.Mc2            nfet_lvt  20     0.5    2   q2p          vcn     fanp.s2     fan_c.p
+fanp.Mc3            nfet_lvt  20     0.5    2   q3p          vcn     fanp.s3     fan_c.p
+fanp.Mc0            nfet_lvt  20     0.5    2   dp           vcn     fanp.s0     fan_c.p
+fanp.Mc7            nfet_lvt  20     0.5    2   sense        vcn     fanp.s7     fan_c.p
+fanp.Mc4            nfet_lvt  20     0.5    2   q4p          vcn     fanp.s4     fan_c.p
+fanp.Mc5            nfet_lvt  20     0.5    2   q5p          vcn     fanp.s5     fan_c.p
+fanp.Mc6            nfet_lvt  20     0.5    2   q6p          vcn     fanp.s6     fan_c.p
+fann.Mc1            nfet_lvt  20     0.5    2   q1n          vcn     fann.s1     fan_c.n
+fann.Mc2            nfet_lvt  20     0.5    2   q2n          vcn     fann.s2     fan_c.n
+fann.Mc3            nfet_lvt  20     0.5    2   q3n          vcn     fann.s3     fan_c.n
+fann.Mc0            nfet_lvt  20     0.5    2   dn           vcn     fann.s0     fan_c.n
+fann.Mc7            nfet_lvt  20     0.5    2   sense        vcn     fann.s7     fan_c.n
+fann.Mc4            nfet_lvt  20     0.5    2   q4n          vcn     fann.s4     fan_c.n
+fann.Mc5            nfet_lvt  20     0.5    2   q5n          vcn     fann.s5     fan_c.n
+fann.Mc6            nfet_lvt  20     0.5    2   q6n          vcn     fann.s6     fan_c.n
+
+# gate-line drivers
+fanp.Mr             nfet_lvt  24     1      2   vdd          vcn     fanp.vx     drv_n.p
+fanp.Mrs            nfet      2      1      1   fanp.vx      vbn     vss         drv_n.p
+fanp.Mtn            nfet      2      1      1   fanp.pb      vbn     vss         drv_n.p
+fanp.Mna            nfet      3      0.25   1   fanp.fa      fanp.fa vss         drv_n.p
+fanp.Mnb            nfet      3      0.25   1   fanp.fb      fanp.fb vss         drv_n.p
+fanp.Mnc            nfet      6      0.25   1   fanp.pc      fanp.fb vss         drv_n.p
+fanp.Mno            nfet      12     0.25   2   fanp.nd      fanp.fa vss         drv_n.p
+fanp.Mnk            nfet_lvt  16     0.5    2   glp          vcn     fanp.nd     drv_n.p
+fanp.Cf             nfet      11     11     1   vss          fanp.gf vss         drv_n.p
+fann.Mr             nfet_lvt  24     1      2   vdd          vcn     fann.vx     drv_n.n
+fann.Mrs            nfet      2      1      1   fann.vx      vbn     vss         drv_n.n
+fann.Mtn            nfet      2      1      1   fann.pb      vbn     vss         drv_n.n
+fann.Mna            nfet      3      0.25   1   fann.fa      fann.fa vss         drv_n.n
+fann.Mnb            nfet      3      0.25   1   fann.fb      fann.fb vss         drv_n.n
+fann.Mnc            nfet      6      0.25   1   fann.pc      fann.fb vss         drv_n.n
+fann.Mno            nfet      12     0.25   2   fann.nd      fann.fa vss         drv_n.n
+fann.Mnk            nfet_lvt  16     0.5    2   gln          vcn     fann.nd     drv_n.n
+fann.Cf             nfet      11     11     1   vss          fann.gf vss         drv_n.n
+fanp.Mrp            pfet      2      0.5    1   fanp.vr      fanp.pb vdd         drv_p.p
+fanp.Mtd            pfet      4      0.5    1   fanp.pb      fanp.pb vdd         drv_p.p
+fanp.Mt             pfet      36     0.5    4   fanp.tail    fanp.pb vdd         drv_p.p
+fanp.Mpa            pfet_lvt  12     0.35   2   fanp.fa      dp      fanp.tail   drv_p.p
+fanp.Mpb            pfet_lvt  12     0.35   2   fanp.fb      fanp.vr fanp.tail   drv_p.p
+fanp.Mpc            pfet_lvt  8      0.35   1   fanp.pc      fanp.pc vdd         drv_p.p
+fanp.Mpo            pfet_lvt  16     0.35   2   fanp.pu      fanp.pc vdd         drv_p.p
+fanp.Mpk            pfet_lvt  16     0.35   2   glp          vbpc    fanp.pu     drv_p.p
+fann.Mrp            pfet      2      0.5    1   fann.vr      fann.pb vdd         drv_p.n
+fann.Mtd            pfet      4      0.5    1   fann.pb      fann.pb vdd         drv_p.n
+fann.Mt             pfet      36     0.5    4   fann.tail    fann.pb vdd         drv_p.n
+fann.Mpa            pfet_lvt  12     0.35   2   fann.fa      dn      fann.tail   drv_p.n
+fann.Mpb            pfet_lvt  12     0.35   2   fann.fb      fann.vr fann.tail   drv_p.n
+fann.Mpc            pfet_lvt  8      0.35   1   fann.pc      fann.pc vdd         drv_p.n
+fann.Mpo            pfet_lvt  16     0.35   2   fann.pu      fann.pc vdd         drv_p.n
+fann.Mpk            pfet_lvt  16     0.35   2   gln          vbpc    fann.pu     drv_p.n
+
+# low-pass of the sense copy, in a well on the gate line
+fanp.Rf             pfet_lvt  0.42   2.4    1   fanp.gf      vss     glp         well_p      glp
+fann.Rf             pfet_lvt  0.42   2.4    1   fann.gf      vss     gln         well_n      gln
+
+# lead zeros and their capacitors
+fanp.Rz             res_po    0.35   2.2    1   dp           fanp.zc vss         fan_x.p
+fann.Rz             res_po    0.35   2.2    1   dn           fann.zc vss         fan_x.n
+fanp.Cz             mim       100    100    1   vss          fanp.zc vss         cap_z.p
+fann.Cz             mim       100    100    1   vss          fann.zc vss         cap_z.n
 
 # common-mode amplifier, its capacitor and the bias diodes it copies
 cmfb.Mcc            nfet      48     20     4   vss          sense   vss         cmfb_n
@@ -96,7 +144,7 @@ cmfb.Mla            pfet_lvt  4      0.5    1   cmfb.a       cmfb.a  vdd        
 cmfb.Mlb            pfet_lvt  4      0.5    1   cmfb.b       cmfb.b  vdd         ref_c
 cmfb.Mo             pfet_lvt  4      0.5    1   trimo        cmfb.b  vdd         ref_c
 ref.Mpc             pfet_lvt  0.5    1      1   vbpc         vbpc    vdd         ref_c
-ref.Un              pfet      24     1.5    4   ref.bn1      iref    vdd         ref_c
+ref.Un              pfet      24     1.5    4   vbn          iref    vdd         ref_c
 ref.Uc              pfet      6      1.5    1   ref.bc1      iref    vdd         ref_c
 ref.Us              pfet      24     1.5    4   ref.bs1      iref    vdd         ref_c
 ref.Uw              pfet      24     1.5    4   ref.bw1      iref    vdd         ref_c
@@ -105,7 +153,6 @@ ref.Mr              pfet_lvt  14     0.5    2   vbfc         vbfc    ref.rf     
 
 # bias and sense cascodes
 ref.Cm              pfet_lvt  32     0.5    8   iref         vbpc    ref.mc      ref_c
-ref.Cn              pfet_lvt  16     0.5    4   vbn          vbpc    ref.bn1     ref_c
 ref.Cc              pfet_lvt  4      0.5    1   vcn          vbpc    ref.bc1     ref_c
 ref.Cs              pfet_lvt  16     0.5    4   vbs          vbpc    ref.bs1     ref_c
 ref.Cw              pfet_lvt  16     0.5    4   vbw          vbpc    ref.bw1     ref_c
@@ -164,7 +211,11 @@ ref.Un6_1:3         pfet      11.96  2.6    1   ref.sn6      iref    vdd        
 ref.Ucm_1:11        pfet      11.96  2.6    1   ref.scm      iref    vdd         ref_grid
 ref.Bcm             pfet      95.68  2.6    8   ref.scm      iref    vdd         ref_grid
 
-# poly resistors of the vbs and vbfc generators
+# poly resistors of the bias generators, the driver level shifts and their hold capacitors
+fanp.Cr             mim       25     25     1   vss          fanp.vr vss         passive.p
+fanp.Rv             res_po    0.35   20     1   fanp.vr      fanp.vx vss         passive.p
+fann.Cr             mim       25     25     1   vss          fann.vr vss         passive.n
+fann.Rv             res_po    0.35   20     1   fann.vr      fann.vx vss         passive.n
 ref.Rs              res_po    0.35   50     1   vmid         vbs     vss         passive
 ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss         passive
 """
@@ -174,18 +225,26 @@ ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss        
 # ==============================================================================
 # Rows from the bottom up, each centred on the axis. A mirrored row puts its
 # .p half left of the axis and its .n half, reversed, to the right. Fan-out
-# halves get a dummy at both ends. The CMFB sits between the fan-out and the
-# references, its loads in the reference cascode rows. The fold sources take
-# the bottom row, so that only the fold nodes and vbf run past the summing
-# nodes. The comparison cascodes sit right above the fan-out and under the
+# halves get a dummy at both ends. The 20 pF lead-zero capacitors take the
+# bottom row, where no strap but vss and their own has to pass, and the fold
+# sources the row above, so that only the fold nodes and vbf run past the
+# summing nodes. The gate-line drivers sit between the summing stages and the
+# fan-out. The comparison cascodes sit right above the fan-out and under the
 # unit grid, mirrored as the fan-out is, so that the two nodes of each pair
-# see the same wiring.
+# see the same wiring. The CMFB and the bias sinks follow the references, and
+# the remaining resistors and hold capacitors take the top row.
 
 ROWS = [
     # name      style      dummies
+    ("cap_z",    "passive", False),
     ("sum_f",    "mirror",  False),
     ("sum_n",    "mirror",  False),
     ("sum_p",    "mirror",  False),
+    ("drv_n",    "mirror",  False),
+    ("drv_p",    "mirror",  False),
+    ("fan_x",    "passive", False),
+    ("well_p",   "pack",    False),
+    ("well_n",   "pack",    False),
     ("fan_b",    "mirror",  True),
     ("fan_c",    "mirror",  True),
     ("ref_q",    "mirror",  False),
@@ -203,6 +262,9 @@ ROW_WIDTH_MAX = 200.0   # a packed row wraps beyond this
 TAP_PITCH     = 20.0    # longest diffusion run between taps; latch-up needs 15 um to a tap
 GRID_ROWS     = 5       # unit rows of the reference grid, ring excluded
 POWER_NETS    = ("vdd", "vss")
+QUIET_NETS    = set("inp inn gp gn dp dn glp gln".split() +
+                    [f"q{level}{side}" for level in range(1, 7) for side in "pn"])
+QUIET_GAP     = 0.8     # extra room beside a quiet net's strap
 
 # ==============================================================================
 # Layers and rules
@@ -239,7 +301,7 @@ RES_W     = 0.35   # high-po body, the 0p35 model
 RES_HEAD  = 2.30   # poly beyond the body at each end, holding the 2.0 um contact slot
 RES_PITCH = 2.20   # keeps each resistor's own 1.27 um implant box 0.84 um from the next
 MIM_EDGE  = 1.00   # capm to the element's edge
-MIM_PIECE = 38.0   # capm wider than 40 um both ways fails the kit's KLayout deck
+MIM_PIECE = 25.0   # capm wider than 40 um both ways fails the kit's KLayout deck
 MIM_CLEAR = 1.34   # unrelated met3 to capm
 VIA3      = 0.20
 VIA3_P    = 1.00
@@ -299,6 +361,18 @@ def passive(device):
 def dummy(like, body):
     return dict(kind=like["kind"], w=like["w"], l=like["l"], columns=[body, body],
                 gate=body)
+
+
+def mirror_net(net):
+    """The net of the other half of a mirrored pair, or the net itself."""
+    for one, other in (("sump.", "sumn."), ("fanp.", "fann."), ("ref.sp", "ref.sn")):
+        if net.startswith(one):
+            return other + net[len(one):]
+        if net.startswith(other):
+            return one + net[len(other):]
+    if net[-1:] in ("p", "n") and net[:-1] in ("in", "g", "d", "gcg", "gl") + tuple(f"q{level}" for level in range(1, 7)):
+        return net[:-1] + ("n" if net[-1] == "p" else "p")
+    return net
 
 
 def body_of(kind):
@@ -672,28 +746,40 @@ class Drawing:
         """Met2 tracks per row, met3 straps for nets that leave a track.
 
         Each strap stands near the middle of its net's connections, on the
-        nearest free place of a 0.8 um grid, so that straps stay short."""
+        nearest free place of a 0.8 um grid, so that straps stay short. The
+        two nets of a mirrored pair are placed one after the other, the
+        second on the mirror place if it is free, so that both see the same
+        neighbours. Quiet nets keep QUIET_GAP more from other straps."""
         per_net = {}
         for (net, y), xs in self.tracks.items():
             per_net.setdefault(net, []).append((y, xs))
         order = sorted(per_net, key=lambda net: (net not in POWER_NETS, -len(per_net[net]), net))
         columns, taken = {}, list(self.keepouts)
-        for net in order:
-            if len(per_net[net]) < 2 and net not in PORTS:
+
+        def free(x, reach, y0, y1):
+            return all(abs(x - other) >= (reach + other_reach) / 2 + 0.3
+                       or y1 + 0.3 < other_y0 or other_y1 + 0.3 < y0
+                       for other, other_reach, other_y0, other_y1 in taken)
+
+        for net in [net for first in order for net in (first, mirror_net(first))]:
+            if net in columns or net not in per_net or len(per_net[net]) < 2 and net not in PORTS:
                 continue
             points = sorted(x for y, xs in per_net[net] for x in xs)
             ys = [y for y, xs in per_net[net]]
             y0, y1 = min(ys) - 0.3, max(ys) + 0.3
             width = POWER_W if net in POWER_NETS else COLUMN_W
-            home = round(points[len(points) // 2] / COLUMN_P)
-            outward = 1 if home >= 0 else -1
-            for step in range(1000):
-                x = (home + outward * ((step + 1) // 2) * (1 if step % 2 else -1)) * COLUMN_P
-                if all(abs(x - other) >= (width + other_width) / 2 + 0.3
-                       or y1 + 0.3 < other_y0 or other_y1 + 0.3 < y0
-                       for other, other_width, other_y0, other_y1 in taken):
-                    break
-            taken.append((x, width, y0, y1))
+            reach = width + 2 * QUIET_GAP if net in QUIET_NETS else width
+            partner = columns.get(mirror_net(net))
+            if partner and free(-partner[0], reach, y0, y1):
+                x = -partner[0]
+            else:
+                home = round(points[len(points) // 2] / COLUMN_P)
+                outward = 1 if home >= 0 else -1
+                for step in range(1000):
+                    x = (home + outward * ((step + 1) // 2) * (1 if step % 2 else -1)) * COLUMN_P
+                    if free(x, reach, y0, y1):
+                        break
+            taken.append((x, reach, y0, y1))
             columns[net] = (x, width, y0, y1)
         for (net, y), xs in self.tracks.items():
             span = list(xs)
