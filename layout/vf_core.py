@@ -579,7 +579,7 @@ class Drawing:
         self.top = self.layout.create_cell("vf_core")
         self.regions = {name: db.Region() for name in LAYERS}
         self.tracks = {}          # (net, y) -> [x points]
-        self.keepouts = []        # (x, width, y0, y1) that no strap may take
+        self.keepouts = []        # (x, width, y0, y1, net) that no strap of another net may take
 
     def box(self, layer, x0, y0, x1, y1):
         grid = 0.005
@@ -679,7 +679,9 @@ class Drawing:
 
         The bottom plate drops in met3 to a via2 on its track below, and the
         top plate reaches its track above through a met3 landing that stands
-        MIM_CLEAR off the capm. Straps keep out of the whole footprint."""
+        MIM_CLEAR off the capm. Straps of other nets keep MIM_CLEAR from the
+        capm and clear of the drop and the landing. A strap of the bottom
+        plate's own net may cross the plate."""
         pieces, height = element["pieces"], element["height"]
         piece = element["w"] / pieces
         left = x + MIM_EDGE
@@ -700,6 +702,9 @@ class Drawing:
         bottom, top = element["columns"][0], element["gate"]
         low, high = track_below[bottom], track_above[top]
         xb, xt = left + 0.5, right - 0.5
+        if left + right > 0:
+            # the landing on the side of the axis, where the top plate's net comes from
+            xb, xt = xt, xb
         self.box("met3", xb - 0.3, low - 0.25, xb + 0.3, y)
         self.box("via2", xb - VIA2 / 2, low - VIA2 / 2, xb + VIA2 / 2, low + VIA2 / 2)
         self.tracks.setdefault((bottom, low), []).append(xb)
@@ -709,7 +714,9 @@ class Drawing:
         self.box("via2", xt - VIA2 / 2, high - VIA2 / 2, xt + VIA2 / 2, high + VIA2 / 2)
         self.tracks.setdefault((top, high), []).append(xt)
         plate = right - left + 0.28
-        self.keepouts.append(((left + right) / 2, plate + 1.8, low - 0.3 - MIM_CLEAR, high + 0.3))
+        margin = MIM_CLEAR - 0.3
+        self.keepouts += [((left + right) / 2, plate + 2 * (margin - 0.14), y - margin, y + height + margin,
+                           bottom), (xb, 0.6, low - 0.25, y, bottom), (xt, 0.5, high - 0.25, high + 0.25, top)]
 
     def draw_strip(self, element, x, y, track_below, track_above):
         w, l = element["w"], element["l"]
@@ -756,10 +763,10 @@ class Drawing:
         order = sorted(per_net, key=lambda net: (net not in POWER_NETS, -len(per_net[net]), net))
         columns, taken = {}, list(self.keepouts)
 
-        def free(x, reach, y0, y1):
+        def free(x, reach, y0, y1, net):
             return all(abs(x - other) >= (reach + other_reach) / 2 + 0.3
-                       or y1 + 0.3 < other_y0 or other_y1 + 0.3 < y0
-                       for other, other_reach, other_y0, other_y1 in taken)
+                       or y1 + 0.3 < other_y0 or other_y1 + 0.3 < y0 or owner == net
+                       for other, other_reach, other_y0, other_y1, owner in taken)
 
         for net in [net for first in order for net in (first, mirror_net(first))]:
             if net in columns or net not in per_net or len(per_net[net]) < 2 and net not in PORTS:
@@ -770,16 +777,16 @@ class Drawing:
             width = POWER_W if net in POWER_NETS else COLUMN_W
             reach = width + 2 * QUIET_GAP if net in QUIET_NETS else width
             partner = columns.get(mirror_net(net))
-            if partner and free(-partner[0], reach, y0, y1):
+            if partner and free(-partner[0], reach, y0, y1, net):
                 x = -partner[0]
             else:
                 home = round(points[len(points) // 2] / COLUMN_P)
                 outward = 1 if home >= 0 else -1
                 for step in range(1000):
                     x = (home + outward * ((step + 1) // 2) * (1 if step % 2 else -1)) * COLUMN_P
-                    if free(x, reach, y0, y1):
+                    if free(x, reach, y0, y1, net):
                         break
-            taken.append((x, reach, y0, y1))
+            taken.append((x, reach, y0, y1, net))
             columns[net] = (x, width, y0, y1)
         for (net, y), xs in self.tracks.items():
             span = list(xs)
