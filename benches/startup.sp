@@ -4,11 +4,12 @@ valley-flash start-up bench
 * Supply ramp from zero with the clock running
 *------------------------------------------------------------------------------
 * vdd, vmid, the reference current and the clock amplitude all rise from zero
-* over the first microsecond, with no input current. The fan-out branch
-* currents are read 2 us after the ramp, when the common-mode loop has
-* settled. The input then steps to +20 uA and to -20 uA for 20 cycles each,
-* so that a dead core, whose pairs sit balanced at vmid, cannot pass for a
-* working one.
+* over the first microsecond, with no input current. The common-mode sense
+* node is read 0.6 us after the ramp. The common-mode loop holds it at vmid
+* exactly when each fan-out carries I_M, while a dead fan-out leaves it at vdd
+* and a railed trim pulls it to ground. The input then steps to +20 uA and to
+* -20 uA for 20 cycles each, so that a dead core, whose pairs sit balanced at
+* vmid, cannot pass for a working one.
 
 .include ../cells/vf_core.sp
 .include ../cells/vf_quantizer.sp
@@ -24,8 +25,8 @@ Rmid    vmids  vmid   50
 Iref    iref   0      pwl(0 0 {tramp} 40u)
 
 * Norton inputs returned to vmid, +20 uA then -20 uA over the last 40 cycles
-.param tplus  = {tramp + 2u - 40*tclk - tclk/2 + 0.3n}
-.param tminus = {tramp + 2u - 20*tclk - tclk/2 + 0.3n}
+.param tplus  = {tramp + 1u - 40*tclk - tclk/2 + 0.3n}
+.param tminus = {tramp + 1u - 20*tclk - tclk/2 + 0.3n}
 Bid     id     0      v = (time < tplus) ? 0 : (time < tminus) ? 20 : -20
 Gip     vmids  inp    id  0  0.5u
 Gin     inn    vmids  id  0  0.5u
@@ -50,28 +51,21 @@ Xload6  t6  0 0 vdd vdd  y6  sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clk) v(vdd)
-+ @m.xdut.xcore.xfanp.xmb1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xfann.xmb1.msky130_fd_pr__nfet_01v8[id]
-tran 100p 3u
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clk) v(vdd) v(vmid) v(xdut.xcore.sense)
+tran 100p 2u
 
-* settled branch currents against I_M = 47.5 uA
-meas tran branch_p avg @m.xdut.xcore.xfanp.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.7u to=2.86u
-meas tran branch_n avg @m.xdut.xcore.xfann.xmb1.msky130_fd_pr__nfet_01v8[id] from=2.7u to=2.86u
-let error_p = abs(1e6*branch_p - 47.5)
-let error_n = abs(1e6*branch_n - 47.5)
-let branch_error_ua = error_p
-if error_n > branch_error_ua
-  let branch_error_ua = error_n
-end
-print branch_error_ua
+* sense node against vmid, averaged over the comparators' kickback
+let sense_error = abs(v(xdut.xcore.sense) - v(vmid))
+meas tran sense_error_avg avg sense_error from=1.6u to=1.86u
+let sense_error_mv = 1000*sense_error_avg
+print sense_error_mv
 
 * code of each of the last 38 cycles, read 1.5 ns after the rising edge:
 * one at -20 uA, five at +20 uA
 let code_errors = 0
 let cycle = 0
 while cycle < 38
-  let tread = 3u - (cycle + 1)*3.33333n + 1.5n - 3.33333n/2
+  let tread = 2u - (cycle + 1)*3.33333n + 1.5n - 3.33333n/2
   meas tran c1 find v(t1) at=$&tread
   meas tran c2 find v(t2) at=$&tread
   meas tran c3 find v(t3) at=$&tread

@@ -22,4 +22,14 @@ XMtrm  in    trim  vss   vss  sky130_fd_pr__nfet_01v8      W=16  L=4     ad=4.64
 XMfld  fold  vbf   vdd   vdd  sky130_fd_pr__pfet_01v8      W=400 L=5.5   ad=58    as=65.25 pd=404.6  ps=455.2  $ gm/Id near 6 and 2200 um2 for matching; 16 fingers, drains shared to keep the fold node fast
 XMfc   out   vbfc  fold  vdd  sky130_fd_pr__pfet_01v8_lvt  W=66  L=0.5   ad=19.14 as=19.14 pd=132.6  ps=132.6  $ high gm holds the fold node, so the fold source loses little signal
 
+* start-up of the fold bias
+* After a supply ramp vbf follows vdd, and its own 20 uA needs over a
+* microsecond to slew the fold sources' gates, so the fold node rests at the
+* summing node. While the fold node is low, XMsp raises st and XMsh pulls vbf
+* down. The fold node rises above 1 V once the fold source outruns the sink,
+* and XMsr then holds st at ground.
+XMsp   st    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      W=1   L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ about 0.6 uA
+XMsr   st    fold  vss   vss  sky130_fd_pr__nfet_01v8      W=0.42 L=1    ad=0.122 as=0.122 pd=1.42   ps=1.42
+XMsh   vbf   st    vss   vss  sky130_fd_pr__nfet_01v8      W=2   L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ about 200 uA, slews the fold sources' 25 pF in under 100 ns with both sides
+
 .ends vf_summing
