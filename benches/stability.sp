@@ -1,16 +1,16 @@
 valley-flash stability bench
 *------------------------------------------------------------------------------
 * stability.sp
-* Loop gain of the booster, fan-out and common-mode loops
+* Loop gain of both Gm-boost loops and the common-mode loop
 *------------------------------------------------------------------------------
 * Tian's method: a series voltage probe and a shunt current probe at the break,
 * one AC run each. Ya, Yb and the forward term K follow from the two runs, and
 * the loop gain is K/(Ya + Yb). The core is built here from its blocks, so
 * that every loop can be broken at its own port: booster output (a) to
-* common-gate gate (b), fan-out driver (a) to gate line (b), and CMFB diode
-* (a) to both trim gates (b). Every reset switch is closed and holds its pair
-* at vmid, as in the reset phase. The blocks are their schematics, since the
-* drawn core joins every loop inside.
+* common-gate gate (b), and CMFB diode (a) to both trim gates (b). Every
+* reset switch is closed and holds its pair at vmid, as in the reset phase.
+* The blocks are their schematics, since the drawn core joins every loop
+* inside.
 
 .include ../cells/vf_summing.sp
 .include ../cells/vf_cmfb.sp
@@ -27,8 +27,8 @@ Vid     id     0      0
 Xsump   inp  dp  gp  gcgp  trimi  iref  vbf  vbfc  vbs  vdd  0  vf_summing
 Xsumn   inn  dn  gn  gcgn  trimi  iref  vbf  vbfc  vbs  vdd  0  vf_summing
 Xcmfb   sense  trimo  vmid  vbn  vdd  0  vf_cmfb
-Xfanp   dp  drvp  glp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vbn  vcn  vbpc  vdd  0  vf_fanout
-Xfann   dn  drvn  gln  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbn  vcn  vbpc  vdd  0  vf_fanout
+Xfanp   dp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vcn  0  vf_fanout
+Xfann   dn  q1n  q2n  q3n  q4n  q5n  q6n  sense  vcn  0  vf_fanout
 Xref    iref  q1p  q2p  q3p  q4p  q5p  q6p  q1n  q2n  q3n  q4n  q5n  q6n  sense  vmid
 +       vbpc  vbn  vcn  vbs  vbf  vbfc  vdd  0  vf_references
 
@@ -54,23 +54,14 @@ Vpbp    gcgp   gp     dc 0 ac 0
 Ipbp    0      gp     dc 0 ac 0
 Vpbn    gcgn   gn     dc 0 ac 0
 Ipbn    0      gn     dc 0 ac 0
-Vpfp    glp    drvp   dc 0 ac 0
-Ipfp    0      drvp   dc 0 ac 0
-Vpfn    gln    drvn   dc 0 ac 0
-Ipfn    0      drvn   dc 0 ac 0
 Vpcm    trimi  trimo  dc 0 ac 0
 Ipcm    0      trimo  dc 0 ac 0
 
 .control
 set num_threads=1
-save v(gp) v(gcgp) v(gn) v(gcgn) v(drvp) v(glp) v(drvn) v(gln) v(trimo) v(trimi) v(dp)
-+ i(vpbp) i(vpbn) i(vpfp) i(vpfn) i(vpcm)
+save v(gp) v(gcgp) v(gn) v(gcgn) v(trimo) v(trimi) i(vpbp) i(vpbn) i(vpcm)
 
-* fan-out operating points at 0 uA
 op
-let fanout_d_v    = v(dp)
-let fanout_gate_v = v(glp)
-print fanout_d_v fanout_gate_v
 
 *==============================================================================
 * booster loops
@@ -108,7 +99,7 @@ let pm_boost_n_deg = 180 + phase_boost_n
 print pm_boost_n_deg
 
 *==============================================================================
-* common-mode loop, fan-out loops closed
+* common-mode loop
 *==============================================================================
 alter vpcm acmag=1
 ac dec 40 1e4 1e10
@@ -126,110 +117,6 @@ meas ac phase_cm find loop_deg at=crossing_cm_hz
 let pm_cm_deg = 180 + phase_cm
 print pm_cm_deg
 
-*==============================================================================
-* fan-out loops at 0, +40 and -40 uA
-*==============================================================================
-* input at 0 uA
-alter vpfp acmag=1
-ac dec 40 1e4 1e10
-alter vpfp acmag=0
-alter ipfp acmag=1
-ac dec 40 1e4 1e10
-alter ipfp acmag=0
-let yb = -i(vpfp)/v(drvp)
-let ya = (1/v(drvp) - yb)*ac7.v(glp) - ac7.i(vpfp)
-let tloop = (1/v(drvp) - yb - ya)/(ya + yb)
-let loop_db = db(tloop)
-let loop_deg = 180/pi*cph(tloop)
-meas ac crossing_fan_p_zero_hz when loop_db=0 fall=1
-meas ac phase_fan_p_zero find loop_deg at=crossing_fan_p_zero_hz
-let pm_fan_p_zero_deg = 180 + phase_fan_p_zero
-print pm_fan_p_zero_deg
-
-alter vpfn acmag=1
-ac dec 40 1e4 1e10
-alter vpfn acmag=0
-alter ipfn acmag=1
-ac dec 40 1e4 1e10
-alter ipfn acmag=0
-let yb = -i(vpfn)/v(drvn)
-let ya = (1/v(drvn) - yb)*ac9.v(gln) - ac9.i(vpfn)
-let tloop = (1/v(drvn) - yb - ya)/(ya + yb)
-let loop_db = db(tloop)
-let loop_deg = 180/pi*cph(tloop)
-meas ac crossing_fan_n_zero_hz when loop_db=0 fall=1
-meas ac phase_fan_n_zero find loop_deg at=crossing_fan_n_zero_hz
-let pm_fan_n_zero_deg = 180 + phase_fan_n_zero
-print pm_fan_n_zero_deg
-
-* input at 40 uA
-alter vid dc=40
-alter vpfp acmag=1
-ac dec 40 1e4 1e10
-alter vpfp acmag=0
-alter ipfp acmag=1
-ac dec 40 1e4 1e10
-alter ipfp acmag=0
-let yb = -i(vpfp)/v(drvp)
-let ya = (1/v(drvp) - yb)*ac11.v(glp) - ac11.i(vpfp)
-let tloop = (1/v(drvp) - yb - ya)/(ya + yb)
-let loop_db = db(tloop)
-let loop_deg = 180/pi*cph(tloop)
-meas ac crossing_fan_p_plus_hz when loop_db=0 fall=1
-meas ac phase_fan_p_plus find loop_deg at=crossing_fan_p_plus_hz
-let pm_fan_p_plus_deg = 180 + phase_fan_p_plus
-print pm_fan_p_plus_deg
-
-alter vpfn acmag=1
-ac dec 40 1e4 1e10
-alter vpfn acmag=0
-alter ipfn acmag=1
-ac dec 40 1e4 1e10
-alter ipfn acmag=0
-let yb = -i(vpfn)/v(drvn)
-let ya = (1/v(drvn) - yb)*ac13.v(gln) - ac13.i(vpfn)
-let tloop = (1/v(drvn) - yb - ya)/(ya + yb)
-let loop_db = db(tloop)
-let loop_deg = 180/pi*cph(tloop)
-meas ac crossing_fan_n_plus_hz when loop_db=0 fall=1
-meas ac phase_fan_n_plus find loop_deg at=crossing_fan_n_plus_hz
-let pm_fan_n_plus_deg = 180 + phase_fan_n_plus
-print pm_fan_n_plus_deg
-
-* input at -40 uA
-alter vid dc=-40
-alter vpfp acmag=1
-ac dec 40 1e4 1e10
-alter vpfp acmag=0
-alter ipfp acmag=1
-ac dec 40 1e4 1e10
-alter ipfp acmag=0
-let yb = -i(vpfp)/v(drvp)
-let ya = (1/v(drvp) - yb)*ac15.v(glp) - ac15.i(vpfp)
-let tloop = (1/v(drvp) - yb - ya)/(ya + yb)
-let loop_db = db(tloop)
-let loop_deg = 180/pi*cph(tloop)
-meas ac crossing_fan_p_minus_hz when loop_db=0 fall=1
-meas ac phase_fan_p_minus find loop_deg at=crossing_fan_p_minus_hz
-let pm_fan_p_minus_deg = 180 + phase_fan_p_minus
-print pm_fan_p_minus_deg
-
-alter vpfn acmag=1
-ac dec 40 1e4 1e10
-alter vpfn acmag=0
-alter ipfn acmag=1
-ac dec 40 1e4 1e10
-alter ipfn acmag=0
-let yb = -i(vpfn)/v(drvn)
-let ya = (1/v(drvn) - yb)*ac17.v(gln) - ac17.i(vpfn)
-let tloop = (1/v(drvn) - yb - ya)/(ya + yb)
-let loop_db = db(tloop)
-let loop_deg = 180/pi*cph(tloop)
-meas ac crossing_fan_n_minus_hz when loop_db=0 fall=1
-meas ac phase_fan_n_minus find loop_deg at=crossing_fan_n_minus_hz
-let pm_fan_n_minus_deg = 180 + phase_fan_n_minus
-print pm_fan_n_minus_deg
-
 * smallest margin
 let phase_margin_deg = ac2.pm_boost_p_deg
 if ac4.pm_boost_n_deg < phase_margin_deg
@@ -237,24 +124,6 @@ if ac4.pm_boost_n_deg < phase_margin_deg
 end
 if ac6.pm_cm_deg < phase_margin_deg
   let phase_margin_deg = ac6.pm_cm_deg
-end
-if ac8.pm_fan_p_zero_deg < phase_margin_deg
-  let phase_margin_deg = ac8.pm_fan_p_zero_deg
-end
-if ac10.pm_fan_n_zero_deg < phase_margin_deg
-  let phase_margin_deg = ac10.pm_fan_n_zero_deg
-end
-if ac12.pm_fan_p_plus_deg < phase_margin_deg
-  let phase_margin_deg = ac12.pm_fan_p_plus_deg
-end
-if ac14.pm_fan_n_plus_deg < phase_margin_deg
-  let phase_margin_deg = ac14.pm_fan_n_plus_deg
-end
-if ac16.pm_fan_p_minus_deg < phase_margin_deg
-  let phase_margin_deg = ac16.pm_fan_p_minus_deg
-end
-if ac18.pm_fan_n_minus_deg < phase_margin_deg
-  let phase_margin_deg = ac18.pm_fan_n_minus_deg
 end
 print phase_margin_deg
 .endc

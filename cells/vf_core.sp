@@ -16,8 +16,8 @@ Xsumn  inn  dn  gn  gcgn  trimi  iref  vbf  vbfc  vbs  vdd  vss  vf_summing
 Xcmfb  sense  trimo  vmid  vbn  vdd  vss  vf_cmfb
 
 * fan-out, each driver output joined to its own gate line
-Xfanp  dp  glp  glp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vbn  vcn  vbpc  vdd  vss  vf_fanout
-Xfann  dn  gln  gln  q1n  q2n  q3n  q4n  q5n  q6n  sense  vbn  vcn  vbpc  vdd  vss  vf_fanout
+Xfanp  dp  q1p  q2p  q3p  q4p  q5p  q6p  sense  vcn  vss  vf_fanout
+Xfann  dn  q1n  q2n  q3n  q4n  q5n  q6n  sense  vcn  vss  vf_fanout
 
 * references
 Xref   iref  q1p  q2p  q3p  q4p  q5p  q6p  q1n  q2n  q3n  q4n  q5n  q6n  sense  vmid  vbpc  vbn  vcn

@@ -42,11 +42,11 @@ XMc      vcn   vcn   vss   vss  sky130_fd_pr__nfet_01v8     W=0.42   L=2    ad=0
 * vbs, 20 uA, density of the bias sinks
 XUs      bs1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
 XCs      vbs   vbpc  bs1   vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
-XMs      vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     W=11.57  L=6.5  ad=3.3553 as=3.3553 pd=23.72  ps=23.72
+XMs      vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     W=10.17  L=6.5  ad=2.9493 as=2.9493 pd=20.92  ps=20.92
 * The summing nodes take more common-mode current from the vmid return as vmid
 * rises and the booster threshold falls. Current from vmid into the diode
 * follows that, so the trim stays near mid-range at every corner.
-XRs      vmid  vbs   vss  sky130_fd_pr__res_high_po_0p35 l=25
+XRs      vmid  vbs   vss  sky130_fd_pr__res_high_po_0p35 l=50
 
 * vbw, 20 uA, weak-inversion sinks of the fold bias
 XUw      bw1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
