@@ -23,105 +23,63 @@ import klayout.db as db
 # and such a device takes a row, and so a well, of its own.
 
 DEVICES = """
-# name              type      W      L      nf  drain        gate    source      group       body
+# name              type      W      L      nf  drain        gate    source      group
 
 # summing stages, booster and its load next to the axis to keep gp and gn short
 sump.Msnk           nfet      94     6.5    4   inp          vbs     vss         sum_n.p
 sump.Mtrm           nfet      16     4      2   inp          trimi   vss         sum_n.p
 sump.Mcg            nfet_lvt  100    0.25   10  sump.fold    gcgp    inp         sum_n.p
 sump.Mbst           nfet      120    0.15   8   gp           inp     vss         sum_n.p
+sump.Msr            nfet      0.42   1      1   sump.st      sump.fold  vss      sum_n.p
+sump.Msh            nfet      2      0.5    1   vbf          sump.st vss         sum_n.p
 sumn.Msnk           nfet      94     6.5    4   inn          vbs     vss         sum_n.n
 sumn.Mtrm           nfet      16     4      2   inn          trimi   vss         sum_n.n
 sumn.Mcg            nfet_lvt  100    0.25   10  sumn.fold    gcgn    inn         sum_n.n
 sumn.Mbst           nfet      120    0.15   8   gn           inn     vss         sum_n.n
+sumn.Msr            nfet      0.42   1      1   sumn.st      sumn.fold vss       sum_n.n
+sumn.Msh            nfet      2      0.5    1   vbf          sumn.st vss         sum_n.n
 sump.Mfc            pfet_lvt  66     0.5    6   dp           vbfc    sump.fold   sum_p.p
 sump.Mbld           pfet      96     1.5    4   gp           iref    vdd         sum_p.p
+sump.Msp            pfet      1      2      1   sump.st      iref    vdd         sum_p.p
 sumn.Mfc            pfet_lvt  66     0.5    6   dn           vbfc    sumn.fold   sum_p.n
 sumn.Mbld           pfet      96     1.5    4   gn           iref    vdd         sum_p.n
+sumn.Msp            pfet      1      2      1   sumn.st      iref    vdd         sum_p.n
 sump.Mfld           pfet      400    5.5    16  sump.fold    vbf     vdd         sum_f.p
 sumn.Mfld           pfet      400    5.5    16  sumn.fold    vbf     vdd         sum_f.n
 
-# fan-out mirror, input and sense copies in the middle of each half
-fanp.Mb1            nfet      8.5    2      1   fanp.s1      glp     vss         fan_b.p
-fanp.Mb2            nfet      8.5    2      1   fanp.s2      glp     vss         fan_b.p
-fanp.Mb3            nfet      8.5    2      1   fanp.s3      glp     vss         fan_b.p
-fanp.Mb0            nfet      8.5    2      1   fanp.s0      glp     vss         fan_b.p
-fanp.Mb7            nfet      4.25   2      1   fanp.s7      glp     vss         fan_b.p
-fanp.Mf7            nfet      4.25   2      1   fanp.s7      fanp.gf vss         fan_b.p
-fanp.Mb4            nfet      8.5    2      1   fanp.s4      glp     vss         fan_b.p
-fanp.Mb5            nfet      8.5    2      1   fanp.s5      glp     vss         fan_b.p
-fanp.Mb6            nfet      8.5    2      1   fanp.s6      glp     vss         fan_b.p
-fann.Mb1            nfet      8.5    2      1   fann.s1      gln     vss         fan_b.n
-fann.Mb2            nfet      8.5    2      1   fann.s2      gln     vss         fan_b.n
-fann.Mb3            nfet      8.5    2      1   fann.s3      gln     vss         fan_b.n
-fann.Mb0            nfet      8.5    2      1   fann.s0      gln     vss         fan_b.n
-fann.Mb7            nfet      4.25   2      1   fann.s7      gln     vss         fan_b.n
-fann.Mf7            nfet      4.25   2      1   fann.s7      fann.gf vss         fan_b.n
-fann.Mb4            nfet      8.5    2      1   fann.s4      gln     vss         fan_b.n
-fann.Mb5            nfet      8.5    2      1   fann.s5      gln     vss         fan_b.n
-fann.Mb6            nfet      8.5    2      1   fann.s6      gln     vss         fan_b.n
-fanp.Mc1            nfet_lvt  20     0.5    2   q1p          vcn     fanp.s1     fan_c.p
-fanp.Mc2            nfet_lvt  20     0.5    2   q2p          vcn     fanp.s2     fan_c.p
-fanp.Mc3            nfet_lvt  20     0.5    2   q3p          vcn     fanp.s3     fan_c.p
-fanp.Mc0            nfet_lvt  20     0.5    2   dp           vcn     fanp.s0     fan_c.p
-fanp.Mc7            nfet_lvt  20     0.5    2   sense        vcn     fanp.s7     fan_c.p
-fanp.Mc4            nfet_lvt  20     0.5    2   q4p          vcn     fanp.s4     fan_c.p
-fanp.Mc5            nfet_lvt  20     0.5    2   q5p          vcn     fanp.s5     fan_c.p
-fanp.Mc6            nfet_lvt  20     0.5    2   q6p          vcn     fanp.s6     fan_c.p
-fann.Mc1            nfet_lvt  20     0.5    2   q1n          vcn     fann.s1     fan_c.n
-fann.Mc2            nfet_lvt  20     0.5    2   q2n          vcn     fann.s2     fan_c.n
-fann.Mc3            nfet_lvt  20     0.5    2   q3n          vcn     fann.s3     fan_c.n
-fann.Mc0            nfet_lvt  20     0.5    2   dn           vcn     fann.s0     fan_c.n
-fann.Mc7            nfet_lvt  20     0.5    2   sense        vcn     fann.s7     fan_c.n
-fann.Mc4            nfet_lvt  20     0.5    2   q4n          vcn     fann.s4     fan_c.n
-fann.Mc5            nfet_lvt  20     0.5    2   q5n          vcn     fann.s5     fan_c.n
-fann.Mc6            nfet_lvt  20     0.5    2   q6n          vcn     fann.s6     fan_c.n
-
-# gate-line drivers
-fanp.Mr             nfet_lvt  24     1      2   vdd          vcn     fanp.vx     drv_n.p
-fanp.Mrs            nfet      2      1      1   fanp.vx      vbn     vss         drv_n.p
-fanp.Mtn            nfet      2      1      1   fanp.pb      vbn     vss         drv_n.p
-fanp.Mna            nfet      3      0.25   1   fanp.fa      fanp.fa vss         drv_n.p
-fanp.Mnb            nfet      3      0.25   1   fanp.fb      fanp.fb vss         drv_n.p
-fanp.Mnc            nfet      6      0.25   1   fanp.pc      fanp.fb vss         drv_n.p
-fanp.Mno            nfet      12     0.25   2   fanp.nd      fanp.fa vss         drv_n.p
-fanp.Mnk            nfet_lvt  16     0.5    2   glp          vcn     fanp.nd     drv_n.p
-fanp.Cf             nfet      11     11     1   vss          fanp.gf vss         drv_n.p
-fann.Mr             nfet_lvt  24     1      2   vdd          vcn     fann.vx     drv_n.n
-fann.Mrs            nfet      2      1      1   fann.vx      vbn     vss         drv_n.n
-fann.Mtn            nfet      2      1      1   fann.pb      vbn     vss         drv_n.n
-fann.Mna            nfet      3      0.25   1   fann.fa      fann.fa vss         drv_n.n
-fann.Mnb            nfet      3      0.25   1   fann.fb      fann.fb vss         drv_n.n
-fann.Mnc            nfet      6      0.25   1   fann.pc      fann.fb vss         drv_n.n
-fann.Mno            nfet      12     0.25   2   fann.nd      fann.fa vss         drv_n.n
-fann.Mnk            nfet_lvt  16     0.5    2   gln          vcn     fann.nd     drv_n.n
-fann.Cf             nfet      11     11     1   vss          fann.gf vss         drv_n.n
-fanp.Mrp            pfet      2      0.5    1   fanp.vr      fanp.pb vdd         drv_p.p
-fanp.Mtd            pfet      4      0.5    1   fanp.pb      fanp.pb vdd         drv_p.p
-fanp.Mt             pfet      36     0.5    4   fanp.tail    fanp.pb vdd         drv_p.p
-fanp.Mpa            pfet_lvt  12     0.35   2   fanp.fa      dp      fanp.tail   drv_p.p
-fanp.Mpb            pfet_lvt  12     0.35   2   fanp.fb      fanp.vr fanp.tail   drv_p.p
-fanp.Mpc            pfet_lvt  8      0.35   1   fanp.pc      fanp.pc vdd         drv_p.p
-fanp.Mpo            pfet_lvt  16     0.35   2   fanp.pu      fanp.pc vdd         drv_p.p
-fanp.Mpk            pfet_lvt  16     0.35   2   glp          vbpc    fanp.pu     drv_p.p
-fann.Mrp            pfet      2      0.5    1   fann.vr      fann.pb vdd         drv_p.n
-fann.Mtd            pfet      4      0.5    1   fann.pb      fann.pb vdd         drv_p.n
-fann.Mt             pfet      36     0.5    4   fann.tail    fann.pb vdd         drv_p.n
-fann.Mpa            pfet_lvt  12     0.35   2   fann.fa      dn      fann.tail   drv_p.n
-fann.Mpb            pfet_lvt  12     0.35   2   fann.fb      fann.vr fann.tail   drv_p.n
-fann.Mpc            pfet_lvt  8      0.35   1   fann.pc      fann.pc vdd         drv_p.n
-fann.Mpo            pfet_lvt  16     0.35   2   fann.pu      fann.pc vdd         drv_p.n
-fann.Mpk            pfet_lvt  16     0.35   2   gln          vbpc    fann.pu     drv_p.n
-
-# low-pass of the sense copy, in a well on the gate line
-fanp.Rf             pfet_lvt  0.42   2.4    1   fanp.gf      vss     glp         well_p      glp
-fann.Rf             pfet_lvt  0.42   2.4    1   fann.gf      vss     gln         well_n      gln
-
-# lead zeros and their capacitors
-fanp.Rz             res_po    0.35   2.2    1   dp           fanp.zc vss         fan_x.p
-fann.Rz             res_po    0.35   2.2    1   dn           fann.zc vss         fan_x.n
-fanp.Cz             mim       100    100    1   vss          fanp.zc vss         cap_z.p
-fann.Cz             mim       100    100    1   vss          fann.zc vss         cap_z.n
+# fan-out, input device in the middle of each half
+fanp.Mb1            nfet      1.26   0.36   1   fanp.s1      dp      vss         fan_b.p
+fanp.Mb2            nfet      1.26   0.36   1   fanp.s2      dp      vss         fan_b.p
+fanp.Mb3            nfet      1.26   0.36   1   fanp.s3      dp      vss         fan_b.p
+fanp.Mb0            nfet      1.26   0.36   1   fanp.s0      dp      vss         fan_b.p
+fanp.Mb7            nfet      1.26   0.36   1   fanp.s7      dp      vss         fan_b.p
+fanp.Mb4            nfet      1.26   0.36   1   fanp.s4      dp      vss         fan_b.p
+fanp.Mb5            nfet      1.26   0.36   1   fanp.s5      dp      vss         fan_b.p
+fanp.Mb6            nfet      1.26   0.36   1   fanp.s6      dp      vss         fan_b.p
+fann.Mb1            nfet      1.26   0.36   1   fann.s1      dn      vss         fan_b.n
+fann.Mb2            nfet      1.26   0.36   1   fann.s2      dn      vss         fan_b.n
+fann.Mb3            nfet      1.26   0.36   1   fann.s3      dn      vss         fan_b.n
+fann.Mb0            nfet      1.26   0.36   1   fann.s0      dn      vss         fan_b.n
+fann.Mb7            nfet      1.26   0.36   1   fann.s7      dn      vss         fan_b.n
+fann.Mb4            nfet      1.26   0.36   1   fann.s4      dn      vss         fan_b.n
+fann.Mb5            nfet      1.26   0.36   1   fann.s5      dn      vss         fan_b.n
+fann.Mb6            nfet      1.26   0.36   1   fann.s6      dn      vss         fan_b.n
+fanp.Mc1            nfet_lvt  6      0.5    1   q1p          vcn     fanp.s1     fan_c.p
+fanp.Mc2            nfet_lvt  6      0.5    1   q2p          vcn     fanp.s2     fan_c.p
+fanp.Mc3            nfet_lvt  6      0.5    1   q3p          vcn     fanp.s3     fan_c.p
+fanp.Mc0            nfet_lvt  6      0.5    1   dp           vcn     fanp.s0     fan_c.p
+fanp.Mc7            nfet_lvt  6      0.5    1   sense        vcn     fanp.s7     fan_c.p
+fanp.Mc4            nfet_lvt  6      0.5    1   q4p          vcn     fanp.s4     fan_c.p
+fanp.Mc5            nfet_lvt  6      0.5    1   q5p          vcn     fanp.s5     fan_c.p
+fanp.Mc6            nfet_lvt  6      0.5    1   q6p          vcn     fanp.s6     fan_c.p
+fann.Mc1            nfet_lvt  6      0.5    1   q1n          vcn     fann.s1     fan_c.n
+fann.Mc2            nfet_lvt  6      0.5    1   q2n          vcn     fann.s2     fan_c.n
+fann.Mc3            nfet_lvt  6      0.5    1   q3n          vcn     fann.s3     fan_c.n
+fann.Mc0            nfet_lvt  6      0.5    1   dn           vcn     fann.s0     fan_c.n
+fann.Mc7            nfet_lvt  6      0.5    1   sense        vcn     fann.s7     fan_c.n
+fann.Mc4            nfet_lvt  6      0.5    1   q4n          vcn     fann.s4     fan_c.n
+fann.Mc5            nfet_lvt  6      0.5    1   q5n          vcn     fann.s5     fan_c.n
+fann.Mc6            nfet_lvt  6      0.5    1   q6n          vcn     fann.s6     fan_c.n
 
 # common-mode amplifier, its capacitor and the bias diodes it copies
 cmfb.Mcc            nfet      48     20     4   vss          sense   vss         cmfb_n
@@ -211,11 +169,7 @@ ref.Un6_1:3         pfet      11.96  2.6    1   ref.sn6      iref    vdd        
 ref.Ucm_1:11        pfet      11.96  2.6    1   ref.scm      iref    vdd         ref_grid
 ref.Bcm             pfet      95.68  2.6    8   ref.scm      iref    vdd         ref_grid
 
-# poly resistors of the bias generators, the driver level shifts and their hold capacitors
-fanp.Cr             mim       25     25     1   vss          fanp.vr vss         passive.p
-fanp.Rv             res_po    0.35   20     1   fanp.vr      fanp.vx vss         passive.p
-fann.Cr             mim       25     25     1   vss          fann.vr vss         passive.n
-fann.Rv             res_po    0.35   20     1   fann.vr      fann.vx vss         passive.n
+# poly resistors of the vbs and vbfc generators
 ref.Rs              res_po    0.35   50     1   vmid         vbs     vss         passive
 ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss         passive
 """
@@ -236,15 +190,9 @@ ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss        
 
 ROWS = [
     # name      style      dummies
-    ("cap_z",    "passive", False),
     ("sum_f",    "mirror",  False),
     ("sum_n",    "mirror",  False),
     ("sum_p",    "mirror",  False),
-    ("drv_n",    "mirror",  False),
-    ("drv_p",    "mirror",  False),
-    ("fan_x",    "passive", False),
-    ("well_p",   "pack",    False),
-    ("well_n",   "pack",    False),
     ("fan_b",    "mirror",  True),
     ("fan_c",    "mirror",  True),
     ("ref_q",    "mirror",  False),
