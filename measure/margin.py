@@ -53,17 +53,21 @@ def measure(path, vdd, skip=None):
 
     outputs = [table[name] for name in OUTPUTS]
     rise, fall = output_delays(time, outputs, edges, period, vdd)
-    if not len(rise) or not len(fall):
-        raise MeasureError("no rising or no falling output crossing to time")
 
     margins = reset_order(time, [table[name] for name in DONE],
                           [table[name] for name in RESET], edges, period, vdd)
     decisions = np.array([[first_rise(time, table[name], vdd / 2, edge, edge + period / 2)
                            - edge for name in DONE] for edge in edges[:-1]])
-    return {
-        "delay_ns":        max(rise.max(), fall.max()) * 1e9,
+    figures = {
+        "toggles":         len(rise) + len(fall),
         "decision_max_ns": np.nanmax(decisions) * 1e9,
         "reset_margin_ns": max(margins.min(), -period) * 1e9,
         "early_resets":    int(np.count_nonzero(margins < 0)),
         "invalid_outputs": invalid_levels(time, outputs, edges, vdd),
     }
+
+    # A threshold offset beyond 0.25 uA leaves its output still, which is no fault
+    # of the timing, so the output delay is given only where outputs move.
+    if len(rise) + len(fall):
+        figures["delay_ns"] = max(np.concatenate([rise, fall])) * 1e9
+    return figures

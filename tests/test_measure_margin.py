@@ -86,6 +86,14 @@ def test_never_decided_counts_as_early(tmp_path):
     assert figures["reset_margin_ns"] == pytest.approx(-PERIOD * 1e9)
 
 
+def test_still_outputs_give_no_delay(tmp_path):
+    table = bench_table(np.full(10, -30.0))
+    figures = margin.measure(_record(tmp_path / "margin.txt", 0.5e-9, 0.65e-9, table), VDD)
+    assert figures["toggles"] == 0
+    assert "delay_ns" not in figures
+    assert figures["early_resets"] == 0
+
+
 def test_mid_level_at_register_edge(tmp_path):
     table = bench_table(ALTERNATING)
     edges = PERIOD / 2 + PERIOD * np.arange(len(ALTERNATING) + 1)
