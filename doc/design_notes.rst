@@ -202,3 +202,84 @@ On a supply ramp the reference bias stayed dead: vbpc is sunk by a device
 on vbn, and vbn was fed through a cascode whose gate is vbpc. vbpc rested
 near vdd and every cascode was off. The vbn source now has no cascode, so
 vbn follows iref alone and pulls vbpc down.
+
+23. Slow fold bias after a supply ramp
+======================================
+
+After the reference bias was mended, the core still stayed dead for about
+1.4 us after a supply ramp. The fold bias line follows vdd during the ramp,
+and only 20 uA slews the 25 pF of fold-source gate, so the fold node sat at
+the summing node (0.08 V), the booster output railed and the fan-out carried
+nothing. Three small devices a side now pull the fold bias down while the
+fold node is low and let go once it passes about 0.7 V. A PMOS pull-down
+gated by the fold node did nothing at ss_cold because of body effect, and one
+keyed on the fan-out gate line let go too late. The start-up bench now reads
+the settled sense node against vmid, since the device currents it read first
+do not exist in the flat extracted netlist.
+
+24. Driven fan-out too slow at 125 C
+====================================
+
+The driven fan-out met the thresholds row on the schematic (ten samples,
+2.625 uA worst at tt and 2.875 uA at ss_cold, ``signoff sim
+signoff/valley_flash.toml thresholds --corner tt --samples 10 --schematic``
+and the same at ss_cold), but its loop crosses near 80 MHz at 125 C against
+200 MHz at -40 C, where phase margin sets the ceiling. At ff_hot the first
+cycle after the +40 to -40 uA jump read code 1 (3 to 4 wrong codes on the
+function staircase), the start-up bench read one wrong code after its
++20 to -20 uA step, and the delay bench made wrong decisions at 125 C on
+every corner. The crossing goes as the mirror gm times the zero resistor
+times the driver gm over the gate-line capacitance, and every term but the
+resistor and the capacitance falls with mobility. No tracking fix was found
+in time (no kit resistor has a coefficient above 1.5e-3/K, and a bias that
+rises with temperature from iref gives about 12 % of gm), so the driven
+fan-out was withdrawn and the diode-connected mirror restored. Its netlist
+stays in the history of cells/vf_fanout.sp.
+
+25. Full-scale jump on the extracted core at ff_hot
+===================================================
+
+With the diode-connected fan-out back at W = 1.75 um, L = 0.5 um, the
+extracted core gave 2 wrong codes at ff_hot, again the first cycle after each
++-40 uA jump, while the schematic gave none. The extracted wiring adds about
+35 fF to the mirror input node, whose fall to 27.5 uA was then 91 % settled
+3 ns after the step. The mirror devices are now W = 1.26 um, L = 0.36 um
+(the same W/L), which halves their gate area, and the staircase converts at
+tt, ss_cold and ff_hot. L = 0.24 um was tried and raised the input node by
+60 mV, which left the folded cascode 56 mV at ss_cold and failed there. An
+lvt mirror lowered the input node by 0.12 V but failed at ff_hot.
+
+26. Crossed corners at 1.62 V
+=============================
+
+At ff, 125 C, at ss, 125 C and at fs, -40 C, all at 1.62 V, the first cycle
+after each +-40 uA jump still decides wrong (2 codes). The diode-connected
+input sits near 1.0 V and leaves the folded cascode only 0.10 to 0.17 V
+there, so the fold node recovers slowly from the jump. Moving 80 mV from the
+fold source to the folded cascode (replica resistor l = 42 um) mended fs,
+-40 C but cost ff_hot, and was not kept. The row function_hot_low of
+signoff/crossed.toml holds these three crossings and stands in
+signoff/pending. The driven fan-out of entry 24 lowered this node to 0.6 V
+and is the way on once its loop is fast at 125 C.
+
+27. Thresholds under mismatch: attempts
+=======================================
+
+The thresholds row (every threshold within 3 uA on ten fixed-seed samples at
+each corner) was attempted three times.
+
+1. First cut (diode-connected fan-out, 0.875 um2 devices, sinks and fold
+   sources at gm/Id near 10): 2.1 to 3.6 uA where measured, and 20 of 30
+   samples moved an outer threshold beyond the ramp.
+2. Static devices resized (entries 10 to 16): sinks, trims, fold sources,
+   references and comparator pair within their budgets, 0.44 to 0.49 uA of
+   sigma from these groups together, the nominal error at the bench's
+   resolution. The fan-out, still small for speed, left 1.5 to 1.9 uA:
+   2.1 to 4.1 uA at tt, 2 of 10 samples beyond the ramp.
+3. Driven fan-out with 17 um2 devices (entries 17 to 21 and 24): met on the
+   schematic, 2.625 uA worst at tt and 2.875 uA at ss_cold, but withdrawn
+   because the function row failed at ff_hot.
+
+The landed core is attempt 2 with the fan-out of entry 25, whose smaller
+devices match worse still. The row stays in signoff/pending with its figure
+from the sign-off run.
