@@ -179,3 +179,34 @@ were worked as the review's findings were.
        sized with the reset pedestal counted.
      - rows q_window_low and q_window_high of the function bench, every
        corner
+   * - 16
+     - At 1.62 V and 125 C (ff and ss) and at fs, -40 C, the first cycle
+       after a +-40 uA jump decides wrong, because the diode-connected
+       fan-out input near 1.0 V leaves the folded cascode 0.10 to 0.17 V.
+     - fails function at crossed corners
+     - Mirror devices at L = 0.36 um for speed. Not mended at these three
+       crossings, where a lower input node is needed.
+     - row function_hot_low of signoff/crossed.toml (pending)
+   * - 17
+     - The booster output sat 0.14 V under vdd at fs, 1.62 V, -40 C.
+     - risks zin and the booster loop
+     - Short nfet_01v8 booster (120/0.15 um), output 0.20 V under vdd
+       there.
+     - function bench stack voltages at the crossed corners
+   * - 18
+     - The backup reset at ss_cold lands close to the slowest decisions, so
+       a pair decided near its threshold could see its reset close during
+       regeneration.
+     - risks thresholds and function
+     - None needed: at 0.25 uA of overdrive every reset closes 0.05 ns or
+       more after its comparator is done, at every corner and crossing.
+     - rows reset_order and register_levels (margin bench), every corner
+       at -40 C and 125 C and every crossing
+   * - 19
+     - After a supply ramp the reference bias could rest at zero current
+       (vbpc sunk from vbn, vbn fed through a cascode on vbpc), and then the
+       fold bias took 1.4 us to come down.
+     - blocks start-up
+     - vbn without a cascode, and a pull-down on the fold bias while the
+       fold node is low.
+     - rows startup_branch and startup_codes, every corner
