@@ -198,7 +198,7 @@ were worked as the review's findings were.
        a pair decided near its threshold could see its reset close during
        regeneration.
      - risks thresholds and function
-     - None needed: at 0.25 uA of overdrive every reset closes 0.05 ns or
+     - None needed: at 0.25 uA of overdrive every reset closes 0.08 ns or
        more after its comparator is done, at every corner and crossing.
      - rows reset_order and register_levels (margin bench), every corner
        at -40 C and 125 C and every crossing
