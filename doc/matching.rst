@@ -68,15 +68,27 @@ fan-out cascodes            XMc0..XMc6 6/0.5 (lvt)           0.15 to 0.23  0.13 
 core                        every group but the comparator   1.56 to 1.61  1.89 to 1.93
 ==========================  ===============================  ============  ============  ========
 
+The fan-out rows above are those of the first cut's mirror (1.75/0.5). Two
+other fan-outs were run since. The driven fan-out of design notes entry 24
+(17 um2 devices, 8.5/2) left 0.42 to 0.70 uA at tt and 0.51 to 0.86 uA at
+ss_cold, from 20 fixed-seed samples of a development bench that reads each
+copy against its own input device. The landed mirror (1.26/0.36, entry 25)
+has half the first cut's gate area and was not split by group; its share is
+the Monte Carlo total below less the other groups.
+
 The Monte Carlo figures below come from the offsets bench with 100 fixed-seed
-samples (``make offsets``). The second line was run on a development copy of
-the core whose fan-out devices were ten times larger in area at the same W/L,
-which leaves the other groups to the kit's own mismatch model.
+samples a corner (``make offsets``, or ``signoff sim
+signoff/valley_flash.toml offsets --corner C --samples 100``). The last line
+was run on a development copy of the core whose fan-out devices were ten
+times larger in area at the same W/L, which leaves the other groups to the
+kit's own mismatch model.
 
 ====================================================  ============  ============
 run                                                   tt (uA)       ss_cold (uA)
 ====================================================  ============  ============
-core as designed, sigma per threshold                 1.96 to 2.33  2.37 to 2.81
+landed core, mirror 1.26/0.36, extracted layout       2.90 to 3.28  3.41 to 3.85
+driven fan-out, 8.5/2, schematic                      0.65 to 0.85  not run
+resized core, mirror 1.75/0.5, schematic              1.96 to 2.33  2.37 to 2.81
 core with fan-out mismatch made ten times smaller     0.49 to 0.55  0.55 to 0.62
 ====================================================  ============  ============
 
