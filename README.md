@@ -15,10 +15,10 @@ a common-source Gm booster, so the node impedance is the common-gate
 transconductance raised by the booster gain. A long PMOS fold source on a
 bias line of its own and an lvt folded cascode, whose gate comes from a
 replica bias, pass the summed current into a wide-swing cascode 1:1 fan-out
-mirror. The mirror's gate line is driven by a small amplifier that holds the
-mirror input at a fixed voltage, so the input device and the six copies can
-be large enough to match (17 um2 each) and still settle within a clock cycle.
-Each comparison pair also receives PMOS reference units (5 uA each, mirrored
+mirror with a diode-connected input. Its devices are small (1.26/0.36 um), so
+that a +-40 uA jump settles within a clock cycle on the extracted core, and
+their mismatch sets most of the threshold spread (section 2). Each
+comparison pair also receives PMOS reference units (5 uA each, mirrored
 from the 40 uA bench reference), integrates the difference during the low
 clock phase, and is decided by a StrongARM comparator with an SR latch on the
 rising edge. The pair's reset switches close once its comparator reports
@@ -28,7 +28,7 @@ stages.
 
 ```
  inp ─► summing P ─► fold ─► fan-out P ─► q1p..q6p ─┐        ┌─► SR ─► t1..t6
-  (Gm booster, common gate)  (driven gate line)     ├─ 6 x StrongARM
+  (Gm booster, common gate)                         ├─ 6 x StrongARM
  inn ─► summing N ─► fold ─► fan-out N ─► q1n..q6n ─┘        └─► reset, clamp
  iref ─► reference array (8-unit master, 5 uA units) ─► q nodes, sense node
  sense node ─► CMFB ─► trim of both bias sinks     clk ─► clock buffers ─► strobe
@@ -46,7 +46,7 @@ simulates its extracted netlist (capacitance only).
 |---|---|
 | vf_summing | common-gate stage, Gm booster, bias sink with trim, fold source, folded cascode (one side) |
 | vf_cmfb | common-mode error amplifier with its compensation capacitor |
-| vf_fanout | wide-swing cascode mirror with its gate-line driver, six comparison outputs and one sense output (one side) |
+| vf_fanout | wide-swing cascode mirror, six comparison outputs and one sense output (one side) |
 | vf_references | master, unit sources with dummies, bias generation |
 | vf_comparator | StrongARM comparator, NAND SR latch, done output |
 | vf_reset | reset switches, done or backup timing, antiparallel pair clamp |
@@ -58,8 +58,9 @@ The drawn core is shown below (doc/vf_core_layout.png, written by
 `make layout-plot`). The two summing stages are mirrored about the vertical
 axis, each fan-out is one interdigitated row with dummies at both ends, and
 the reference units sit in a common-centroid grid inside a ring of dummies,
-with the CMFB and its capacitor beside them. The lead-zero capacitors of the
-fan-out drivers fill the bottom row.
+with the CMFB and its capacitor beside them. The fold sources fill the
+bottom row, so that only the fold nodes and their bias pass the summing
+nodes. The cell is 223.65 um by 451.66 um and holds 201 devices.
 
 ![vf_core layout](doc/vf_core_layout.png)
 
