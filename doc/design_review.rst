@@ -113,24 +113,29 @@ faults, numbered on from the first review.
        reads code 4 in the next cycle.
      - fails function
      - A non-inverting driver that charges the gate line from its own
-       current.
+       current was built, and then withdrawn because its loop was too slow
+       at 125 C (design notes, entry 24). The landed fan-out is
+       diode-connected with small devices.
      - function row at every corner (first cycle after each +-40 uA jump)
    * - 11
      - A common-source amplifier from the mirror input to its gate line is
        positive feedback and latches at a rail. A non-inverting OTA in its
        place leaves two poles under 2 MHz.
      - blocks function, fails stability
-     - Non-inverting driver with its own compensation, start-up from a
-       supply ramp shown.
-     - stability row (fan-out loops), startup rows
+     - The withdrawn driver had a lead zero at the input node and a
+       cascoded output. Start-up from a supply ramp is shown for the landed
+       core.
+     - startup rows, every corner
    * - 12
      - The new loop had no break point for Tian's probe, and the stability
        bench ran at zero input only, while the mirror's gm spans 83 to
        203 uS over +-40 uA.
      - blocks stability
-     - Driver output and gate line as two ports of vf_fanout, joined in
-       vf_core. The stability bench builds the core from its blocks and
-       breaks each loop at 0 and +-40 uA.
+     - The withdrawn driver had its output and the gate line as two ports
+       of vf_fanout, and the stability bench broke that loop at 0 and
+       +-40 uA. The landed diode-connected fan-out has no such loop. The
+       stability bench builds the core from its blocks, so that every
+       remaining loop has its own break point.
      - stability row at every corner, -40 C and 125 C
    * - 13
      - At the sizes first named the matching budget came to about 1.0 uA,
