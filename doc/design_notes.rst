@@ -283,3 +283,37 @@ each corner) was attempted three times.
 The landed core is attempt 2 with the fan-out of entry 25, whose smaller
 devices match worse still. The row stays in signoff/pending with its figure
 from the sign-off run.
+
+28. Core layout against the rule decks
+======================================
+
+The first drawings of vf_core failed DRC and LVS in the ways below, each
+mended in layout/vf_core.py.
+
+- Latch-up (Magic LU.2 and LU.3): the 38 um fold-source strips and the
+  41 um CMFB capacitor left points over 15 um from a tap. Wide devices are
+  now split into diffusions of at most 20 um with a tap between them and at
+  both ends of every row.
+- li.5 on contacts (about 1,000 hits in KLayout and Magic): the licons on the
+  gate bar sat 0.05 um from the end of the li. The licon array now stays
+  0.1 um inside the bar. A fan-out device of W = 1.225 um hit the same rule
+  on its diffusion contacts, so the mirror is drawn at W = 1.26 um,
+  L = 0.36 um.
+- Wiring capacitance: with every strap in side channels, gp carried 43 fF
+  and the extracted zin reached 94.7 Ohm at ff_hot, 125 C. Each net's met3
+  strap now sits near the middle of its connections, and the worst extracted
+  zin is 82.1 Ohm.
+- Dummies: LVS drops only dummies whose terminals all sit on one rail, so
+  dummies are separate diffusions with the gate on the rail, never end
+  fingers of a live gate.
+- MIM capacitors (for the withdrawn driven fan-out): the KLayout deck refuses
+  capm wider than 40 um in both directions (capm.6) and capm over device or
+  met2 edges, and Magic wants 1.34 um from capm to other met3. They were
+  drawn as 25 um strips in rows of their own.
+- Reference grid: the sense node's 19 units make the unit count odd, and the
+  master units are wider than the array units. The odd unit takes the grid
+  centre beside a dummy on its own diffusion, and the master fills whole unit
+  pairs next to the centre.
+- High-po resistors: Magic measures their length from the 66/13 marker, so
+  that box is drawn exactly l long, with 2.3 um heads and a 2.2 um pitch set
+  by the rpm rules.
