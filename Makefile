@@ -13,7 +13,7 @@ OFFSETS        := build/signoff/offsets
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets layout layout-plot signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot signoff clean
 
 all: test
 
@@ -40,7 +40,7 @@ setup: tools $(VENV)/.done
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-spectrum: setup layout
+spectrum: setup extract
 	signoff sim signoff/valley_flash.toml sndr --corner tt
 	$(PYTHON) scripts/spectrum.py $(SNDR_RUN)/sndr.txt --vdd 1.8 --png build/sndr_spectrum.png --title "$(SNDR_TITLE)"
 
@@ -58,11 +58,16 @@ layout:
 	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/vf_core.py build/layout/vf_core.gds
 
+# Magic's extraction with the parallel fingers merged, which the benches simulate
+extract: setup layout
+	signoff extract -D netlist= signoff/vf_core.toml vf_core --to build/extracted/magic
+	$(PYTHON) layout/reduce.py build/extracted/magic/vf_core.spice build/extracted/vf_core.reduced.spice
+
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/vf_core.gds doc/vf_core_layout.png
 
 # 100 fixed-seed mismatch samples of the core's static offsets a corner
-offsets: setup layout
+offsets: setup extract
 	@for corner in tt ss_cold; do \
 	  signoff sim signoff/valley_flash.toml offsets --corner $$corner --samples 100 -j 2 \
 	    --out $(OFFSETS)/$$corner >/dev/null || exit 1; \
@@ -72,7 +77,7 @@ offsets: setup layout
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: setup layout
+signoff: setup extract
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -317,3 +317,24 @@ mended in layout/vf_core.py.
 - High-po resistors: Magic measures their length from the 66/13 marker, so
   that box is drawn exactly l long, with 2.3 um heads and a 2.2 um pitch set
   by the rpm rules.
+
+29. Simulation time of the extracted core
+=========================================
+
+With the drawn core in every row, one thresholds run took 8 to 10 min with
+eight running at once, against about 2.5 min on the schematic, and the whole
+CI run took 56.6 min. Magic writes each finger and each dummy as a device of
+its own: 613 devices, 105 of them dummies with all four terminals on one
+rail, where the schematic has about 40 instances. Each time step evaluates
+them all (17.7 s against 47.6 s for the first 120 ns of a thresholds run at
+tt, alone on the machine). layout/reduce.py now merges the fingers that share
+all four nets, model, W and L, and leaves the shorted dummies out (115
+devices, every capacitor kept). The merged device carries mult = m = N: in
+ngspice, m alone multiplies the current but keeps one finger's threshold
+mismatch, because the kit divides sigma(Vth) by sqrt(W L mult) and m does not
+set mult (24 seeds of a W = 1, L = 1 nfet: 3.8 mV with m = 1, 5.7 mV with
+m = 16, 1.2 mV with mult = m = 16). With mult the merged device draws the
+sigma of N independent fingers. The schematics' own m = N devices (the
+reference cascodes, the dummy drains) therefore draw one finger's sigma in
+schematic runs, which overstates their share there; the extracted runs are
+not affected. Ten thresholds samples at tt now take 4.6 min on eight cores.

@@ -40,7 +40,13 @@ code is the number of ones.
 
 The blocks are one SPICE subcircuit each, in cells/. The core (vf_core) is
 drawn by layout/vf_core.py, a klayout.db script, and every quantizer bench
-simulates its extracted netlist (capacitance only).
+simulates its extracted netlist (capacitance only). Magic writes each finger
+and dummy of the drawn core as a device of its own (613 in all);
+layout/reduce.py merges the fingers that share all four nets into one device
+with mult = m = N and leaves out the 105 dummies whose four terminals sit on
+one net, which gives 115 devices and every capacitor unchanged. Sign-off
+checks this netlist against the schematic and Magic's capacitance, and it
+simulates about three times faster.
 
 | cell | contents |
 |---|---|
@@ -135,6 +141,7 @@ packages of requirements.txt on first use.
 | command | what it does |
 |---|---|
 | `make layout` | draws the core into build/layout/vf_core.gds |
+| `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its fingers into build/extracted/vf_core.reduced.spice, the netlist that every bench simulates |
 | `make spectrum` | full-scale sine at 7/128 of the clock at tt on the extracted core, prints the SNDR and writes build/sndr_spectrum.png |
 | `make test` | tests of the measurement code |
 | `make offsets` | 100 fixed-seed mismatch samples of the core's static threshold offsets at tt and ss_cold, prints mean and sigma per threshold |
