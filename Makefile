@@ -13,7 +13,7 @@ OFFSETS        := build/signoff/offsets
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power signoff clean
 
 all: test
 
@@ -73,6 +73,10 @@ offsets: setup extract
 	    --out $(OFFSETS)/$$corner >/dev/null || exit 1; \
 	  $(PYTHON) scripts/offset_stats.py $(OFFSETS)/$$corner/spec --corner $$corner || exit 1; \
 	done
+
+# supply power of each block on the sndr stimulus, from the block schematics
+power: setup
+	signoff sim signoff/valley_flash.toml power --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/power
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -337,4 +337,5 @@ m = 16, 1.2 mV with mult = m = 16). With mult the merged device draws the
 sigma of N independent fingers. The schematics' own m = N devices (the
 reference cascodes, the dummy drains) therefore draw one finger's sigma in
 schematic runs, which overstates their share there; the extracted runs are
-not affected. Ten thresholds samples at tt now take 4.6 min on eight cores.
+not affected. Ten thresholds samples at tt now take 4.6 min on eight cores,
+and the whole CI run took 14.1 min of wall time (README, section 5).

@@ -215,3 +215,20 @@ were worked as the review's findings were.
      - vbn without a cascode, and a pull-down on the fold bias while the
        fold node is low.
      - rows startup_branch and startup_codes, every corner
+   * - 20
+     - The startup bench's first decision after its +20 to -20 uA step reads
+       code 2 at ss_cold and ff_hot on the extracted core: comparator 2
+       (T = -15 uA) has 5 uA of room there, and the diode-connected fan-out
+       has not settled that far 3 ns after a 40 uA step.
+     - fails startup_codes
+     - Not mended: the same fan-out settling as case 16.
+     - row startup_codes (pending)
+   * - 21
+     - A device written with m = N draws one finger's threshold mismatch in
+       ngspice, since the kit divides sigma(Vth) by sqrt(W L mult) and m
+       leaves mult at 1 (design notes, entry 29).
+     - misstates thresholds
+     - The merged extracted netlist gives every merged device mult = m = N;
+       the schematics' m = N devices stay, so schematic samples overstate
+       their share.
+     - tests/test_reduce.py, every mismatch row on the extracted core

@@ -81,12 +81,18 @@ samples a corner (``make offsets``, or ``signoff sim
 signoff/valley_flash.toml offsets --corner C --samples 100``). The last line
 was run on a development copy of the core whose fan-out devices were ten
 times larger in area at the same W/L, which leaves the other groups to the
-kit's own mismatch model.
+kit's own mismatch model. The landed core's line is the netlist that every
+row simulates, Magic's extraction with its fingers merged (mult = m = N, so
+each merged device draws the sigma of N fingers; design notes, entry 29),
+from ``make offsets`` on commit ae6827b; the extraction as Magic writes it
+gave 2.90 to 3.28 uA and 3.41 to 3.85 uA with other draws. The schematic
+lines draw one finger's sigma for every device written with m = N (the
+reference cascodes and dummy drains), which overstates those small shares.
 
 ====================================================  ============  ============
 run                                                   tt (uA)       ss_cold (uA)
 ====================================================  ============  ============
-landed core, mirror 1.26/0.36, extracted layout       2.90 to 3.28  3.41 to 3.85
+landed core, mirror 1.26/0.36, extracted layout       2.71 to 3.28  3.22 to 3.85
 driven fan-out, 8.5/2, schematic                      0.65 to 0.85  not run
 resized core, mirror 1.75/0.5, schematic              1.96 to 2.33  2.37 to 2.81
 core with fan-out mismatch made ten times smaller     0.49 to 0.55  0.55 to 0.62

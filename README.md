@@ -87,7 +87,7 @@ where it fell.
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
 | sndr | at least 16 dB | 18.07 dB | tt, 27 C | extracted core | met |
-| thresholds (10 mismatch samples a corner) | at most 3 uA | 2.1 to 8.9 uA where measured, 4 of 30 samples beyond the +-31 uA ramp | every corner | extracted core | not met, pending |
+| thresholds (10 mismatch samples a corner) | at most 3 uA | 9.125 uA; 1.9 to 9.1 uA over the 30 samples, 6 of 30 within 3 uA | ss_cold sample 9 | extracted core | not met, pending |
 | delay | at most 1.4 ns | 0.797 ns | ss_cold, 125 C | extracted core | met |
 | delay, stretch | at most 1.0 ns | 0.797 ns | ss_cold, 125 C | extracted core | met |
 | zin | at most 100 Ohm | 82.1 Ohm | ss_cold, 125 C | extracted core | met |
@@ -105,7 +105,7 @@ where it fell.
 | startup_codes (project row) | 0 codes | 1 code | ss_cold and ff_hot | extracted core | not met, pending |
 | crossed corners, function (crossed.toml) | 0 codes | 2 codes | ff and ss at 1.62 V, 125 C, fs at 1.62 V, -40 C | extracted core | not met, pending |
 | crossed corners, zin, stability, margin rows | as above | 79.9 Ohm, 53.5 deg, 0, 0 | ss_hot, ff_rc_high | extracted core | met |
-| vf_core DRC, LVS | 0 errors, match | 0 errors, 201 devices match | | drawn core | met |
+| vf_core DRC, LVS | 0 errors, match | 0 errors, 201 devices match, and the merged netlist matches | | drawn core | met |
 | model_agreement | at most 1.5 dB | not built | | | pending |
 | encoder_bench, encoder_reset | 0 | not built | | | pending |
 | encoder_setup, encoder_hold | at least 0 ns | not built | | | pending |
@@ -113,19 +113,39 @@ where it fell.
 
 The sndr row's figures at the other corners are 18.25 dB (ss_cold) and
 18.32 dB (ff_hot). The power is 3.41 mW at ss_cold and 5.02 mW at ff_hot,
-where the row does not apply.
+where the row does not apply. The thresholds row's worst sample is 7.6 uA at
+tt, 9.1 uA at ss_cold and 6.1 uA at ff_hot; two samples of ten hold within
+3 uA at each corner.
+
+The power of each block, below, comes from `make power`: the sndr stimulus on
+the quantizer built from its block schematics, each block on a supply of its
+own (benches/power.sp, 128 recorded cycles). Its totals are within 0.1 mW of
+the sndr row's figures on the extracted core. The references carry the 40 uA
+drawn from iref, and the fan-outs draw their current from the summing stages'
+fold sources.
+
+| block | tt, 1.8 V, 27 C (mW) | ss_cold, 1.62 V, -40 C (mW) | ff_hot, 1.98 V, 125 C (mW) |
+|---|---|---|---|
+| summing stages and fan-outs (vf_summing, vf_fanout) | 1.06 | 0.91 | 1.20 |
+| common-mode amplifier (vf_cmfb) | 0.16 | 0.11 | 0.20 |
+| references and bias (vf_references) | 1.40 | 1.25 | 1.54 |
+| comparators (6 x vf_comparator) | 0.57 | 0.41 | 0.85 |
+| resets (6 x vf_reset) | 0.59 | 0.44 | 0.80 |
+| clock buffer (vf_clocks) | 0.25 | 0.19 | 0.33 |
+| total | 4.02 | 3.32 | 4.91 |
 
 The output spectrum of the typical sndr run is doc/sndr_spectrum.png
 (`make plots` refreshes it).
 
 ![output spectrum](doc/sndr_spectrum.png)
 
-Two known limits stand beside the rows. At ss, 1.62 V and 125 C the delay
+One known limit stands beside the rows: at ss, 1.62 V and 125 C the delay
 bench's 5 uA steps are not all settled within the cycle (5 wrong decisions of
-24 at ss_cold, 125 C), and the crossed corners at 1.62 V give wrong codes in
-the first cycle after a +-40 uA jump (doc/crossed_corners.rst). Both come
-from the diode-connected fan-out input near 1.0 V (doc/design_notes.rst,
-entries 24 to 26).
+24 at ss_cold, 125 C). The pending rows startup_codes and function_hot_low
+fail the same way, in the first cycle after a 40 or 80 uA step. All three
+come from the diode-connected fan-out, whose input node near 1.0 V settles
+slowly after a large step (doc/design_notes.rst, entries 24 to 26;
+doc/crossed_corners.rst).
 
 ## 3. Use
 
@@ -144,6 +164,7 @@ packages of requirements.txt on first use.
 | `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its fingers into build/extracted/vf_core.reduced.spice, the netlist that every bench simulates |
 | `make spectrum` | full-scale sine at 7/128 of the clock at tt on the extracted core, prints the SNDR and writes build/sndr_spectrum.png |
 | `make test` | tests of the measurement code |
+| `make power` | supply power of each block on the sndr stimulus at tt, ss_cold and ff_hot, from the block schematics |
 | `make offsets` | 100 fixed-seed mismatch samples of the core's static threshold offsets at tt and ss_cold, prints mean and sigma per threshold |
 | `make plots` | refreshes the committed plots, doc/sndr_spectrum.png and doc/vf_core_layout.png |
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI does (.ci/run) |
@@ -167,6 +188,7 @@ figures.
 | zin | AC into each summing node with the clock high, source admittance removed | zin_max_ohm |
 | stability | core built from its blocks, Tian's probe at each booster output and at the CMFB output | phase_margin_deg |
 | startup | supply, vmid, iref and clock ramped from zero over 1 us, then +20 and -20 uA | sense_error_mv, code_errors |
+| power | as sndr, 128 cycles, on the quantizer built from its block schematics with a supply a block | summing_mw, cmfb_mw, references_mw, comparators_mw, resets_mw, clocks_mw, total_mw (no row) |
 | offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
 | zin (vf_core.toml) | benches/zin_core.sp: the extracted core alone with closed resets, as zin | zin_max_ohm |
 
@@ -175,18 +197,18 @@ figures.
 The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
 
-The whole of .ci/run on a fresh clone of the landed tree with an empty HOME
-(set-up, tests and `signoff run` on all three configurations) took 56.6 min
-of wall time and 364 min of CPU time, with two development simulations of
-about a minute each beside it in its first minutes and nothing else. That is
-above the 30 minutes that CI aims at. Most of it is the 30 thresholds runs on
-the extracted core, 8 to 10 min each with eight running at once, and the
-three start-up runs (2 us of the whole quantizer), 12 to 17 min each. The
-crossed-corner configuration took about 4 min of it and vf_core.toml under a
-minute. One 136-cycle sndr transient at tt on an extracted core of the same
-size took 3 min 23 s of wall and CPU time in `signoff sim`, with three other
-simulations running on the machine. `make offsets` takes about a minute a
-corner on two cores when the machine is otherwise idle.
+The whole of .ci/run on a fresh clone of commit ae6827b with an empty HOME
+(set-up, tests and `signoff run` on all three configurations) took 14.1 min
+of wall time and 89.6 min of CPU time, with nothing else running. Most of it
+is the 30 thresholds runs, 128 s each on average (146 s at most) with eight
+running at once, then the three start-up runs (2 us of the whole quantizer,
+217 s at most) and the three sndr runs (86 s at most). The crossed-corner
+configuration took about 1.5 min and vf_core.toml under a minute. The run
+before it, on the extracted netlist as Magic writes it (613 devices against
+115 after layout/reduce.py merges the fingers), took 56.6 min of wall time
+and 364 min of CPU time (design notes, entry 29). `make power` takes about
+70 s a corner on one core, and `make offsets` about a minute a corner on two
+cores, each with the machine otherwise idle.
 
 ## 6. Documents
 
