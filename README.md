@@ -203,10 +203,13 @@ of wall time and 89.6 min of CPU time, with nothing else running. Most of it
 is the 30 thresholds runs, 128 s each on average (146 s at most) with eight
 running at once, then the three start-up runs (2 us of the whole quantizer,
 217 s at most) and the three sndr runs (86 s at most). The crossed-corner
-configuration took about 1.5 min and vf_core.toml under a minute. The run
-before it, on the extracted netlist as Magic writes it (613 devices against
-115 after layout/reduce.py merges the fingers), took 56.6 min of wall time
-and 364 min of CPU time (design notes, entry 29). `make power` takes about
+configuration took about 1.5 min and vf_core.toml under a minute. The same
+run on commit 36545ff, which adds the power bench (run by no row) and
+documents, took 14.6 min of wall time and 92.5 min of CPU time, with the same
+figures in every row. The run before these, on the extracted netlist as
+Magic writes it (613 devices against 115 after layout/reduce.py merges the
+fingers), took 56.6 min of wall time and 364 min of CPU time (design notes,
+entry 29). `make power` takes about
 70 s a corner on one core, and `make offsets` about a minute a corner on two
 cores, each with the machine otherwise idle.
 
