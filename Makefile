@@ -76,7 +76,7 @@ offsets: setup extract
 
 # supply power of each block on the sndr stimulus, from the block schematics
 power: setup
-	signoff sim signoff/valley_flash.toml power --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/power
+	signoff sim signoff/valley_flash.toml power --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/signoff/power
 
 # ------------------------------------------------------------------------------
 # Sign-off

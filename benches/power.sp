@@ -7,8 +7,9 @@ valley-flash power bench
 * supply of its own, and driven as the sndr bench drives it: a full-scale sine
 * at 7/128 of the clock, eight settling cycles, then the mean power of each
 * supply over 128 cycles. The reference supply carries the 40 uA that the
-* bench draws from iref. The encoder loads have their own supply and are not
-* counted.
+* bench draws from iref. The encoder loads sit on the bench supply and are not
+* counted. The instances and wire loads repeat vf_core.sp and vf_quantizer.sp
+* with a supply a block; tests/test_power_bench.py holds them to those files.
 
 .include ../cells/vf_summing.sp
 .include ../cells/vf_cmfb.sp
@@ -77,6 +78,12 @@ Cwq3n   q3n     0  10f
 Cwq4n   q4n     0  10f
 Cwq5n   q5n     0  10f
 Cwq6n   q6n     0  10f
+Cwt1    t1      0  5f
+Cwt2    t2      0  5f
+Cwt3    t3      0  5f
+Cwt4    t4      0  5f
+Cwt5    t5      0  5f
+Cwt6    t6      0  5f
 Xload1  t1  0 0 vdd vdd  y1  sky130_fd_sc_hd__inv_2
 Xload2  t2  0 0 vdd vdd  y2  sky130_fd_sc_hd__inv_2
 Xload3  t3  0 0 vdd vdd  y3  sky130_fd_sc_hd__inv_2

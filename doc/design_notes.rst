@@ -339,3 +339,12 @@ reference cascodes, the dummy drains) therefore draw one finger's sigma in
 schematic runs, which overstates their share there; the extracted runs are
 not affected. Ten thresholds samples at tt now take 4.6 min on eight cores,
 and the whole CI run took 14.1 min of wall time (README, section 5).
+
+30. Power bench behind the quantizer's wire loads
+=================================================
+
+The first power bench, which rebuilds the quantizer with a supply a block,
+left out the 5 fF loads that vf_quantizer.sp puts on t1 to t6, so the
+comparators' share came out 2 uW low at tt. tests/test_power_bench.py now
+holds the bench's instances and wire loads to vf_core.sp and vf_quantizer.sp,
+and the loads are in.

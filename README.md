@@ -72,10 +72,11 @@ nodes. The cell is 223.65 um by 451.66 um and holds 201 devices.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run of CI (`signoff run` on
-signoff/valley_flash.toml, signoff/vf_core.toml and signoff/crossed.toml), in
-ngspice with the kit's models. The core is the extracted layout of
-vf_core (capacitance only), and the comparators, resets and clocks are
+The figures below come from the whole sign-off run of .ci/run on a fresh
+clone of commit 36545ff (`signoff run` on signoff/valley_flash.toml,
+signoff/vf_core.toml and signoff/crossed.toml; section 5), in ngspice with the
+kit's models. The core is the extracted layout of vf_core (capacitance only,
+fingers merged by layout/reduce.py), and the comparators, resets and clocks are
 schematics with junction areas and the estimated wire loads of
 vf_quantizer.sp. The stability rows alone run on the schematics of the
 loops' blocks, because the drawn core closes every loop inside. The locked
@@ -117,12 +118,13 @@ where the row does not apply. The thresholds row's worst sample is 7.6 uA at
 tt, 9.1 uA at ss_cold and 6.1 uA at ff_hot; two samples of ten hold within
 3 uA at each corner.
 
-The power of each block, below, comes from `make power`: the sndr stimulus on
-the quantizer built from its block schematics, each block on a supply of its
-own (benches/power.sp, 128 recorded cycles). Its totals are within 0.1 mW of
-the sndr row's figures on the extracted core. The references carry the 40 uA
-drawn from iref, and the fan-outs draw their current from the summing stages'
-fold sources.
+The power of each block, below, comes from `make power`: the sndr stimulus
+on the quantizer built from its block schematics, each block on a supply of
+its own (benches/power.sp, 128 recorded cycles). Its totals lie 0.09 to 0.11
+mW under the sndr row's figures on the extracted core, whose wiring
+capacitance the block schematics leave out. The references carry the 40 uA
+drawn from iref, and the fan-outs draw their current from the summing
+stages' fold sources.
 
 | block | tt, 1.8 V, 27 C (mW) | ss_cold, 1.62 V, -40 C (mW) | ff_hot, 1.98 V, 125 C (mW) |
 |---|---|---|---|
