@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import delay, function, margin, sndr, thresholds
+from . import delay, function, margin, sampling, sndr, thresholds
 from .record import MeasureError
 
 MODULES = {
@@ -18,6 +18,7 @@ MODULES = {
     "delay":      delay,
     "function":   function,
     "margin":     margin,
+    "sampling":   sampling,
 }
 
 

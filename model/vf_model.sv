@@ -12,11 +12,11 @@ module vf_model #(
   parameter real THRESHOLD_5_UA =  15.0,
   parameter real THRESHOLD_6_UA =  25.0,
   parameter real ZIN_OHM        =  50.0,     // summing-node impedance
-  parameter real LAG_NS         =   0.2,     // fan-out lag
+  parameter real LAG_NS         =   0.8,     // fan-out lag, two equal poles
   parameter real DELAY_NS       =   0.5,     // clock edge to latched output
   parameter real SOURCE_OHM     = 10.0e3,    // Norton source of each input
   parameter real SOURCE_FF      = 200.0,
-  parameter real STEP_PS        =   5.0
+  parameter real STEP_PS        =  10.0
 ) (
   input  logic       clk,
   input  real        i_ua,
@@ -27,25 +27,27 @@ module vf_model #(
   // Summing node and fan-out
   // ---------------------------------------------------------------------------
   // The source splits with the node impedance, i_node = i_ua Rs / (Rs + Zin),
-  // behind the pole of Cs with Rs || Zin. Each copy follows i_node with the
-  // fan-out lag.
+  // behind the pole of Cs with Rs || Zin. Each copy follows i_node through two
+  // equal poles (fold and mirror gate) whose time constants add up to the lag.
   localparam real SHARE      = SOURCE_OHM / (SOURCE_OHM + ZIN_OHM);
   localparam real TAU_NODE   = SOURCE_FF * 1.0e-3 * SOURCE_OHM * ZIN_OHM / (SOURCE_OHM + ZIN_OHM);
   localparam real ALPHA_NODE = 1.0 - $exp(-STEP_PS / TAU_NODE);
-  localparam real ALPHA_COPY = (LAG_NS > 0.0) ? 1.0 - $exp(-STEP_PS / (LAG_NS * 1.0e3)) : 1.0;
+  localparam real ALPHA_COPY = (LAG_NS > 0.0) ? 1.0 - $exp(-2.0 * STEP_PS / (LAG_NS * 1.0e3)) : 1.0;
 
+  // The thresholds are given at the input, where the benches measure them.
   real threshold_ua [1:6];
   real node_ua      = 0.0;
   real copy_ua      = 0.0;
+  real gate_ua      = 0.0;
   real charge [1:6];          // uA ps integrated by each pair
 
   initial begin
-    threshold_ua[1] = THRESHOLD_1_UA;
-    threshold_ua[2] = THRESHOLD_2_UA;
-    threshold_ua[3] = THRESHOLD_3_UA;
-    threshold_ua[4] = THRESHOLD_4_UA;
-    threshold_ua[5] = THRESHOLD_5_UA;
-    threshold_ua[6] = THRESHOLD_6_UA;
+    threshold_ua[1] = SHARE * THRESHOLD_1_UA;
+    threshold_ua[2] = SHARE * THRESHOLD_2_UA;
+    threshold_ua[3] = SHARE * THRESHOLD_3_UA;
+    threshold_ua[4] = SHARE * THRESHOLD_4_UA;
+    threshold_ua[5] = SHARE * THRESHOLD_5_UA;
+    threshold_ua[6] = SHARE * THRESHOLD_6_UA;
     for (int k = 1; k <= 6; k++) charge[k] = 0.0;
     t = '0;
   end
@@ -57,7 +59,8 @@ module vf_model #(
   // its reference until the rising edge decides it.
   always #(STEP_PS) begin
     node_ua = node_ua + ALPHA_NODE * (SHARE * i_ua - node_ua);
-    copy_ua = copy_ua + ALPHA_COPY * (node_ua - copy_ua);
+    gate_ua = gate_ua + ALPHA_COPY * (node_ua - gate_ua);
+    copy_ua = copy_ua + ALPHA_COPY * (gate_ua - copy_ua);
     if (clk === 1'b0)
       for (int k = 1; k <= 6; k++) charge[k] = charge[k] + (copy_ua - threshold_ua[k]) * STEP_PS;
   end

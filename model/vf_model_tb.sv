@@ -14,7 +14,8 @@ module vf_model_tb #(
   parameter real ZIN_OHM        =  50.0,
   parameter real LAG_NS         =   0.2,
   parameter real DELAY_NS       =   0.5,
-  parameter real VDD            =   1.8
+  parameter real VDD            =   1.8,
+  parameter real STEP_PS        =  10.0
 );
 
   // ---------------------------------------------------------------------------
@@ -39,14 +40,20 @@ module vf_model_tb #(
   // ---------------------------------------------------------------------------
   // sine       amplitude, bin and length N: a tone of bin/N of the clock,
   //            starting a quarter period before the first edge (benches/sndr.sp)
-  // thresholds up and down ramps of benches/thresholds.sp
+  // thresholds up and down ramps from -span in steps of step, the down ramp
+  //            half a step off the up ramp (benches/model_thresholds.sp)
   // ramp       a slow ramp from -start to +start over N cycles
+  // sampling   steps across threshold 4 as in benches/sampling.sp, with
+  //            leads from 0.1 to 2.25 ns in steps of sweep_step
   string stimulus;
-  real   amplitude_ua, start_ua;
+  real   amplitude_ua, start_ua, span_ua, step_ua;
+  int    rising_steps;
   int    bin, points, cycles;
 
-  localparam int SINE = 0, THRESHOLDS = 1, RAMP = 2;
-  int    mode;
+  localparam int SINE = 0, THRESHOLDS = 1, RAMP = 2, SAMPLING = 3;
+  int    mode, cycle, part, sweep;
+  real   sweep_step_ps;
+  real   lead_ps, stepped;
   real   i_ua = 0.0;
   real   now_ps, frequency;
   int    step;
@@ -58,17 +65,23 @@ module vf_model_tb #(
     if (!$value$plusargs("points=%d", points)) points = 128;
     if (!$value$plusargs("start=%f", start_ua)) start_ua = 40.0;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 136;
+    if (!$value$plusargs("span=%f", span_ua)) span_ua = 45.0;
+    if (!$value$plusargs("step=%f", step_ua)) step_ua = 1.0;
+    rising_steps = $rtoi(2.0 * span_ua / step_ua + 0.5);
+    if (!$value$plusargs("sweep_step=%f", sweep_step_ps)) sweep_step_ps = 50.0;
+    sweep = $floor(2150.0 / sweep_step_ps) + 1;
     frequency = 1.0 * bin / points / TCLK_PS;
     if (stimulus == "sine") mode = SINE;
     else if (stimulus == "thresholds") mode = THRESHOLDS;
     else if (stimulus == "ramp") mode = RAMP;
+    else if (stimulus == "sampling") mode = SAMPLING;
     else begin
       $display("vf_model_tb: unknown stimulus '%s'", stimulus);
       $fatal(1);
     end
   end
 
-  always #(5.0) begin
+  always #(STEP_PS) begin
     now_ps = $realtime;
     case (mode)
       SINE:
@@ -76,12 +89,21 @@ module vf_model_tb #(
                amplitude_ua * $sin(2.0 * PI * frequency * (now_ps - TCLK0_PS + 0.25 * TCLK_PS));
       THRESHOLDS: begin
         step = $floor((now_ps - (TCLK0_PS + 4.0 * TCLK_PS + 300.0)) / TCLK_PS);
-        i_ua = (now_ps < TCLK0_PS + 4.0 * TCLK_PS + 300.0) ? -31.0 :
-               (step <= 124) ? -31.0 + 0.5 * step : 30.75 - 0.5 * (step - 125);
+        i_ua = (now_ps < TCLK0_PS + 4.0 * TCLK_PS + 300.0) ? -span_ua :
+               (step <= rising_steps) ? -span_ua + step_ua * step :
+               span_ua - step_ua / 2.0 - step_ua * (step - rising_steps - 1);
       end
       RAMP:
         i_ua = (now_ps < TCLK0_PS) ? -start_ua :
                -start_ua + 2.0 * start_ua * (now_ps - TCLK0_PS) / (cycles * TCLK_PS);
+      SAMPLING: begin
+        cycle   = $ceil((now_ps - (TCLK0_PS + 4.0 * TCLK_PS) - 300.0) / TCLK_PS);
+        part    = (cycle < 0) ? 0 : cycle / sweep;
+        lead_ps = 100.0 + sweep_step_ps * (cycle - sweep * part);
+        stepped = (now_ps - (TCLK0_PS + 4.0 * TCLK_PS) - cycle * TCLK_PS + lead_ps) / 50.0 + 0.5;
+        stepped = (stepped < 0.0) ? 0.0 : (stepped > 1.0) ? 1.0 : stepped;
+        i_ua = (cycle < 0 || part > 1) ? 0.0 : (part == 0) ? 10.0 * stepped : 10.0 - 10.0 * stepped;
+      end
     endcase
   end
 
@@ -99,7 +121,8 @@ module vf_model_tb #(
     .THRESHOLD_6_UA (THRESHOLD_6_UA),
     .ZIN_OHM        (ZIN_OHM),
     .LAG_NS         (LAG_NS),
-    .DELAY_NS       (DELAY_NS)
+    .DELAY_NS       (DELAY_NS),
+    .STEP_PS        (STEP_PS)
   ) dut (
     .clk  (clk),
     .i_ua (i_ua),
@@ -109,9 +132,22 @@ module vf_model_tb #(
   // ---------------------------------------------------------------------------
   // Records
   // ---------------------------------------------------------------------------
-  // wave   a wrdata table every 20 ps, which the measure package reads
+  // wave   a wrdata table every 20 ps, which the measure package reads; the
+  //        clock is written with 50 ps ramps centred on its edges, so that
+  //        its crossings fall on the model's own edges
   // codes  the input 0.25 period before each rising edge and the code read
   //        0.05 period before the next
+  function automatic real clock_level(real time_ps);
+    real phase;
+    phase = time_ps - TCLK0_PS;
+    phase = phase - TCLK_PS * $floor(phase / TCLK_PS);
+    if (phase < 25.0) return 0.5 + phase / 50.0;
+    if (phase > TCLK_PS - 25.0) return 0.5 + (phase - TCLK_PS) / 50.0;
+    if (phase < TCLK_PS / 2.0 - 25.0) return 1.0;
+    if (phase < TCLK_PS / 2.0 + 25.0) return 0.5 - (phase - TCLK_PS / 2.0) / 50.0;
+    return 0.0;
+  endfunction
+
   string out, format;
   int    file;
   real   sampled_ua [];
@@ -142,7 +178,7 @@ module vf_model_tb #(
       $fdisplay(file, "time v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)");
       repeat (int'((TCLK0_PS + (cycles + 1) * TCLK_PS) / 20.0)) begin
         $fdisplay(file, "%.6e %.4f %.6f %.4f %.4f %.4f %.4f %.4f %.4f", $realtime * 1.0e-12,
-                  clk * VDD, i_ua, t[1] * VDD, t[2] * VDD, t[3] * VDD, t[4] * VDD, t[5] * VDD,
+                  clock_level($realtime) * VDD, i_ua, t[1] * VDD, t[2] * VDD, t[3] * VDD, t[4] * VDD, t[5] * VDD,
                   t[6] * VDD);
         #(20.0);
       end

@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py
+# Deck assembly, printed figures and lag of the model bench
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from model import bench
+
+
+def bench_error(function, *arguments):
+    with pytest.raises(bench.BenchError) as caught:
+        function(*arguments)
+    return str(caught.value)
+
+
+# ------------------------------------------------------------------------------
+# Lag
+# ------------------------------------------------------------------------------
+
+def test_guess_is_the_delay_past_the_window_middle():
+    assert bench.lag_guess(1.526, 1.6667) == pytest.approx(0.6927, abs=1e-4)
+    assert bench.lag_guess(0.5, 1.6667) == bench.MINIMUM_LAG_NS
+
+
+@pytest.mark.parametrize("lead", [-0.1, 0.0, 1.6667, 2.5])
+def test_lead_outside_the_window_fails(lead):
+    assert "outside" in bench_error(bench.lag_guess, lead, 1.6667)
+
+
+def fake_model(monkeypatch, lead_of_lag):
+    runs = []
+
+    def model_lead(folder, parameters):
+        runs.append(parameters["LAG_NS"])
+        return lead_of_lag(parameters["LAG_NS"])
+
+    monkeypatch.setattr(bench, "model_lead", model_lead)
+    return runs
+
+
+@pytest.mark.parametrize("target", [1.2, 1.526])
+def test_fit_finds_the_lag_of_a_known_lead(monkeypatch, target):
+    fake_model(monkeypatch, lambda lag: 0.8333 + 1.2 * lag - 0.3 * lag ** 2)
+    lag = bench.fit_lag("unused", {"LAG_NS": 0.3}, target)
+    assert 0.8333 + 1.2 * lag - 0.3 * lag ** 2 == pytest.approx(target, abs=0.010)
+
+
+def test_fit_fails_where_the_lead_saturates(monkeypatch):
+    fake_model(monkeypatch, lambda lag: min(1.4, 0.8333 + lag))
+    assert "does not grow" in bench_error(bench.fit_lag, "unused", {"LAG_NS": 0.7}, 1.526)
+
+
+def test_fit_fails_without_convergence(monkeypatch):
+    runs = fake_model(monkeypatch, lambda lag: 0.8333 + lag + 0.05 * math.sin(40 * lag))
+    with pytest.raises(bench.BenchError):
+        bench.fit_lag("unused", {"LAG_NS": 0.5}, 1.526)
+    assert len(runs) <= bench.LAG_ITERATIONS + 2
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def project(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells" / "listed.sp").write_text(".subckt listed a b\n.ends\n")
+    (tmp_path / "cells" / "upper.sp").write_text(".subckt upper a\nX1 a 0 listed\n.ends\n")
+    (tmp_path / "benches" / "fixture.sp").write_text("R1 a 0 1k\n.include drive.sp\n")
+    (tmp_path / "benches" / "drive.sp").write_text("V1 a 0 1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt listed a b\nR1 a b 1\n.ends\n")
+    return netlist
+
+
+def test_listed_cells_are_dropped_and_others_inlined(tmp_path):
+    netlist = project(tmp_path)
+    deck = tmp_path / "benches" / "probe.sp"
+    deck.write_text("probe bench\n.include ../cells/listed.sp\n.include ../cells/upper.sp\n"
+                    ".include fixture.sp\n.end\n")
+    lines = bench.assemble(deck, "/h/header.spice", netlist).splitlines()
+    assert lines[:3] == ["probe bench", ".include /h/header.spice", f".include {netlist}"]
+    assert lines[3:] == [".subckt upper a", "X1 a 0 listed", ".ends", "R1 a 0 1k",
+                         "V1 a 0 1", ".end"]
+
+
+def test_missing_include_fails(tmp_path):
+    netlist = project(tmp_path)
+    deck = tmp_path / "benches" / "probe.sp"
+    deck.write_text("probe bench\n.include nothing.sp\n.end\n")
+    assert "cannot be included" in bench_error(bench.assemble, deck, "h", netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    project(tmp_path)
+    deck = tmp_path / "benches" / "probe.sp"
+    deck.write_text("probe bench\n.end\n")
+    assert "cannot be read" in bench_error(bench.assemble, deck, "h", tmp_path / "none")
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def test_last_printed_value_is_taken():
+    text = "zin_max_ohm = 7.1e+01\nnoise\nzin_max_ohm = 5.056200e+01\n"
+    assert bench.printed(text, "zin_max_ohm") == pytest.approx(50.562)
+
+
+def test_unprinted_figure_fails():
+    assert "no 'zin_max_ohm" in bench_error(bench.printed, "zinp = 3\n", "zin_max_ohm")
+
+
+@pytest.mark.parametrize("value", ["nan", "abc"])
+def test_garbled_figure_fails(value):
+    assert "zin_max_ohm reads" in bench_error(bench.printed, f"zin_max_ohm = {value}\n",
+                                              "zin_max_ohm")
