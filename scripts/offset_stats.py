@@ -5,12 +5,12 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
+from run_log import RunLogError, read_figures
+
 NAMES = tuple(f"t{k}_ua" for k in range(1, 7)) + ("error_max_ua",)
-LINE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class OffsetError(Exception):
@@ -20,24 +20,9 @@ class OffsetError(Exception):
 def read_sample(log):
     """Figures printed by one offsets run, keyed by name."""
     try:
-        text = log.read_text()
-    except OSError as error:
-        raise OffsetError(f"{log}: {error.strerror}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match.group(1) in NAMES:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise OffsetError(f"{log}: '{line.strip()}' is not a number") from None
-            if not math.isfinite(value):
-                raise OffsetError(f"{log}: '{line.strip()}' is not finite")
-            figures[match.group(1)] = value
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise OffsetError(f"{log}: no {', '.join(missing)}")
-    return figures
+        return read_figures(log, NAMES)
+    except RunLogError as error:
+        raise OffsetError(str(error)) from None
 
 
 def collect(run, corner):
