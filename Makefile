@@ -10,10 +10,11 @@ CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SNDR_RUN       := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
 SNDR_TITLE     := extracted core, tt, 1.8 V, 27 C
 OFFSETS        := build/signoff/offsets
+NOISE          := build/signoff/noise
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise signoff clean
 
 all: test
 
@@ -77,6 +78,16 @@ offsets: setup extract
 # supply power of each block on the sndr stimulus, from the block schematics
 power: setup
 	signoff sim signoff/valley_flash.toml power --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/signoff/power
+
+# noise estimate at tt: core on the schematic (device names) and the extracted
+# layout, comparator terms, and the sndr run that the penalty refers to
+noise: setup extract
+	signoff sim signoff/valley_flash.toml noise --corner tt --schematic --out $(NOISE)/schematic
+	signoff sim signoff/valley_flash.toml noise --corner tt --out $(NOISE)/extracted
+	signoff sim signoff/valley_flash.toml noise_comparator sndr --corner tt -j 2 --out $(NOISE)/transient
+	$(PYTHON) scripts/noise_table.py $(NOISE)/schematic/spec/noise/tt \
+	  $(NOISE)/transient/spec/noise_comparator/tt --extracted $(NOISE)/extracted/spec/noise/tt \
+	  --sndr $(NOISE)/transient/spec/sndr/tt/sndr.txt --vdd 1.8
 
 # ------------------------------------------------------------------------------
 # Sign-off
