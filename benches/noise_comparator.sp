@@ -56,6 +56,8 @@ print pair_id_ua
 noise v(ocp,ocn) vcgp dec 20 1meg 100g
 setplot noise1
 write noise_pair.raw inoise_spectrum onoise_spectrum
+
+* transconductance at 10 MHz (point 20)
 let pair_gm_ms = onoise_spectrum[20]/inoise_spectrum[20]*1e3
 print pair_gm_ms
 
