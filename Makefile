@@ -11,10 +11,11 @@ SNDR_RUN       := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
 SNDR_TITLE     := extracted core, tt, 1.8 V, 27 C
 OFFSETS        := build/signoff/offsets
 NOISE          := build/signoff/noise
+MODEL_RUN      := build/signoff/model
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise model spectra linearity signoff clean
 
 all: test
 
@@ -88,6 +89,21 @@ noise: setup extract
 	$(PYTHON) scripts/noise_table.py $(NOISE)/schematic/spec/noise/tt \
 	  $(NOISE)/transient/spec/noise_comparator/tt --extracted $(NOISE)/extracted/spec/noise/tt \
 	  --sndr $(NOISE)/transient/spec/sndr/tt/sndr.txt --vdd 1.8
+
+# ------------------------------------------------------------------------------
+# Long records on the model
+# ------------------------------------------------------------------------------
+# The model bench at the three corners gives the model its parameters.
+model: setup extract
+	signoff sim signoff/valley_flash.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_RUN)
+
+spectra: model
+	$(PYTHON) scripts/model_records.py spectra --run $(MODEL_RUN) --command "make spectra" \
+	  --table doc/model_spectra.rst --png doc/model_spectra.png
+
+linearity: model
+	$(PYTHON) scripts/model_records.py linearity --run $(MODEL_RUN) --command "make linearity" \
+	  --table doc/model_linearity.rst --png doc/model_linearity.png
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -3,10 +3,11 @@ valley-flash sampling bench
 * sampling.sp
 * Effective sampling instant before the clock edge
 *------------------------------------------------------------------------------
-* The input steps across threshold 4, from 0 to 10 uA and then from 10 to
-* 0 uA, at tau before the deciding edge, with tau swept from 0.1 to 2.25 ns in
-* 50 ps steps (44 cycles each way). Each level holds until 0.3 ns after its
-* edge. The decision flips where tau equals the effective sampling lead.
+* The input steps across threshold 4, from center - 5 uA to center + 5 uA and
+* then back, at tau before the deciding edge, with tau swept from 0.1 to
+* 2.25 ns in 50 ps steps (44 cycles each way). Each level holds until 0.3 ns
+* after its edge. The decision flips where tau equals the effective sampling
+* lead. The model bench sets center to the threshold that it has measured.
 
 .include ../cells/vf_core.sp
 .include ../cells/vf_quantizer.sp
@@ -17,6 +18,7 @@ valley-flash sampling bench
 Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 
 * sweep
+.param center = 5
 .param tedge0 = {tclk0 + 4*tclk}
 .param nsweep = 44
 .param tau0   = 0.1n
@@ -29,7 +31,7 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .func part()   {floor(cycle()/nsweep)}
 .func tau()    {tau0 + dtau*(cycle() - nsweep*part())}
 .func stepped() {min(max((time - tedge0 - cycle()*tclk + tau())/tramp + 0.5, 0), 1)}
-Bid     id  0  v = (cycle() < 0 || part() > 1) ? 0 : (part() == 0) ? 10*stepped() : 10 - 10*stepped()
+Bid     id  0  v = (cycle() < 0 || part() > 1) ? center - 5 : (part() == 0) ? center - 5 + 10*stepped() : center + 5 - 10*stepped()
 
 .control
 set num_threads=1

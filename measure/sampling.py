@@ -24,11 +24,11 @@ class Steps:
     bits: np.ndarray       # decision of that edge
 
 
-def find_steps(table, vdd):
-    """The last crossing of LEVEL_UA before each deciding edge, and its decision."""
+def find_steps(table, vdd, level=LEVEL_UA):
+    """The last crossing of level (uA) before each deciding edge, and its decision."""
     time = table[TIME]
     edges, period = clock_edges(time, table[CLOCK], vdd)
-    times, rising = crossings(time, table[INPUT], LEVEL_UA)
+    times, rising = crossings(time, table[INPUT], level)
 
     leads, directions, bits = [], [], []
     for edge, next_edge in zip(edges[:-1], edges[1:]):
@@ -43,7 +43,7 @@ def find_steps(table, vdd):
         directions.append(rising[inside[-1]])
         bits.append(level > vdd / 2)
     if not leads:
-        raise MeasureError(f"the input never crosses {LEVEL_UA:g} uA within a cycle")
+        raise MeasureError(f"the input never crosses {level:g} uA within a cycle")
     return Steps(np.array(leads), np.array(directions), np.array(bits))
 
 
@@ -65,8 +65,8 @@ def flip_lead(leads, bits, short_lead_bit):
     return (leads[index] + leads[index + 1]) / 2
 
 
-def measure(path, vdd, skip=None):
-    steps = find_steps(read_record(path, [TIME, CLOCK, INPUT, OUTPUT]), vdd)
+def measure(path, vdd, skip=None, level=LEVEL_UA):
+    steps = find_steps(read_record(path, [TIME, CLOCK, INPUT, OUTPUT]), vdd, level)
     figures = {}
     for name, rising in (("rise", True), ("fall", False)):
         chosen = steps.rising == rising

@@ -74,8 +74,11 @@ def _inline(lines, folder, cells, depth=0):
         yield from _inline(text.splitlines(), path.parent, cells, depth + 1)
 
 
-def assemble(deck, header, netlist):
-    """The deck with the corner's header and netlist, as signoff builds its own runs."""
+def assemble(deck, header, netlist, parameters=None):
+    """The deck with the corner's header and netlist, as signoff builds its own runs.
+
+    Each entry of parameters replaces the deck's own .param line of that name.
+    """
     deck = Path(deck)
     try:
         lines = deck.read_text().splitlines()
@@ -85,6 +88,12 @@ def assemble(deck, header, netlist):
         raise BenchError(f"{deck}: empty deck")
     cells = listed_cells(netlist)
     body = list(_inline(lines[1:], deck.parent, cells))
+    for name, value in (parameters or {}).items():
+        pattern = re.compile(rf"^\s*\.param\s+{name}\s*=", re.IGNORECASE)
+        places = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(places) != 1:
+            raise BenchError(f"{deck}: {len(places)} .param lines for {name}, one is needed")
+        body[places[0]] = f".param {name} = {value:.6g}"
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
 
 
@@ -103,11 +112,12 @@ def printed(text, name):
     return value
 
 
-def run_deck(name, folder, header, netlist):
+def run_deck(name, folder, header, netlist, parameters=None):
     """One transistor bench in its own folder; the log text on success."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(assemble(ROOT / "benches" / f"{name}.sp", header, netlist))
+    deck = assemble(ROOT / "benches" / f"{name}.sp", header, netlist, parameters)
+    (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
@@ -132,16 +142,22 @@ def lag_guess(lead_ns, window_ns):
 
 
 def transistor_figures(folder, header, netlist, vdd):
+    """Figures of the transistor benches; the sampling steps straddle the found threshold 4."""
+    folder = Path(folder)
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = {name: pool.submit(run_deck, name, folder, header, netlist) for name in BENCHES}
+        runs = {name: pool.submit(run_deck, name, folder, header, netlist)
+                for name in BENCHES if name != "sampling"}
+        runs["model_thresholds"].result()
+        found = thresholds.measure(folder / "model_thresholds" / "model_thresholds.txt", vdd)
+        center = found["threshold_4"]
+        runs["sampling"] = pool.submit(run_deck, "sampling", folder, header, netlist,
+                                       {"center": center})
         logs = {name: run.result() for name, run in runs.items()}
 
-    folder = Path(folder)
-    found = thresholds.measure(folder / "model_thresholds" / "model_thresholds.txt", vdd)
     figures = {f"threshold_{k}_ua": found[f"threshold_{k}"] for k in range(1, 7)}
     figures["transistor_sndr_db"] = sndr.measure(folder / "sndr" / "sndr.txt", vdd)["sndr_db"]
-    figures["sampling_lead_ns"] = sampling.measure(folder / "sampling" / "sampling.txt",
-                                                   vdd)["sampling_lead_ns"]
+    figures["sampling_lead_ns"] = sampling.measure(folder / "sampling" / "sampling.txt", vdd,
+                                                   level=center)["sampling_lead_ns"]
     figures["delay_ns"] = delay.measure(folder / "delay" / "delay.txt", vdd)["delay_ns"]
     figures["zin_ohm"] = printed(logs["zin"], "zin_max_ohm")
     return figures
@@ -180,14 +196,14 @@ def run_model(program, stimulus, record, *extra):
     return record
 
 
-def model_lead(folder, parameters):
+def model_lead(folder, parameters, center):
     # A 2 ps step keeps the stimulus ramps straight to well under the 10 ps sweep.
     program = compile_model(folder, {**parameters, "STEP_PS": 2.0})
-    record = run_model(program, "sampling", Path(folder) / "sampling.txt")
-    return sampling.measure(record, parameters["VDD"])["sampling_lead_ns"]
+    record = run_model(program, "sampling", Path(folder) / "sampling.txt", f"+center={center}")
+    return sampling.measure(record, parameters["VDD"], level=center)["sampling_lead_ns"]
 
 
-def fit_lag(folder, parameters, lead_ns):
+def fit_lag(folder, parameters, lead_ns, center):
     """Fan-out lag at which the model's sampling lead matches the transistors'.
 
     The stimulus is the transistor bench's, so the previous cycle's level still
@@ -199,7 +215,7 @@ def fit_lag(folder, parameters, lead_ns):
     for lag in (parameters["LAG_NS"], parameters["LAG_NS"] * 1.3 + 0.05):
         trial["LAG_NS"] = lag
         lags.append(lag)
-        errors.append(model_lead(folder, trial) - lead_ns)
+        errors.append(model_lead(folder, trial, center) - lead_ns)
     for _ in range(LAG_ITERATIONS):
         if abs(errors[-1]) <= LEAD_TOLERANCE_NS:
             return lags[-1]
@@ -209,7 +225,7 @@ def fit_lag(folder, parameters, lead_ns):
                              f"{lags[-1]:.4g} ns")
         trial["LAG_NS"] = max(lags[-1] - errors[-1] / slope, MINIMUM_LAG_NS)
         lags.append(trial["LAG_NS"])
-        errors.append(model_lead(folder, trial) - lead_ns)
+        errors.append(model_lead(folder, trial, center) - lead_ns)
     if abs(errors[-1]) <= LEAD_TOLERANCE_NS:
         return lags[-1]
     raise BenchError(f"no lag gives the model a sampling lead of {lead_ns:.4g} ns "
@@ -250,7 +266,8 @@ def main():
         figures = transistor_figures(folder, header, netlist, vdd)
         figures["vdd"] = vdd
         parameters = model_parameters(figures)
-        parameters["LAG_NS"] = fit_lag(folder / "model", parameters, figures["sampling_lead_ns"])
+        parameters["LAG_NS"] = fit_lag(folder / "model", parameters, figures["sampling_lead_ns"],
+                                       figures["threshold_4_ua"])
         figures.update(model_figures(folder / "model", parameters))
     except (BenchError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)

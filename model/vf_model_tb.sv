@@ -43,10 +43,10 @@ module vf_model_tb #(
   // thresholds up and down ramps from -span in steps of step, the down ramp
   //            half a step off the up ramp (benches/model_thresholds.sp)
   // ramp       a slow ramp from -start to +start over N cycles
-  // sampling   steps across threshold 4 as in benches/sampling.sp, with
-  //            leads from 0.1 to 2.25 ns in steps of sweep_step
+  // sampling   steps from center - 5 to center + 5 uA and back as in
+  //            benches/sampling.sp, leads from 0.1 to 2.25 ns by sweep_step
   string stimulus;
-  real   amplitude_ua, start_ua, span_ua, step_ua;
+  real   amplitude_ua, start_ua, span_ua, step_ua, center_ua;
   int    rising_steps;
   int    bin, points, cycles;
 
@@ -69,6 +69,7 @@ module vf_model_tb #(
     if (!$value$plusargs("step=%f", step_ua)) step_ua = 1.0;
     rising_steps = $rtoi(2.0 * span_ua / step_ua + 0.5);
     if (!$value$plusargs("sweep_step=%f", sweep_step_ps)) sweep_step_ps = 50.0;
+    if (!$value$plusargs("center=%f", center_ua)) center_ua = 5.0;
     sweep = $floor(2150.0 / sweep_step_ps) + 1;
     frequency = 1.0 * bin / points / TCLK_PS;
     if (stimulus == "sine") mode = SINE;
@@ -102,7 +103,8 @@ module vf_model_tb #(
         lead_ps = 100.0 + sweep_step_ps * (cycle - sweep * part);
         stepped = (now_ps - (TCLK0_PS + 4.0 * TCLK_PS) - cycle * TCLK_PS + lead_ps) / 50.0 + 0.5;
         stepped = (stepped < 0.0) ? 0.0 : (stepped > 1.0) ? 1.0 : stepped;
-        i_ua = (cycle < 0 || part > 1) ? 0.0 : (part == 0) ? 10.0 * stepped : 10.0 - 10.0 * stepped;
+        i_ua = (cycle < 0 || part > 1) ? center_ua - 5.0 :
+               (part == 0) ? center_ua - 5.0 + 10.0 * stepped : center_ua + 5.0 - 10.0 * stepped;
       end
     endcase
   end

@@ -14,7 +14,7 @@ HOLD  = 0.3e-9
 DELAY = 0.4e-9
 
 
-def sweep_table(rise_lead, fall_lead, *, invert=False, bits=None):
+def sweep_table(rise_lead, fall_lead, *, invert=False, bits=None, center=5.0):
     """Up steps then down steps across 5 uA at each of LEADS before their edge.
 
     The decision of an up step is 1 when its lead exceeds rise_lead, and that of
@@ -30,10 +30,10 @@ def sweep_table(rise_lead, fall_lead, *, invert=False, bits=None):
     # input: before level until edge - lead, after level until edge + HOLD
     times, values = [], []
     for edge, lead, up in zip(edges, leads, rising):
-        before, after = (0.0, 10.0) if up else (10.0, 0.0)
+        before, after = (center - 5, center + 5) if up else (center + 5, center - 5)
         times += [edge - PERIOD + HOLD, edge - lead]
         values += [before, after]
-    waves = {"v(id)": _steps(times, values, 0.0, 10e-12)}
+    waves = {"v(id)": _steps(times, values, center - 5, 10e-12)}
 
     clock_times = np.column_stack([edges, edges + PERIOD / 2]).ravel()
     waves["v(clk)"] = _steps(clock_times, np.tile([VDD, 0.0], len(edges)), 0.0, 50e-12)
@@ -72,6 +72,14 @@ def test_fall_earlier_than_rise(tmp_path):
     assert figures["sampling_lead_rise_ns"] == pytest.approx(1.625, abs=0.03)
     assert figures["sampling_lead_fall_ns"] == pytest.approx(0.725, abs=0.03)
     assert figures["sampling_lead_ns"] == pytest.approx(1.175, abs=0.03)
+
+
+def test_steps_around_a_moved_threshold(tmp_path):
+    path = write_sweep(tmp_path / "sampling.txt", 1.42e-9, 1.62e-9, center=-7.5)
+    figures = sampling.measure(path, VDD, level=-7.5)
+    assert figures["sampling_lead_rise_ns"] == pytest.approx(1.425, abs=0.03)
+    assert figures["sampling_lead_fall_ns"] == pytest.approx(1.625, abs=0.03)
+    assert "never crosses 5" in measure_error(sampling.measure, path, VDD)
 
 
 # ------------------------------------------------------------------------------

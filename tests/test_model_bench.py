@@ -33,7 +33,7 @@ def test_lead_outside_the_window_fails(lead):
 def fake_model(monkeypatch, lead_of_lag):
     runs = []
 
-    def model_lead(folder, parameters):
+    def model_lead(folder, parameters, center):
         runs.append(parameters["LAG_NS"])
         return lead_of_lag(parameters["LAG_NS"])
 
@@ -44,19 +44,19 @@ def fake_model(monkeypatch, lead_of_lag):
 @pytest.mark.parametrize("target", [1.2, 1.526])
 def test_fit_finds_the_lag_of_a_known_lead(monkeypatch, target):
     fake_model(monkeypatch, lambda lag: 0.8333 + 1.2 * lag - 0.3 * lag ** 2)
-    lag = bench.fit_lag("unused", {"LAG_NS": 0.3}, target)
+    lag = bench.fit_lag("unused", {"LAG_NS": 0.3}, target, 5.0)
     assert 0.8333 + 1.2 * lag - 0.3 * lag ** 2 == pytest.approx(target, abs=0.010)
 
 
 def test_fit_fails_where_the_lead_saturates(monkeypatch):
     fake_model(monkeypatch, lambda lag: min(1.4, 0.8333 + lag))
-    assert "does not grow" in bench_error(bench.fit_lag, "unused", {"LAG_NS": 0.7}, 1.526)
+    assert "does not grow" in bench_error(bench.fit_lag, "unused", {"LAG_NS": 0.7}, 1.526, 5.0)
 
 
 def test_fit_fails_without_convergence(monkeypatch):
     runs = fake_model(monkeypatch, lambda lag: 0.8333 + lag + 0.05 * math.sin(40 * lag))
     with pytest.raises(bench.BenchError):
-        bench.fit_lag("unused", {"LAG_NS": 0.5}, 1.526)
+        bench.fit_lag("unused", {"LAG_NS": 0.5}, 1.526, 5.0)
     assert len(runs) <= bench.LAG_ITERATIONS + 2
 
 
@@ -92,6 +92,21 @@ def test_missing_include_fails(tmp_path):
     deck = tmp_path / "benches" / "probe.sp"
     deck.write_text("probe bench\n.include nothing.sp\n.end\n")
     assert "cannot be included" in bench_error(bench.assemble, deck, "h", netlist)
+
+
+def test_parameter_replaces_its_own_line(tmp_path):
+    netlist = project(tmp_path)
+    deck = tmp_path / "benches" / "probe.sp"
+    deck.write_text("probe bench\n.param center = 5\n.param centered = 1\n.end\n")
+    lines = bench.assemble(deck, "h", netlist, {"center": -1.25}).splitlines()
+    assert lines[3:5] == [".param center = -1.25", ".param centered = 1"]
+
+
+def test_parameter_without_its_line_fails(tmp_path):
+    netlist = project(tmp_path)
+    deck = tmp_path / "benches" / "probe.sp"
+    deck.write_text("probe bench\n.param middle = 5\n.end\n")
+    assert "0 .param lines" in bench_error(bench.assemble, deck, "h", netlist, {"center": 1})
 
 
 def test_missing_netlist_fails(tmp_path):
