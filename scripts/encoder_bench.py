@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# encoder_bench.py
+# Icarus runs of both encoder testbenches
+# ------------------------------------------------------------------------------
+
+import shutil
+import sys
+
+from eda import ROOT, ToolError, counts, require, run
+
+BUILD = ROOT / "build" / "encoder"
+
+# top, sources, figure
+BENCHES = [
+    ("vf_encoder_tb",       ["rtl/vf_encoder.sv", "model/vf_model.sv", "benches/vf_encoder_tb.sv"],
+     "failures"),
+    ("vf_encoder_reset_tb", ["rtl/vf_encoder.sv", "benches/vf_encoder_reset_tb.sv"],
+     "unknown_outputs"),
+]
+
+
+def compile_bench(top, sources):
+    image = BUILD / f"{top}.vvp"
+    text = run(["iverilog", "-g2012", "-s", top, "-o", image, *sources], BUILD / f"{top}.compile.log")
+
+    # Icarus says 'sorry' for a construct that it builds only in part.
+    if "sorry:" in text:
+        raise ToolError(f"iverilog cannot fully build {top}, see {BUILD / f'{top}.compile.log'}")
+    return image
+
+
+def figure(top, sources, name):
+    """The bench's figure; a bench that checked nothing fails."""
+    image = compile_bench(top, sources)
+    text = run(["vvp", "-n", image], BUILD / f"{top}.log")
+    found = counts(text, [name, "checks"])
+    if not found["checks"]:
+        raise ToolError(f"{top} checked nothing")
+    return found[name]
+
+
+def main():
+    try:
+        require(tools=["iverilog", "vvp"], files=[path for _, sources, _ in BENCHES for path in sources])
+        shutil.rmtree(BUILD, ignore_errors=True)
+        BUILD.mkdir(parents=True)
+        figures = {name: figure(top, sources, name) for top, sources, name in BENCHES}
+    except ToolError as error:
+        print(f"encoder_bench.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
