@@ -137,6 +137,10 @@ module vf_encoder_tb;
     int seed = 20261;
     real level;
 
+    function automatic int pick(int range);
+        pick = $unsigned($random(seed)) % range;
+    endfunction
+
     initial begin
         $timeformat(-12, 0, " ps", 0);
         rst_n    = 1'b0;
@@ -158,11 +162,11 @@ module vf_encoder_tb;
 
         // random code centres with offsets, and overrange
         for (int n = 0; n < RANDOM_LEVELS; n++) begin
-            if ($unsigned($random(seed)) % 8 == 0)
-                level = (n % 2 ? 1.0 : -1.0) * (35.0 + ($unsigned($random(seed)) % 50) / 10.0);
+            if (pick(8) == 0)
+                level = (n % 2 ? 1.0 : -1.0) * (35.0 + pick(50) / 10.0);
             else
-                level = -30.0 + 10.0 * ($unsigned($random(seed)) % 7) + (($unsigned($random(seed)) % 81) - 40) / 10.0;
-            hold_level(level, 1 + $unsigned($random(seed)) % 2);
+                level = -30.0 + 10.0 * pick(7) + (pick(81) - 40) / 10.0;
+            hold_level(level, 1 + pick(2));
 
             // reset in mid cycle, with the code checked before any edge
             if (n == RANDOM_LEVELS / 2) begin

@@ -30,14 +30,21 @@ def compile_bench(top, sources):
     return image
 
 
-def figure(top, sources, name):
-    """The bench's figure; a bench that checked nothing fails."""
-    image = compile_bench(top, sources)
-    text = run(["vvp", "-n", image], BUILD / f"{top}.log")
+def bench_figure(text, name):
+    """The figure of a bench log; a bench that checked nothing fails."""
     found = counts(text, [name, "checks"])
     if not found["checks"]:
-        raise ToolError(f"{top} checked nothing")
+        raise ToolError("the bench checked nothing")
     return found[name]
+
+
+def figure(top, sources, name):
+    image = compile_bench(top, sources)
+    log = BUILD / f"{top}.log"
+    try:
+        return bench_figure(run(["vvp", "-n", image], log), name)
+    except ToolError as error:
+        raise ToolError(f"{error}, see {log}") from None
 
 
 def main():
