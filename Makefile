@@ -13,7 +13,7 @@ OFFSETS        := build/signoff/offsets
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power encoder flow signoff clean
 
 all: test
 
@@ -77,6 +77,16 @@ offsets: setup extract
 # supply power of each block on the sndr stimulus, from the block schematics
 power: setup
 	signoff sim signoff/valley_flash.toml power --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/signoff/power
+
+# ------------------------------------------------------------------------------
+# Encoder
+# ------------------------------------------------------------------------------
+# testbenches in Icarus, and the OpenROAD flow into build/flow
+encoder:
+	python3 scripts/encoder_bench.py
+
+flow:
+	python3 scripts/encoder_flow.py
 
 # ------------------------------------------------------------------------------
 # Sign-off
