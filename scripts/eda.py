@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,3 +51,15 @@ def counts(text, names):
     if missing:
         raise ToolError("no line for " + ", ".join(missing))
     return found
+
+
+def main(script, measure):
+    """Exit status of a script whose measure() returns its figures."""
+    try:
+        figures = measure()
+    except (ToolError, OSError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    return 0

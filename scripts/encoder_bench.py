@@ -7,7 +7,7 @@
 import shutil
 import sys
 
-from eda import ROOT, ToolError, counts, require, run
+from eda import ROOT, ToolError, counts, main, require, run
 
 BUILD = ROOT / "build" / "encoder"
 
@@ -47,19 +47,12 @@ def figure(top, sources, name):
         raise ToolError(f"{error}, see {log}") from None
 
 
-def main():
-    try:
-        require(tools=["iverilog", "vvp"], files=[path for _, sources, _ in BENCHES for path in sources])
-        shutil.rmtree(BUILD, ignore_errors=True)
-        BUILD.mkdir(parents=True)
-        figures = {name: figure(top, sources, name) for top, sources, name in BENCHES}
-    except ToolError as error:
-        print(f"encoder_bench.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+def measure():
+    require(tools=["iverilog", "vvp"], files=[path for _, sources, _ in BENCHES for path in sources])
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
+    return {name: figure(top, sources, name) for top, sources, name in BENCHES}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("encoder_bench.py", measure))

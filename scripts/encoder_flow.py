@@ -10,14 +10,18 @@ import re
 import shutil
 import sys
 import time
+from pathlib import Path
 
-from eda import ROOT, ToolError, require, run
+from eda import ROOT, ToolError, main, require, run
 
 BUILD   = ROOT / "build" / "flow"
 CONFIG  = ROOT / "flow" / "config.mk"
 REPORT  = ROOT / "flow" / "report.tcl"
 CORNERS = ("slow", "fast")
 CHECKS  = ("setup", "hold")
+
+# flow settings that the report needs
+FLOW_VARIABLES = ("RESULTS_DIR", "LOG_DIR", "SDC_FILE", "SLOW_LIB_FILES", "FAST_LIB_FILES")
 
 # OpenSTA gives 1e30 where no path is constrained.
 LARGEST_SLACK_NS = 100.0
@@ -66,36 +70,32 @@ def figures(report, route_log):
 
 
 def flow_variables(make):
-    text = run([*make, "print-RESULTS_DIR", "print-LOG_DIR", "print-SDC_FILE",
-                "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], BUILD / "variables.log")
+    text = run([*make, *(f"print-{name}" for name in FLOW_VARIABLES)], BUILD / "variables.log")
     return dict(re.findall(r"(?m)^(\w+): (.*)$", text))
 
 
-def main():
-    try:
-        require(tools=["make", "yosys", "openroad", "klayout"], variables=["FLOW_HOME", "PDK_ROOT"])
-        flow_makefile = os.path.join(os.environ["FLOW_HOME"], "Makefile")
-        if not os.path.isfile(flow_makefile):
-            raise ToolError(f"missing file {flow_makefile}")
-        shutil.rmtree(BUILD, ignore_errors=True)
-        BUILD.mkdir(parents=True)
+def measure():
+    require(tools=["make", "yosys", "openroad", "klayout"], variables=["FLOW_HOME", "PDK_ROOT"])
+    flow_makefile = os.path.join(os.environ["FLOW_HOME"], "Makefile")
+    if not os.path.isfile(flow_makefile):
+        raise ToolError(f"missing file {flow_makefile}")
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
 
-        make = ["make", "-f", flow_makefile, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={BUILD}", "NUM_CORES=2"]
-        variables = flow_variables(make)
-        start = time.monotonic()
-        run([*make, "finish"], BUILD / "flow.log")
-        print(f"encoder_flow.py: flow took {time.monotonic() - start:.0f} s", file=sys.stderr)
+    make = ["make", "-f", flow_makefile, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={BUILD}", "NUM_CORES=2"]
+    variables = flow_variables(make)
+    missing = [name for name in FLOW_VARIABLES if name not in variables]
+    if missing:
+        raise ToolError("the flow does not give " + ", ".join(missing))
 
-        report = run(["openroad", "-no_init", "-exit", REPORT], BUILD / "report.log", env=os.environ | variables)
-        route_log = (ROOT / variables["LOG_DIR"] / "5_2_route.log").read_text()
-        result = figures(report, route_log)
-    except (ToolError, KeyError, OSError) as error:
-        print(f"encoder_flow.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:g}")
-    return 0
+    start = time.monotonic()
+    run([*make, "finish"], BUILD / "flow.log")
+    print(f"encoder_flow.py: flow took {time.monotonic() - start:.0f} s", file=sys.stderr)
+
+    report = run(["openroad", "-no_init", "-exit", REPORT], BUILD / "report.log", env=os.environ | variables)
+    route_log = (Path(variables["LOG_DIR"]) / "5_2_route.log").read_text()
+    return figures(report, route_log)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("encoder_flow.py", measure))
