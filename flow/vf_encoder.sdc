@@ -12,7 +12,7 @@ set period 3.333
 
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.05 [get_clocks clk]
-set_clock_transition  0.1  [get_clocks clk]
+set_input_transition  0.05 [get_ports clk]
 
 # 5 % derate, early and late, on cells and nets
 set_timing_derate -early 0.95
