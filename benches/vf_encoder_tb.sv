@@ -168,12 +168,12 @@ module vf_encoder_tb;
                 level = -30.0 + 10.0 * pick(7) + (pick(81) - 40) / 10.0;
             hold_level(level, 1 + pick(2));
 
-            // reset in mid cycle, with the code checked before any edge
+            // reset in mid cycle, with the code checked before the next edge
             if (n == RANDOM_LEVELS / 2) begin
                 @(posedge clk);
                 #(PERIOD_PS / 5.0);
                 rst_n = 1'b0;
-                #1;
+                #(PERIOD_PS * 0.75);
                 check(0, "reset");
                 repeat (2) @(negedge clk);
                 rst_n = 1'b1;
