@@ -6,16 +6,16 @@
 
 module vf_encoder_tb;
 
-    localparam real PERIOD_PS   = 1.0e6 / 300.0;
-    localparam real DECISION_PS = 1400.0;
-    localparam real APPLY_PS    = 300.0;
-    localparam real THRESHOLD_1 = -25.0;
-    localparam real THRESHOLD_2 = -15.0;
-    localparam real THRESHOLD_3 = -5.0;
-    localparam real THRESHOLD_4 = 5.0;
-    localparam real THRESHOLD_5 = 15.0;
-    localparam real THRESHOLD_6 = 25.0;
-    localparam real GAP_UA      = 1.0;
+    localparam real PERIOD_PS     = 1.0e6 / 300.0;
+    localparam real DECISION_PS   = 1400.0;
+    localparam real APPLY_PS      = 300.0;
+    localparam real THRESHOLD_1   = -25.0;
+    localparam real THRESHOLD_2   = -15.0;
+    localparam real THRESHOLD_3   = -5.0;
+    localparam real THRESHOLD_4   = 5.0;
+    localparam real THRESHOLD_5   = 15.0;
+    localparam real THRESHOLD_6   = 25.0;
+    localparam real GAP_UA        = 1.0;
     localparam int  RANDOM_LEVELS = 400;
     localparam int  SHOWN         = 10;
 
