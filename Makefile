@@ -15,7 +15,7 @@ MODEL_RUN      := build/signoff/model
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise model spectra linearity signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise model spectra linearity encoder flow signoff clean
 
 all: test
 
@@ -104,6 +104,16 @@ spectra: model
 linearity: model
 	$(PYTHON) scripts/model_records.py linearity --run $(MODEL_RUN) --command "make linearity" \
 	  --table doc/model_linearity.rst --png doc/model_linearity.png
+
+# ------------------------------------------------------------------------------
+# Encoder
+# ------------------------------------------------------------------------------
+# testbenches in Icarus, and the OpenROAD flow into build/flow
+encoder:
+	python3 scripts/encoder_bench.py
+
+flow:
+	python3 scripts/encoder_flow.py
 
 # ------------------------------------------------------------------------------
 # Sign-off
