@@ -33,9 +33,13 @@ module vf_encoder_tb;
 
     always #(PERIOD_PS / 2.0) clk = ~clk;
 
+    // A short fan-out lag lets a full-scale jump settle within its cycle, so
+    // that every model decision is the ideal one and the bench judges the
+    // encoder alone.
     vf_model #(
         .THRESHOLD_1_UA(THRESHOLD_1), .THRESHOLD_2_UA(THRESHOLD_2), .THRESHOLD_3_UA(THRESHOLD_3),
-        .THRESHOLD_4_UA(THRESHOLD_4), .THRESHOLD_5_UA(THRESHOLD_5), .THRESHOLD_6_UA(THRESHOLD_6)
+        .THRESHOLD_4_UA(THRESHOLD_4), .THRESHOLD_5_UA(THRESHOLD_5), .THRESHOLD_6_UA(THRESHOLD_6),
+        .LAG_NS(0.2)
     ) model (.clk(clk), .i_ua(i_ua), .t(t_model));
 
     assign t = bypass ? t_forced : t_model;
