@@ -348,3 +348,71 @@ left out the 5 fF loads that vf_quantizer.sp puts on t1 to t6, so the
 comparators' share came out 2 uW low at tt. tests/test_power_bench.py now
 holds the bench's instances and wire loads to vf_core.sp and vf_quantizer.sp,
 and the loads are in.
+
+31. Model's fan-out lag against the sampling lead
+=================================================
+
+The transistors sample about 1.5 ns before the rising edge (benches/sampling.sp
+at tt, 1.526 ns), well ahead of the middle of the low phase (0.83 ns). The
+first model followed the summing node with one pole and integrated over the
+low phase. Its lag was set from the closed form for a single step, but on the
+bench's own stimulus the previous cycle's level still decays in the copy when
+the window opens, and the model's lead stopped growing at 1.46 ns however long
+the lag (lag 1.6 and 2.4 ns both gave 1.458 ns). With two equal poles, the
+fold and the mirror gate, the lead reaches 1.63 ns, and the model bench now
+fits the total lag on the model itself by secant steps until the model's lead
+on the same stimulus is within 10 ps of the transistors' (0.81 ns at tt).
+
+32. Sampling lead from a quantized record
+=========================================
+
+The first model records wrote the clock as a logic step every 20 ps, so each
+edge read back up to 10 ps off, and the model's 10 ps lead sweep came out
+non-monotonic (the decision changed three times). The model testbench now
+writes the clock with 50 ps ramps centred on its edges and runs the sweep with
+a 2 ps step, and the lead is monotonic again.
+
+33. Model thresholds past the measured range
+============================================
+
+A reset switch at a tenth of its partner moves all six thresholds by 6 to
+7 uA (thresholds bench without mismatch: t1 stays 1 over the whole -31 to
++31 uA ramp at tt and ff_hot, error 6.9 uA at ss_cold), so the model bench,
+built on that bench, stopped with no figure, and so did its sampling sweep,
+whose steps no longer crossed threshold 4. The model bench now reads its
+thresholds from benches/model_thresholds.sp (-45 to +45 uA in 1 uA steps,
+the down ramp half a step off) and centres the sampling steps on the
+threshold 4 that it found. The fault now reads 10.75 uA at tt against
+0.25 uA without it.
+
+34. Ones count at the slow corner
+=================================
+
+The flow first mapped the encoder's ones count onto the kit's full adders
+(1.1 ns each at the slow corner) and then onto maj3 and or3 gates, about 1 ns
+each, for setup slacks of -1.34 ns and then -0.32 ns. The resizer could not
+help, since the delay was the cells' own. The count is now taken by pairs in
+the RTL, with adder mapping off (ADDER_MAP_FILE empty) and ABC's area script
+(ABC_AREA = 1), for +0.38 ns. The flow had also first timed ss at 100 C,
+which passed with 0.16 ns; at 1.60 V the -40 C library is the slower one and
+failed, so the flow now times ss at 1.60 V and -40 C.
+
+35. Encoder testbench against the model's lag
+=============================================
+
+The encoder testbench first changed its levels at the falling edge, so the
+model carried a large jump into the integration window and made wrong
+decisions that the bench charged to the encoder. Levels are now applied
+0.3 ns after the rising edge, at least 1 uA from any threshold, and the bench
+holds the model's lag at 0.2 ns, so that full-scale jumps settle within their
+cycle and every model decision is the ideal one. A hold buffer that the flow
+puts on rst_n delays the clear of the routed encoder by about 2.7 ns at the
+slow corner, so the reset test checks for a cleared code before the next
+edge rather than at once.
+
+36. Noise analysis and KLU
+==========================
+
+ngspice here is built with KLU, and under option klu it refuses .noise
+("Noise simulation is not (yet) supported with 'option KLU'"). Both noise
+benches set option sparse.
