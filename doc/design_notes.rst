@@ -416,3 +416,24 @@ edge rather than at once.
 ngspice here is built with KLU, and under option klu it refuses .noise
 ("Noise simulation is not (yet) supported with 'option KLU'"). Both noise
 benches set option sparse.
+
+37. Fan-out settling after a large step: attempts
+=================================================
+
+The project row startup_codes and the crossed-corner row function_hot_low both
+fail in the first cycle after a large step (+20 to -20 uA after the supply
+ramp, +-40 uA jumps at 1.62 V), where the diode-connected fan-out has not
+settled. Three attempts are recorded.
+
+1. Driven fan-out (entry 24): settled fast at -40 C, but its loop crossed
+   near 80 MHz at 125 C, and the function row then failed at ff_hot.
+   Withdrawn.
+2. Mirror devices at half the gate area, W/L = 1.26/0.36 um (entry 25):
+   mended the function row at ff_hot on the extracted core. L = 0.24 um and
+   an lvt mirror were tried beside it and failed at ss_cold and ff_hot.
+3. 80 mV moved from the fold source to the folded cascode (entry 26):
+   mended fs at -40 C but cost ff_hot, and was not kept.
+
+Both rows stay in signoff/pending with their figures. A driven gate line
+whose loop holds its speed at 125 C would serve these rows and the
+thresholds row together.
