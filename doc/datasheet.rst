@@ -146,3 +146,103 @@ tt         tt       1.80 V  27 C    typical
 ss_cold    ss       1.62 V  -40 C   high
 ff_hot     ff       1.98 V  125 C   low
 =========  =======  ======  ======  ==========================
+
+4. Results
+==========
+
+4.1 Rows of the specification
+-----------------------------
+
+The figures below come from the whole sign-off run of .ci/run on a fresh
+clone of commit @RUN@ (`signoff run` on signoff/valley_flash.toml,
+signoff/vf_core.toml and signoff/crossed.toml), in ngspice with the kit's
+models. The core is the extracted layout of vf_core, and the comparators,
+resets and clock buffer are schematics with junction areas and the estimated
+wire loads of vf_quantizer.sp. The stability row alone runs on the schematics
+of the loops' blocks, because the drawn core closes every loop inside. Each
+row gives its worst figure over the corners (and over -40 C and 125 C where
+the row runs both) and where it fell.
+
+=============================  ===============  ==========================  =====================  ======================  =========
+row                            limit            worst figure                where                  from                    status
+=============================  ===============  ==========================  =====================  ======================  =========
+sndr                           >= 16 dB         18.07 dB                    tt, 27 C               extracted core          met
+thresholds (10 samples each)   <= 3 uA          9.125 uA                    ss_cold, sample 9      extracted core          not met
+delay                          <= 1.4 ns        0.797 ns                    ss_cold, 125 C         extracted core          met
+delay, stretch                 <= 1.0 ns        0.797 ns                    ss_cold, 125 C         extracted core          met
+zin                            <= 100 Ohm       82.1 Ohm                    ss_cold, 125 C         extracted core          met
+zin, stretch                   <= 50 Ohm        82.1 Ohm                    ss_cold, 125 C         extracted core          missed
+zin, core alone                <= 100 Ohm       82.1 Ohm                    ss_cold, 125 C         extracted core          met
+power                          <= 5.5 mW        4.12 mW                     tt, 27 C               extracted core          met
+function_typical               0 codes          0 codes                     tt                     extracted core          met
+function                       0 codes          0 codes                     every corner           extracted core          met
+stability                      >= 45 deg        52.0 deg                    ff_hot, 125 C          schematic               met
+model_agreement                <= 1.5 dB        0.25 dB                     tt                     model and extracted     met
+encoder_bench                  0 errors         0                           RTL with the model     Icarus                  met
+encoder_reset                  0 bits           0                           RTL                    Icarus                  met
+encoder_setup                  >= 0 ns          0.383 ns                    slow Liberty corner    routed encoder          met
+encoder_hold                   >= 0 ns          0.144 ns                    fast Liberty corner    routed encoder          met
+encoder_routing                0 markers        0                           detailed route         routed encoder          met
+vf_core DRC and LVS            0, match         0 errors, 201 devices       drawn core             layout                  met
+=============================  ===============  ==========================  =====================  ======================  =========
+
+The thresholds row stays unmet. Over its 30 samples the worst threshold error
+is 7.6 uA at tt, 9.1 uA at ss_cold and 6.1 uA at ff_hot, and 6 of 30 samples
+hold within 3 uA. The diode-connected fan-out, whose devices are small so that
+a +-40 uA jump settles within a cycle, leaves 2.7 to 3.9 uA of static sigma per
+threshold (doc/matching.rst). Three attempts are recorded in
+doc/design_notes.rst, entry 27. The sndr row gives 18.25 dB at ss_cold and
+18.32 dB at ff_hot, and the power is 3.41 mW at ss_cold and 5.02 mW at ff_hot,
+where the row does not apply.
+
+4.2 Project rows
+----------------
+
+The project adds the rows in the following table, from the same run.
+
+=====================  ===============  ==========================  =========================  ==================  =========
+row                    limit            worst figure                where                      from                status
+=====================  ===============  ==========================  =========================  ==================  =========
+q_window_low           >= 0 V           0.072 V                     ss_cold, -40 C             extracted core      met
+q_window_high          >= 0 V           0.016 V                     ss_cold, -40 C             extracted core      met
+reset_order            0 cycles         0                           every corner, both temps   extracted core      met
+register_levels        0 levels         0                           every corner, both temps   extracted core      met
+startup_branch         <= 150 mV        68.1 mV                     ff_hot                     extracted core      met
+startup_codes          0 codes          1 code                      ss_cold and ff_hot         extracted core      not met
+model_thresholds       <= 3 uA          0.75 uA                     ff_hot                     model               met
+crossed, function      0 codes          2 codes                     ff and ss at 1.62 V and    extracted core      not met
+                                                                    125 C, fs at 1.62 V, -40 C
+crossed, other rows    as above         79.9 Ohm, 53.5 deg, 0, 0    ss_hot, ff_rc_high         extracted core      met
+=====================  ===============  ==========================  =========================  ==================  =========
+
+The q window rows keep the outer comparison nodes between 0.35 V and
+vdd - 0.4 V on the whole staircase. reset_order and register_levels hold the
+comparators at 0.25 uA of overdrive: every decision must finish before its
+own reset closes, and every output must be at a valid level at the next
+rising edge, where the encoder registers it. startup_branch and startup_codes
+ramp the supply with the clock running. model_thresholds holds the model's
+thresholds, which come from the transistors without mismatch, to the 0.3 LSB
+of the specification. The crossed-corner runs are described in
+doc/crossed_corners.rst.
+
+4.3 Planted faults
+------------------
+
+Each planted fault is a patch in tests/faults/ that sign-off applies to a copy
+of the project, and each must make its row fail. All four were caught in the
+run above.
+
+=====================================  ==========================================  ================
+patch                                  slip                                        caught by
+=====================================  ==========================================  ================
+cmfb_comp_cap_short.patch              CMFB compensation capacitor at L = 2 um     stability
+                                       where 20 um was meant
+reset_switch_narrow.patch              one reset switch at a tenth of its partner  model_thresholds
+layout_fanout_copy_wrong_node.patch    a fan-out copy strapped to q2p where q3p    LVS of vf_core
+                                       was meant
+encoder_pair_loop_short.patch          the ones count stops one pair short, so t5  encoder_bench
+                                       and t6 are never counted
+=====================================  ==========================================  ================
+
+With the reset switch fault the model bench reads 10.75 uA of threshold
+error at tt against 0.25 uA without it (`signoff sim` on a patched copy).
