@@ -15,6 +15,7 @@ COMPARATOR   = 4
 LEVEL_UA     = THRESHOLDS_UA[COMPARATOR - 1]
 OUTPUT       = f"v(t{COMPARATOR})"
 WINDOW_START = 0.5e-9    # s after the previous edge, past the hold of the last level
+UNSETTLED    = 0.2e-9    # s of leads over which the decision may still change back
 
 
 @dataclass
@@ -48,21 +49,27 @@ def find_steps(table, vdd, level=LEVEL_UA):
 
 
 def flip_lead(leads, bits, short_lead_bit):
-    """Lead at which the decision changes from short_lead_bit at the shortest leads."""
+    """Lead at which the decision changes from short_lead_bit at the shortest leads.
+
+    Near the flip the decision may change back and forth within UNSETTLED,
+    where the pair's overdrive is nearly nil. The flip is then placed by the
+    count of short_lead_bit decisions, as if they had all come first.
+    """
     order = np.argsort(leads)
     leads, bits = leads[order], bits[order]
     changes = np.flatnonzero(bits[1:] != bits[:-1])
     if len(changes) == 0:
         raise MeasureError(f"the decision stays {int(bits[0])} for leads from "
                            f"{leads[0] * 1e9:.3f} to {leads[-1] * 1e9:.3f} ns")
-    if len(changes) > 1:
-        raise MeasureError(f"the decision changes {len(changes)} times over the sweep, "
-                           f"near {leads[changes[0]] * 1e9:.3f} and "
-                           f"{leads[changes[1]] * 1e9:.3f} ns")
-    if bits[0] != short_lead_bit:
+    if bits[0] != short_lead_bit or bits[-1] == short_lead_bit:
         raise MeasureError("the decision follows the input before the step, not after it")
-    index = changes[0]
-    return (leads[index] + leads[index + 1]) / 2
+    span = leads[changes[-1] + 1] - leads[changes[0]]
+    if span > UNSETTLED:
+        raise MeasureError(f"the decision changes {len(changes)} times over the sweep, "
+                           f"from {leads[changes[0]] * 1e9:.3f} to "
+                           f"{leads[changes[-1] + 1] * 1e9:.3f} ns")
+    index = int(np.count_nonzero(bits == short_lead_bit))
+    return (leads[index - 1] + leads[index]) / 2
 
 
 def measure(path, vdd, skip=None, level=LEVEL_UA):

@@ -23,7 +23,7 @@ BENCHES       = ("model_thresholds", "sndr", "sampling", "delay", "zin")
 MODEL_SOURCES = (ROOT / "model" / "vf_model.sv", ROOT / "model" / "vf_model_tb.sv")
 MODEL_TOP     = "vf_model_tb"
 PERIOD_NS     = 3.33333
-WORKERS       = 3
+WORKERS       = 4
 INCLUDE       = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 PRINTED       = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR         = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -31,12 +31,14 @@ ERROR         = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 # stimulus of each model run: the transistor decks' own
 MODEL_RUNS = {
     "sndr":       ["+stimulus=sine", "+amplitude=35", "+bin=7", "+points=128", "+cycles=136"],
-    "thresholds": ["+stimulus=thresholds", "+span=45", "+step=1", "+cycles=185"],
+    "thresholds": ["+stimulus=thresholds", "+span=45", "+step=2", "+cycles=95"],
     "sampling":   ["+stimulus=sampling", "+sweep_step=10", "+cycles=440"],
 }
-LEAD_TOLERANCE_NS = 0.010    # the model's own sweep step
-LAG_ITERATIONS    = 10
-MINIMUM_LAG_NS    = 0.05
+SAMPLING_CENTER_UA = 5.0     # benches/sampling.sp as written
+SAMPLING_REACH_UA  = 2.5     # of its +-5 uA steps
+LEAD_TOLERANCE_NS  = 0.010   # the model's own sweep step
+LAG_ITERATIONS     = 10
+MINIMUM_LAG_NS     = 0.05
 
 
 class BenchError(Exception):
@@ -142,20 +144,32 @@ def lag_guess(lead_ns, window_ns):
 
 
 def transistor_figures(folder, header, netlist, vdd):
-    """Figures of the transistor benches; the sampling steps straddle the found threshold 4."""
+    """Figures of the transistor benches.
+
+    The delay steps straddle the thresholds found, and the sampling steps are
+    rerun about the threshold 4 found when it lies too far off its place for
+    the first run's steps to straddle it.
+    """
     folder = Path(folder)
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = {name: pool.submit(run_deck, name, folder, header, netlist)
-                for name in BENCHES if name != "sampling"}
+                for name in BENCHES if name != "delay"}
         runs["model_thresholds"].result()
         found = thresholds.measure(folder / "model_thresholds" / "model_thresholds.txt", vdd)
-        center = found["threshold_4"]
-        runs["sampling"] = pool.submit(run_deck, "sampling", folder, header, netlist,
-                                       {"center": center})
+        centers = {f"center{k}": found[f"threshold_{k}"] for k in range(1, 7)}
+        runs["delay"] = pool.submit(run_deck, "delay", folder, header, netlist, centers)
+
+        center = SAMPLING_CENTER_UA
+        if abs(found["threshold_4"] - center) > SAMPLING_REACH_UA:
+            runs["sampling"].result()
+            center = found["threshold_4"]
+            runs["sampling"] = pool.submit(run_deck, "sampling", folder, header, netlist,
+                                           {"center": center})
         logs = {name: run.result() for name, run in runs.items()}
 
     figures = {f"threshold_{k}_ua": found[f"threshold_{k}"] for k in range(1, 7)}
     figures["transistor_sndr_db"] = sndr.measure(folder / "sndr" / "sndr.txt", vdd)["sndr_db"]
+    figures["sampling_center_ua"] = center
     figures["sampling_lead_ns"] = sampling.measure(folder / "sampling" / "sampling.txt", vdd,
                                                    level=center)["sampling_lead_ns"]
     figures["delay_ns"] = delay.measure(folder / "delay" / "delay.txt", vdd)["delay_ns"]
@@ -267,7 +281,7 @@ def main():
         figures["vdd"] = vdd
         parameters = model_parameters(figures)
         parameters["LAG_NS"] = fit_lag(folder / "model", parameters, figures["sampling_lead_ns"],
-                                       figures["threshold_4_ua"])
+                                       figures["sampling_center_ua"])
         figures.update(model_figures(folder / "model", parameters))
     except (BenchError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -103,6 +103,16 @@ def test_decision_that_flips_twice_fails(tmp_path):
     assert "changes 3 times" in measure_error(sampling.measure, path, VDD)
 
 
+def test_decision_that_dithers_at_the_flip_is_placed_by_count(tmp_path):
+    # 1.40 ns reads 1 and 1.45 ns reads 0: three changes within 0.15 ns
+    bits = np.concatenate([LEADS > 1.37e-9, LEADS <= 1.62e-9])
+    bits[np.argmin(np.abs(LEADS - 1.45e-9))] = False
+    path = write_sweep(tmp_path / "sampling.txt", 0, 0, bits=bits)
+    figures = sampling.measure(path, VDD)
+    assert figures["sampling_lead_rise_ns"] == pytest.approx(1.425, abs=0.01)
+    assert figures["sampling_lead_fall_ns"] == pytest.approx(1.625, abs=0.03)
+
+
 def test_missing_record_fails(tmp_path):
     assert "no such record" in measure_error(sampling.measure, tmp_path / "none.txt", VDD)
 

@@ -22,10 +22,10 @@ def test_thresholds_read_back_moved_both_ways(tmp_path):
     program = model(tmp_path, THRESHOLD_2_UA=-17.0, THRESHOLD_4_UA=7.5)
     record = bench.run_model(program, "thresholds", tmp_path / "thresholds.txt")
     found = thresholds.measure(record, 1.8)
-    assert found["threshold_2"] == pytest.approx(-17.0, abs=0.3)
-    assert found["threshold_4"] == pytest.approx(7.5, abs=0.3)
-    assert found["threshold_1"] == pytest.approx(-25.0, abs=0.3)
-    assert found["error_max_ua"] == pytest.approx(2.5, abs=0.3)
+    assert found["threshold_2"] == pytest.approx(-17.0, abs=0.55)
+    assert found["threshold_4"] == pytest.approx(7.5, abs=0.55)
+    assert found["threshold_1"] == pytest.approx(-25.0, abs=0.55)
+    assert found["error_max_ua"] == pytest.approx(2.5, abs=0.55)
 
 
 @pytest.mark.parametrize("delay_ns", [0.4, 0.9])
