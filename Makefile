@@ -10,10 +10,15 @@ CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SNDR_RUN       := build/signoff/valley_flash.sim.sndr/spec/sndr/tt
 SNDR_TITLE     := extracted core, tt, 1.8 V, 27 C
 OFFSETS        := build/signoff/offsets
+CURVES         := build/curves
+CORNERS        := tt,ss_cold,ff_hot
+CM_CURRENTS    := -60,-50,-40,-30,-20,-10,0,10,20,30,40,50,60
+SIM            := signoff sim signoff/valley_flash.toml
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power signoff clean
+.PHONY: curves curves-delay curves-zin curves-summing curves-range curves-transfer
 
 all: test
 
@@ -77,6 +82,41 @@ offsets: setup extract
 # supply power of each block on the sndr stimulus, from the block schematics
 power: setup
 	signoff sim signoff/valley_flash.toml power --corner tt,ss_cold,ff_hot --schematic -j 3 --out build/signoff/power
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+# Each target runs its benches two at a time, then writes its figure to doc/
+# and prints its table. A bench that fails still leaves the others' runs, and
+# the script then names the failed run and exits non-zero.
+curves: curves-delay curves-zin curves-summing curves-range curves-transfer
+
+curves-delay: setup extract
+	-$(SIM) delay_overdrive --corner tt -j 2 --out $(CURVES)/delay_typical
+	-$(SIM) delay_overdrive --corner $(CORNERS) --at temp=-40,125 -j 2 --out $(CURVES)/delay_ends
+	$(PYTHON) scripts/curve_delay.py $(CURVES)/delay_typical/spec $(CURVES)/delay_ends/spec \
+	  --png doc/curve_delay.png
+
+curves-zin: setup extract
+	-$(SIM) zin_sweep --corner $(CORNERS) -j 2 --out $(CURVES)/zin
+	-$(SIM) zin_sweep --corner $(CORNERS) --at temp=-40,125 -j 2 --out $(CURVES)/zin_ends
+	$(PYTHON) scripts/curve_zin.py $(CURVES)/zin/spec $(CURVES)/zin_ends/spec --png doc/curve_zin.png
+
+curves-summing: setup extract
+	-$(SIM) summing_cm --corner $(CORNERS) -j 2 --out $(CURVES)/summing
+	$(PYTHON) scripts/curve_summing.py $(CURVES)/summing/spec --png doc/curve_summing_cm.png
+
+curves-range: setup extract
+	-$(SIM) cm_range --corner tt --at icm=$(CM_CURRENTS) -j 2 --out $(CURVES)/range_tt
+	-$(SIM) cm_range --corner ss_cold --at icm=$(CM_CURRENTS) -j 2 --out $(CURVES)/range_ss_cold
+	$(PYTHON) scripts/curve_cm_range.py $(CURVES)/range_tt/spec $(CURVES)/range_ss_cold/spec \
+	  --png doc/curve_cm_range.png
+
+curves-transfer: setup extract
+	-$(SIM) thresholds --corner tt --samples 0 -j 2 --out $(CURVES)/transfer_nominal
+	-$(SIM) thresholds --corner tt --samples 10 -j 2 --out $(CURVES)/transfer_samples
+	$(PYTHON) scripts/curve_transfer.py $(CURVES)/transfer_nominal/spec \
+	  $(CURVES)/transfer_samples/spec --png doc/curve_transfer.png
 
 # ------------------------------------------------------------------------------
 # Sign-off

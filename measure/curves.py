@@ -129,16 +129,18 @@ def decisions(table, vdd, comparator):
 
 
 def delay_table(found):
-    """Rows of overdrive, slowest rise, slowest fall (s) and wrong decisions."""
+    """Rows of overdrive, slowest rise and fall (s), wrong rising and falling decisions."""
     rows = []
     for overdrive in sorted({decision.overdrive for decision in found}):
         group = [decision for decision in found if decision.overdrive == overdrive]
-        timed = [d for d in group if d.correct and np.isfinite(d.delay)]
-        rise = [d.delay for d in timed if d.rising]
-        fall = [d.delay for d in timed if not d.rising]
-        wrong = sum(not d.correct for d in group)
-        rows.append((overdrive, max(rise, default=np.nan), max(fall, default=np.nan),
-                     wrong))
+        row = [overdrive]
+        for rising in (True, False):
+            timed = [d.delay for d in group
+                     if d.rising == rising and d.correct and np.isfinite(d.delay)]
+            row.append(max(timed, default=np.nan))
+        for rising in (True, False):
+            row.append(sum(not d.correct for d in group if d.rising == rising))
+        rows.append(tuple(row))
     return rows
 
 

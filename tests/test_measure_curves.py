@@ -37,10 +37,10 @@ def delay_rows(bits=None):
 def test_rise_and_fall_kept_apart():
     rows = delay_rows()
     assert [row[0] for row in rows] == [1.0, 2.5]
-    for _, rise, fall, wrong in rows:
+    for _, rise, fall, wrong_rise, wrong_fall in rows:
         assert rise == pytest.approx(0.40e-9, abs=2e-12)
         assert fall == pytest.approx(0.55e-9, abs=2e-12)
-        assert wrong == 0
+        assert (wrong_rise, wrong_fall) == (0, 0)
 
 
 def test_group_change_is_left_out():
@@ -57,8 +57,9 @@ def test_missed_toggle_is_wrong():
     bits[5, 3] = 0.0
     bits[6, 3] = 0.0
     rows = delay_rows(bits)
-    assert rows[1][3] == 1
+    assert rows[1][3:] == (1, 0)
     assert rows[1][1] == pytest.approx(0.40e-9, abs=2e-12)
+    assert rows[1][2] == pytest.approx(0.55e-9, abs=2e-12)
 
 
 def test_no_crossing_pair_fails():
@@ -67,8 +68,8 @@ def test_no_crossing_pair_fails():
 
 
 @pytest.mark.parametrize("rows", [
-    [(1.0, 0.30e-9, 0.45e-9, 0), (2.5, 0.40e-9, 0.50e-9, 0)],
-    [(2.5, 0.40e-9, 0.50e-9, 0), (1.0, 0.30e-9, 0.45e-9, 0)],
+    [(1.0, 0.30e-9, 0.45e-9, 0, 0), (2.5, 0.40e-9, 0.50e-9, 0, 0)],
+    [(2.5, 0.40e-9, 0.50e-9, 0, 0), (1.0, 0.30e-9, 0.45e-9, 0, 0)],
 ])
 def test_spread_in_both_orders(rows):
     edge, total = curves.delay_spread(rows)
@@ -78,7 +79,7 @@ def test_spread_in_both_orders(rows):
 
 def test_spread_without_decisions_fails():
     assert "no correct decision" in measure_error(curves.delay_spread,
-                                                  [(0.25, np.nan, np.nan, 5)])
+                                                  [(0.25, np.nan, np.nan, 3, 2)])
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# curve_transfer.py
+# Threshold transfer of the mismatch samples
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import curves                                  # noqa: E402
+from measure.record import THRESHOLDS_UA, MeasureError, read_cycles  # noqa: E402
+from measure.thresholds import find_thresholds              # noqa: E402
+
+BENCH = "thresholds"
+
+
+def transfer(run):
+    """Staircase levels, codes and thresholds of one thresholds run."""
+    cycles = read_cycles(run.folder / f"{BENCH}.txt", run.vdd)
+    return cycles.inputs, cycles.codes, find_thresholds(cycles.inputs, cycles.bits).threshold
+
+
+def threshold_statistics(samples):
+    """Mean, sigma (n - 1), least and greatest of each threshold over the samples."""
+    values = np.asarray(samples, dtype=float)
+    if values.ndim != 2 or len(values) < 2:
+        raise MeasureError("at least two samples of six thresholds are needed")
+    return values.mean(axis=0), values.std(axis=0, ddof=1), values.min(axis=0), values.max(axis=0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Threshold transfer of thresholds runs.")
+    parser.add_argument("nominal", help="spec folder of the nominal run")
+    parser.add_argument("samples", help="spec folder of the mismatch samples")
+    parser.add_argument("--png", required=True)
+    parser.add_argument("--title", default="threshold transfer, tt, extracted core")
+    arguments = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(6, 4))
+    found, failures = {}, []
+    for spec in (arguments.nominal, arguments.samples):
+        try:
+            runs = curves.run_folders(spec, BENCH)
+        except MeasureError as error:
+            failures.append(str(error))
+            continue
+        for name, run in runs.items():
+            try:
+                levels, codes, thresholds = transfer(run)
+            except MeasureError as error:
+                failures.append(f"{name}: {error}")
+                continue
+            found[name] = thresholds
+            up = slice(0, int(np.argmax(levels)) + 1)
+            nominal = "sample" not in name
+            axis.step(levels[up], codes[up], where="post",
+                      color="black" if nominal else "tab:blue",
+                      linewidth=1.6 if nominal else 0.6, alpha=1 if nominal else 0.6,
+                      label="nominal" if nominal else None, zorder=3 if nominal else 2)
+
+    # samples on the up ramp, ideal transfer beneath
+    ideal = np.linspace(-31, 31, 1241)
+    axis.step(ideal, (ideal[:, None] > THRESHOLDS_UA).sum(axis=1), where="post",
+              color="grey", linestyle=":", linewidth=1, label="ideal")
+    axis.plot([], [], color="tab:blue", linewidth=0.6, label="mismatch samples")
+    axis.set_xlabel("differential input I_d (uA), up ramp")
+    axis.set_ylabel("code")
+    axis.set_title(arguments.title, fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    fig.tight_layout()
+    fig.savefig(arguments.png, dpi=80)
+
+    samples = [value for name, value in found.items() if "sample" in name]
+    nominal = [value for name, value in found.items() if "sample" not in name]
+    rows = []
+    try:
+        mean, sigma, least, greatest = threshold_statistics(samples)
+    except MeasureError as error:
+        failures.append(str(error))
+    else:
+        for k in range(6):
+            rows.append([f"t{k + 1}", f"{THRESHOLDS_UA[k]:+g}",
+                         f"{nominal[0][k]:+.3f}" if nominal else "n/a",
+                         f"{mean[k]:+.3f}", f"{sigma[k]:.3f}", f"{least[k]:+.3f}",
+                         f"{greatest[k]:+.3f}"])
+        print(f"{len(samples)} samples")
+        print("\n".join(curves.rst_table(
+            ["output", "ideal (uA)", "nominal (uA)", "mean (uA)", "sigma (uA)", "least (uA)",
+             "greatest (uA)"], rows)))
+    for failure in failures:
+        print(f"curve_transfer: {failure}", file=sys.stderr)
+    return 1 if failures or not nominal else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
