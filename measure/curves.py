@@ -74,6 +74,25 @@ def run_folders(spec, bench):
     return {run.folder.name: run for run in runs}
 
 
+def unique_runs(specs, bench, failures):
+    """Runs of bench in the spec folders, each setting once, in corner order.
+
+    A spec folder without runs is added to failures, a list of messages.
+    """
+    seen = set()
+    for spec in specs:
+        try:
+            runs = run_folders(spec, bench)
+        except MeasureError as error:
+            failures.append(str(error))
+            continue
+        for run in runs.values():
+            key = (run_label(run), tuple(sorted(run.params.items())))
+            if key not in seen:
+                seen.add(key)
+                yield run_label(run), run
+
+
 def corner_of(run):
     """Corner name of a run folder such as ss_cold_temp_125.0 or tt_sample_3."""
     return re.split(r"_(?:temp|icm|sample)_", run.folder.name)[0]

@@ -3,16 +3,14 @@
 # Delay against overdrive, table and plot
 # ------------------------------------------------------------------------------
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from measure import curves                                   # noqa: E402
-from measure.record import CLOCK, INPUT, OUTPUTS, TIME, MeasureError, read_record  # noqa: E402
+# curve_common puts the project root on the path
+import curve_common
+from measure import curves
+from measure.record import CLOCK, INPUT, OUTPUTS, TIME, MeasureError, read_record
 
 BENCH       = "delay_overdrive"
 COMPARATORS = (4, 6)
@@ -30,55 +28,35 @@ def cell(delay, wrong):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Delay against overdrive of signoff sim runs.")
-    parser.add_argument("specs", nargs="+", help="spec folders of signoff sim runs")
-    parser.add_argument("--png", required=True)
-    parser.add_argument("--title", default="clock to output, extracted core")
-    arguments = parser.parse_args(argv)
-
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    arguments, plt = curve_common.setup("Delay against overdrive of signoff sim runs.",
+                                        "clock to output, extracted core", argv)
     from matplotlib.ticker import FormatStrFormatter, NullFormatter
 
     fig, axes = plt.subplots(1, len(COMPARATORS), figsize=(9, 3.6), sharey=True)
-    rows, spreads, seen, failed, overdrives = [], [], set(), False, []
-    for spec in arguments.specs:
+    rows, spreads, failures, overdrives = [], [], [], []
+    for where, run in curves.unique_runs(arguments.specs, BENCH, failures):
         try:
-            runs = curves.run_folders(spec, BENCH)
+            table = read_record(run.folder / f"{BENCH}.txt", [TIME, CLOCK, INPUT, *OUTPUTS])
+            found = {k: curves.delay_table(curves.decisions(table, run.vdd, k))
+                     for k in COMPARATORS}
         except MeasureError as error:
-            print(f"curve_delay: {error}", file=sys.stderr)
-            failed = True
+            failures.append(f"{run.folder.name}: {error}")
+            rows.append([where, "all", "failed", str(error)])
             continue
-        for name, run in runs.items():
-            where = curves.run_label(run)
-            if where in seen:
-                continue
-            seen.add(where)
-            try:
-                table = read_record(run.folder / f"{BENCH}.txt", [TIME, CLOCK, INPUT, *OUTPUTS])
-                found = {k: curves.delay_table(curves.decisions(table, run.vdd, k))
-                         for k in COMPARATORS}
-            except MeasureError as error:
-                print(f"curve_delay: {name}: {error}", file=sys.stderr)
-                rows.append([where, "all", "failed", str(error)])
-                failed = True
-                continue
 
-            # one colour a run, rise solid and fall dashed
-            for axis, k in zip(axes, COMPARATORS):
-                table_rows = found[k]
-                overdrive = [row[0] for row in table_rows]
-                line, = axis.semilogx(overdrive, [row[1] * 1e9 for row in table_rows],
-                                      marker="o", markersize=3, label=where)
-                axis.semilogx(overdrive, [row[2] * 1e9 for row in table_rows], marker="v",
-                              markersize=3, linestyle="--", color=line.get_color())
-                for edge, column in (("rise", 1), ("fall", 2)):
-                    rows.append([where, f"t{k}", edge] + [cell(row[column], row[column + 2])
-                                                          for row in table_rows])
-                overdrives = overdrive
-                edge, total = curves.delay_spread(table_rows)
-                spreads.append([where, f"t{k}", nanoseconds(edge), nanoseconds(total)])
+        # one colour a run, rise solid and fall dashed
+        for axis, k in zip(axes, COMPARATORS):
+            table_rows = found[k]
+            overdrives = [row[0] for row in table_rows]
+            line, = axis.semilogx(overdrives, [row[1] * 1e9 for row in table_rows],
+                                  marker="o", markersize=3, label=where)
+            axis.semilogx(overdrives, [row[2] * 1e9 for row in table_rows], marker="v",
+                          markersize=3, linestyle="--", color=line.get_color())
+            for edge, column in (("rise", 1), ("fall", 2)):
+                rows.append([where, f"t{k}", edge] + [cell(row[column], row[column + 2])
+                                                      for row in table_rows])
+            edge, total = curves.delay_spread(table_rows)
+            spreads.append([where, f"t{k}", nanoseconds(edge), nanoseconds(total)])
 
     for axis, k in zip(axes, COMPARATORS):
         axis.set_title(f"t{k} (T = {curves.THRESHOLDS_UA[k - 1]:+g} uA)", fontsize=9)
@@ -100,7 +78,7 @@ def main(argv=None):
     print()
     print("\n".join(curves.rst_table(
         ["corner", "output", "rise-fall (ns)", "range (ns)"], spreads)))
-    return 1 if failed else 0
+    return curve_common.finish("curve_delay", failures)
 
 
 if __name__ == "__main__":

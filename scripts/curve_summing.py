@@ -3,50 +3,34 @@
 # Summing-node common mode and clock kick, table and plot
 # ------------------------------------------------------------------------------
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from measure import curves                                            # noqa: E402
-from measure.record import CLOCK, TIME, MeasureError, crossings, read_record  # noqa: E402
+# curve_common puts the project root on the path
+import curve_common
+from measure import curves
+from measure.record import CLOCK, TIME, MeasureError, crossings, read_record
 
 BENCH  = "summing_cm"
 WINDOW = (201e-9, 214.33e-9)    # s, four cycles shown
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Summing-node common mode of signoff sim runs.")
-    parser.add_argument("spec", help="spec folder of a signoff sim run")
-    parser.add_argument("--png", required=True)
-    parser.add_argument("--title", default="summing-node common mode, full-scale sine, "
-                                           "extracted core")
-    arguments = parser.parse_args(argv)
-
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    arguments, plt = curve_common.setup(
+        "Summing-node common mode of signoff sim runs.",
+        "summing-node common mode, full-scale sine, extracted core", argv)
 
     fig, axis = plt.subplots(figsize=(6, 3.6))
-    rows, failed = [], False
-    try:
-        runs = curves.run_folders(arguments.spec, BENCH)
-    except MeasureError as error:
-        print(f"curve_summing: {error}", file=sys.stderr)
-        runs, failed = {}, True
-    for name, run in runs.items():
-        where = curves.run_label(run)
+    rows, failures, marked = [], [], False
+    for where, run in curves.unique_runs(arguments.specs, BENCH, failures):
         try:
             table = read_record(run.folder / f"{BENCH}.txt", [TIME, CLOCK, *curves.SUMMING])
             level, rise, fall = curves.edge_disturbance(
                 table[TIME], table[CLOCK], *(table[node] for node in curves.SUMMING), run.vdd)
         except MeasureError as error:
-            print(f"curve_summing: {name}: {error}", file=sys.stderr)
+            failures.append(f"{run.folder.name}: {error}")
             rows.append([where, "failed", str(error), "", "", ""])
-            failed = True
             continue
         rows.append([where, f"{level:.4f}", f"{rise.max() * 1e3:.2f}",
                      f"{np.median(rise) * 1e3:.2f}", f"{fall.max() * 1e3:.2f}",
@@ -58,12 +42,13 @@ def main(argv=None):
         common = sum(table[node] for node in curves.SUMMING) / 2
         axis.plot((time[shown] - WINDOW[0]) * 1e9, (common[shown] - level) * 1e3,
                   linewidth=0.8, label=f"{where}, mean {level:.3f} V")
-        if len(rows) == 1:
+        if not marked:
             edges, rising = crossings(time, table[CLOCK], run.vdd / 2)
             for edge, up in zip(edges, rising):
                 if WINDOW[0] <= edge <= WINDOW[1]:
                     axis.axvline((edge - WINDOW[0]) * 1e9, color="grey", linewidth=0.6,
                                  linestyle="-" if up else ":")
+            marked = True
 
     axis.set_xlabel(f"time from {WINDOW[0] * 1e9:g} ns (ns), clock rising solid, falling dotted")
     axis.set_ylabel("(inp + inn)/2 less its mean (mV)")
@@ -76,7 +61,7 @@ def main(argv=None):
     print("\n".join(curves.rst_table(
         ["corner", "mean (V)", "after rise, peak (mV)", "median (mV)",
          "after fall, peak (mV)", "median (mV)"], rows)))
-    return 1 if failed else 0
+    return curve_common.finish("curve_summing", failures)
 
 
 if __name__ == "__main__":

@@ -5,15 +5,14 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from measure import curves                                  # noqa: E402
-from measure.record import THRESHOLDS_UA, MeasureError, read_cycles  # noqa: E402
-from measure.thresholds import find_thresholds              # noqa: E402
+# curve_common puts the project root on the path
+import curve_common
+from measure import curves
+from measure.record import THRESHOLDS_UA, MeasureError, read_cycles
+from measure.thresholds import find_thresholds
 
 BENCH = "thresholds"
 
@@ -96,9 +95,9 @@ def main(argv=None):
         print("\n".join(curves.rst_table(
             ["output", "ideal (uA)", "nominal (uA)", "mean (uA)", "sigma (uA)", "least (uA)",
              "greatest (uA)"], rows)))
-    for failure in failures:
-        print(f"curve_transfer: {failure}", file=sys.stderr)
-    return 1 if failures or not nominal else 0
+    if not nominal:
+        failures.append(f"{arguments.nominal}: no nominal run")
+    return curve_common.finish("curve_transfer", failures)
 
 
 if __name__ == "__main__":

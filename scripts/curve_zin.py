@@ -3,16 +3,14 @@
 # Summing-node impedance against frequency, table and plot
 # ------------------------------------------------------------------------------
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from measure import curves                  # noqa: E402
-from measure.record import MeasureError     # noqa: E402
+# curve_common puts the project root on the path
+import curve_common
+from measure import curves
+from measure.record import MeasureError
 
 BENCH   = "zin_sweep"
 LIMIT   = 100.0    # Ohm, up to 100 MHz
@@ -20,47 +18,27 @@ STRETCH = 50.0     # Ohm
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Summing-node impedance of signoff sim runs.")
-    parser.add_argument("specs", nargs="+", help="spec folders of signoff sim runs")
-    parser.add_argument("--png", required=True)
-    parser.add_argument("--title", default="summing-node impedance, extracted core")
-    arguments = parser.parse_args(argv)
-
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    arguments, plt = curve_common.setup("Summing-node impedance of signoff sim runs.",
+                                        "summing-node impedance, extracted core", argv)
 
     fig, axis = plt.subplots(figsize=(6, 3.8))
-    rows, seen, failed = [], set(), False
-    for spec in arguments.specs:
+    rows, failures = [], []
+    for where, run in curves.unique_runs(arguments.specs, BENCH, failures):
         try:
-            runs = curves.run_folders(spec, BENCH)
+            frequency, positive, negative, largest = curves.impedance_figures(
+                run.folder / f"{BENCH}.txt")
         except MeasureError as error:
-            print(f"curve_zin: {error}", file=sys.stderr)
-            failed = True
+            failures.append(f"{run.folder.name}: {error}")
+            rows.append([where, "failed", str(error), "", "", ""])
             continue
-        for name, run in runs.items():
-            where = curves.run_label(run)
-            if where in seen:
-                continue
-            seen.add(where)
-            try:
-                frequency, positive, negative, largest = curves.impedance_figures(
-                    run.folder / f"{BENCH}.txt")
-            except MeasureError as error:
-                print(f"curve_zin: {name}: {error}", file=sys.stderr)
-                rows.append([where, "failed", str(error), "", "", ""])
-                failed = True
-                continue
-            both = np.maximum(positive, negative)
-            apart = np.max(np.abs(positive - negative) / both) * 100
-            rows.append([where, f"{largest:.1f}",
-                         f"{np.interp(1e8, frequency, both):.1f}",
-                         f"{np.interp(1e9, frequency, both):.0f}",
-                         f"{both.max():.0f} at {frequency[np.argmax(both)] / 1e6:.0f} MHz",
-                         f"{apart:.2f}"])
-            line, = axis.loglog(frequency, positive, linewidth=1, label=where)
-            axis.loglog(frequency, negative, linestyle="--", linewidth=1, color=line.get_color())
+        both = np.maximum(positive, negative)
+        apart = np.max(np.abs(positive - negative) / both) * 100
+        rows.append([where, f"{largest:.1f}", f"{np.interp(1e8, frequency, both):.1f}",
+                     f"{np.interp(1e9, frequency, both):.0f}",
+                     f"{both.max():.0f} at {frequency[np.argmax(both)] / 1e6:.0f} MHz",
+                     f"{apart:.2f}"])
+        line, = axis.loglog(frequency, positive, linewidth=1, label=where)
+        axis.loglog(frequency, negative, linestyle="--", linewidth=1, color=line.get_color())
 
     axis.axhline(LIMIT, color="red", linewidth=0.8)
     axis.axhline(STRETCH, color="red", linewidth=0.8, linestyle=":")
@@ -78,7 +56,7 @@ def main(argv=None):
     print("\n".join(curves.rst_table(
         ["corner", "max to 100 MHz (Ohm)", "100 MHz (Ohm)", "1 GHz (Ohm)", "peak (Ohm)",
          "inp to inn (%)"], rows)))
-    return 1 if failed else 0
+    return curve_common.finish("curve_zin", failures)
 
 
 if __name__ == "__main__":

@@ -228,6 +228,33 @@ def test_run_without_supply_fails(tmp_path):
     assert "run.sp" in measure_error(curves.run_settings, tmp_path / "missing")
 
 
+def write_run(folder, vdd, temp, **params):
+    folder.mkdir(parents=True)
+    lines = [f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+
+def test_unique_runs_in_corner_order(tmp_path):
+    write_run(tmp_path / "a" / "zin_sweep" / "tt", 1.8, 27)
+    write_run(tmp_path / "a" / "zin_sweep" / "ss_cold", 1.62, -40)
+    write_run(tmp_path / "b" / "zin_sweep" / "ss_cold_temp_-40.0", 1.62, -40)
+    write_run(tmp_path / "b" / "zin_sweep" / "ss_cold_temp_125.0", 1.62, 125)
+    write_run(tmp_path / "b" / "zin_sweep" / "ff_hot_temp_-40.0", 1.98, -40)
+    failures = []
+    labels = [label for label, _ in curves.unique_runs(
+        [tmp_path / "a", tmp_path / "b", tmp_path / "c"], "zin_sweep", failures)]
+    assert labels == ["tt, 27 C", "ss_cold, -40 C", "ss_cold, 125 C", "ff_hot, -40 C"]
+    assert len(failures) == 1 and "no runs of bench zin_sweep" in failures[0]
+
+
+def test_unique_runs_keep_each_parameter(tmp_path):
+    write_run(tmp_path / "cm_range" / "tt_icm_10.0", 1.8, 27, icm=10.0)
+    write_run(tmp_path / "cm_range" / "tt_icm_-10.0", 1.8, 27, icm=-10.0)
+    runs = list(curves.unique_runs([tmp_path], "cm_range", []))
+    assert sorted(run.params["icm"] for _, run in runs) == [-10.0, 10.0]
+
+
 def test_rst_table():
     lines = curves.rst_table(["a", "bb"], [["long", 1]])
     assert lines == ["====  ==", "a     bb", "====  ==", "long  1", "====  =="]
