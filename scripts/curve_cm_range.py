@@ -59,8 +59,7 @@ def main(argv=None):
     axis.set_title(arguments.title + ", x: codes wrong or room < 0", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(arguments.png, dpi=80)
+    curve_common.save(fig, arguments.png, "curve_cm_range")
 
     corners = list(dict.fromkeys(row[0] for row in rows))
     rows.sort(key=lambda row: (corners.index(row[0]),

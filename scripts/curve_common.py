@@ -24,6 +24,12 @@ def setup(description, title, argv):
     return arguments, plt
 
 
+def save(fig, png, name):
+    """Write the figure, naming the script that made it in the PNG's metadata."""
+    fig.tight_layout()
+    fig.savefig(png, dpi=80, metadata={"Software": f"scripts/{name}.py, make curves"})
+
+
 def finish(name, failures):
     """Print every failure and give the exit status."""
     for failure in failures:

@@ -69,8 +69,7 @@ def main(argv=None):
     if axes[-1].get_legend_handles_labels()[0]:
         axes[-1].legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1))
     fig.suptitle(arguments.title, fontsize=10)
-    fig.tight_layout()
-    fig.savefig(arguments.png, dpi=80)
+    curve_common.save(fig, arguments.png, "curve_delay")
 
     header = ["corner", "output", "edge"] + [f"{value:g} uA" for value in overdrives]
     rows = [row + [""] * (len(header) - len(row)) for row in rows]

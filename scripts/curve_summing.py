@@ -55,8 +55,7 @@ def main(argv=None):
     axis.set_title(arguments.title, fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(arguments.png, dpi=80)
+    curve_common.save(fig, arguments.png, "curve_summing")
 
     print("\n".join(curves.rst_table(
         ["corner", "mean (V)", "after rise, peak (mV)", "median (mV)",

@@ -58,34 +58,26 @@ def main(argv=None):
                 failures.append(f"{name}: {error}")
                 continue
             found[name] = thresholds
+
+            # up ramp of each run, nominal on top
             up = slice(0, int(np.argmax(levels)) + 1)
             nominal = "sample" not in name
             axis.step(levels[up], codes[up], where="post",
                       color="black" if nominal else "tab:blue",
                       linewidth=1.6 if nominal else 0.6, alpha=1 if nominal else 0.6,
                       label="nominal" if nominal else None, zorder=3 if nominal else 2)
-
-    # samples on the up ramp, ideal transfer beneath
-    ideal = np.linspace(-31, 31, 1241)
-    axis.step(ideal, (ideal[:, None] > THRESHOLDS_UA).sum(axis=1), where="post",
-              color="grey", linestyle=":", linewidth=1, label="ideal")
     axis.plot([], [], color="tab:blue", linewidth=0.6, label="mismatch samples")
-    axis.set_xlabel("differential input I_d (uA), up ramp")
-    axis.set_ylabel("code")
-    axis.set_title(arguments.title, fontsize=10)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="upper left")
-    fig.tight_layout()
-    fig.savefig(arguments.png, dpi=80)
 
-    samples = [value for name, value in found.items() if "sample" in name]
+    samples = {name: value for name, value in found.items() if "sample" in name}
     nominal = [value for name, value in found.items() if "sample" not in name]
     rows = []
     try:
-        mean, sigma, least, greatest = threshold_statistics(samples)
+        mean, sigma, least, greatest = threshold_statistics(list(samples.values()))
     except MeasureError as error:
         failures.append(str(error))
     else:
+        axis.errorbar(mean, np.arange(6) + 0.5, xerr=sigma, fmt="o", markersize=3,
+                      color="tab:red", capsize=3, zorder=4, label="sample mean and sigma")
         for k in range(6):
             rows.append([f"t{k + 1}", f"{THRESHOLDS_UA[k]:+g}",
                          f"{nominal[0][k]:+.3f}" if nominal else "n/a",
@@ -95,6 +87,18 @@ def main(argv=None):
         print("\n".join(curves.rst_table(
             ["output", "ideal (uA)", "nominal (uA)", "mean (uA)", "sigma (uA)", "least (uA)",
              "greatest (uA)"], rows)))
+        worst = {int(name.rsplit("_", 1)[-1]): np.abs(value - THRESHOLDS_UA).max()
+                 for name, value in samples.items()}
+        print("worst error of each sample (uA): "
+              + ", ".join(f"{index}: {worst[index]:.3f}" for index in sorted(worst)))
+
+    axis.set_xlabel("differential input I_d (uA), up ramp")
+    axis.set_ylabel("code")
+    axis.set_title(arguments.title, fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    curve_common.save(fig, arguments.png, "curve_transfer")
+
     if not nominal:
         failures.append(f"{arguments.nominal}: no nominal run")
     return curve_common.finish("curve_transfer", failures)

@@ -29,12 +29,14 @@ def main(argv=None):
                 run.folder / f"{BENCH}.txt")
         except MeasureError as error:
             failures.append(f"{run.folder.name}: {error}")
-            rows.append([where, "failed", str(error), "", "", ""])
+            rows.append([where, "failed", str(error), "", "", "", ""])
             continue
         both = np.maximum(positive, negative)
         apart = np.max(np.abs(positive - negative) / both) * 100
+        above = np.flatnonzero(both > LIMIT)
+        crossing = f"{frequency[above[0]] / 1e6:.0f}" if len(above) else "none"
         rows.append([where, f"{largest:.1f}", f"{np.interp(1e8, frequency, both):.1f}",
-                     f"{np.interp(1e9, frequency, both):.0f}",
+                     crossing, f"{np.interp(1e9, frequency, both):.0f}",
                      f"{both.max():.0f} at {frequency[np.argmax(both)] / 1e6:.0f} MHz",
                      f"{apart:.2f}"])
         line, = axis.loglog(frequency, positive, linewidth=1, label=where)
@@ -50,11 +52,11 @@ def main(argv=None):
     axis.set_title(arguments.title, fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(arguments.png, dpi=80)
+    curve_common.save(fig, arguments.png, "curve_zin")
 
     print("\n".join(curves.rst_table(
-        ["corner", "max to 100 MHz (Ohm)", "100 MHz (Ohm)", "1 GHz (Ohm)", "peak (Ohm)",
+        ["corner", "max to 100 MHz (Ohm)", "100 MHz (Ohm)", "over 100 Ohm from (MHz)",
+         "1 GHz (Ohm)", "peak (Ohm)",
          "inp to inn (%)"], rows)))
     return curve_common.finish("curve_zin", failures)
 
