@@ -18,10 +18,10 @@ FREQUENCY     = "frequency"
 IMPEDANCE     = ("ac1.zp", "zn")
 Q_NODES       = tuple(f"v(xdut.{node})" for node in ("q1p", "q1n", "q6p", "q6n"))
 TRIM          = "v(xdut.trim)"
-Q_FLOOR       = 0.35    # V, lowest allowed comparison node
-Q_CEILING     = 0.4     # V below vdd, highest allowed comparison node
-Q_SETTLE      = 8.67e-9 # s, start of the function bench's window
-OVERDRIVE_GAP = 0.01    # uA, levels closer than this share an overdrive
+Q_FLOOR       = 0.35       # V, lowest allowed comparison node
+Q_CEILING     = 0.4        # V below vdd, highest allowed comparison node
+Q_SETTLE      = 8.67e-9    # s, start of the function bench's window
+OVERDRIVE_GAP = 0.01       # uA, levels closer than this share an overdrive
 CORNERS       = ("tt", "ss_cold", "ff_hot")
 
 
@@ -206,22 +206,15 @@ def edge_disturbance(time, clock, inp, inn, vdd):
     return float(np.mean(common[inside])), after_rise, after_fall
 
 
-def summing_figures(path, vdd):
-    table = read_record(path, [TIME, CLOCK, *SUMMING])
-    level, rise, fall = edge_disturbance(table[TIME], table[CLOCK],
-                                         table[SUMMING[0]], table[SUMMING[1]], vdd)
-    return {"cm_mean_v": level, "kick_rise_mv": rise.max() * 1e3,
-            "kick_fall_mv": fall.max() * 1e3}
-
-
 # ------------------------------------------------------------------------------
 # Common-mode input range
 # ------------------------------------------------------------------------------
 
 def range_figures(path, vdd):
-    """Wrong codes and comparison-node room of one cm_range record.
+    """Wrong codes, comparison-node room and trim gate of one cm_range record.
 
-    Undecided outputs are counted as a failed run, with the reason.
+    An undecided output is a result here, not an error: code_errors is then
+    None and failure gives the reason.
     """
     table = read_record(path, [TIME, CLOCK, INPUT, TRIM, *OUTPUTS, *Q_NODES])
     time = table[TIME]

@@ -58,7 +58,8 @@ def main(argv=None):
     axis.set_ylabel("comparison-node room (V)")
     axis.set_title(arguments.title + ", x: codes wrong or room < 0", fontsize=9)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
+    if axis.get_legend_handles_labels()[0]:
+        axis.legend(fontsize=7)
     curve_common.save(fig, arguments.png, "curve_cm_range")
 
     corners = list(dict.fromkeys(row[0] for row in rows))

@@ -54,7 +54,8 @@ def main(argv=None):
     axis.set_ylabel("(inp + inn)/2 less its mean (mV)")
     axis.set_title(arguments.title, fontsize=9)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
+    if axis.get_legend_handles_labels()[0]:
+        axis.legend(fontsize=7)
     curve_common.save(fig, arguments.png, "curve_summing")
 
     print("\n".join(curves.rst_table(

@@ -51,7 +51,8 @@ def main(argv=None):
     axis.set_ylabel("|Z| (Ohm), inp solid, inn dashed")
     axis.set_title(arguments.title, fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    if axis.get_legend_handles_labels()[0]:
+        axis.legend(fontsize=7)
     curve_common.save(fig, arguments.png, "curve_zin")
 
     print("\n".join(curves.rst_table(

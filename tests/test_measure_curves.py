@@ -17,6 +17,7 @@ from test_measure_record import (COLUMNS, PERIOD, VDD, bench_table, ideal_bits,
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import curve_delay      # noqa: E402
+import curve_summing    # noqa: E402
 import curve_transfer   # noqa: E402
 
 # comparator 4 at 1 uA, then at 2.5 uA of overdrive
@@ -117,22 +118,29 @@ def test_common_mode_is_the_mean_of_both_nodes():
     assert fall.max() == pytest.approx(2e-3, rel=0.05)
 
 
-def test_record_of_summing_nodes(tmp_path):
-    time, clock, inp, inn = kicked_nodes(3.0, 6.0)
-    path = tmp_path / "summing_cm.txt"
-    path.write_text(record_text({"time": time, "v(clk)": clock, "v(inp)": inp,
-                                 "v(inn)": inn}, ["time", "v(clk)", "v(inp)", "v(inn)"]))
-    figures = curves.summing_figures(path, VDD)
-    assert figures["kick_rise_mv"] == pytest.approx(3.0, rel=0.05)
-    assert figures["kick_fall_mv"] == pytest.approx(6.0, rel=0.05)
+def summing_run(spec, rise_mv, fall_mv, columns=("time", "v(clk)", "v(inp)", "v(inn)")):
+    folder = spec / "summing_cm" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f".temp 27\n.param vdd={VDD}\n")
+    time, clock, inp, inn = kicked_nodes(rise_mv, fall_mv)
+    table = {"time": time, "v(clk)": clock, "v(inp)": inp, "v(inn)": inn}
+    (folder / "summing_cm.txt").write_text(record_text(table, list(columns)))
 
 
-def test_summing_record_without_a_node_fails(tmp_path):
-    time, clock, inp, _ = kicked_nodes(3.0, 6.0)
-    path = tmp_path / "summing_cm.txt"
-    path.write_text(record_text({"time": time, "v(clk)": clock, "v(inp)": inp},
-                                ["time", "v(clk)", "v(inp)"]))
-    assert "no column v(inn)" in measure_error(curves.summing_figures, path, VDD)
+def test_summing_script_table(tmp_path, capsys):
+    summing_run(tmp_path, 3.0, 6.0)
+    assert curve_summing.main([str(tmp_path), "--png", str(tmp_path / "s.png")]) == 0
+    row = [line for line in capsys.readouterr().out.splitlines() if line.startswith("tt")]
+    cells = row[0].split()
+    assert float(cells[3]) == pytest.approx(0.6, abs=1e-3)
+    assert float(cells[4]) == pytest.approx(3.0, rel=0.05)
+    assert float(cells[6]) == pytest.approx(6.0, rel=0.05)
+
+
+def test_summing_script_without_a_node_fails(tmp_path, capsys):
+    summing_run(tmp_path, 3.0, 6.0, columns=("time", "v(clk)", "v(inp)"))
+    assert curve_summing.main([str(tmp_path), "--png", str(tmp_path / "s.png")]) == 1
+    assert "no column v(inn)" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
