@@ -79,19 +79,19 @@ ff_hot, 125 C   t6      rise  -        -       0.377  0.367   0.358  0.351  0.34
 ff_hot, 125 C   t6      fall  wrong    wrong   0.458  0.427   0.409  0.400  0.388
 ==============  ======  ====  =======  ======  =====  ======  =====  =====  =====
 
-A rising output is faster than a falling one by 30 to 90 ps at 20 uA,
-because the NAND SR latch raises q straight from its set input, while a
-falling q waits for qb to rise through the other gate. The gap grows at small
-overdrive because the nominal thresholds are not exactly ideal. At tt, 27 C
-they sit at 4.875 uA and 24.625 uA (nominal run of section 4), so at 0.25 uA
-the falling side of t4 sees 0.125 uA of real overdrive and the rising side
-0.375 uA. For the same reason t6 decides wrong at 0.25 uA at every setting,
-at 0.5 uA at tt, 125 C and at both ff_hot temperatures (its threshold below
-24.5 uA), and up to 1 uA at ss_cold, 125 C (its threshold above 26 uA). These
-misses are threshold errors, not timing faults. At the delay row's overdrive of 2.5 uA (LSB/4) every decision
-is right, and the slowest is 0.787 ns (ss_cold, 125 C, t4 falling). The
-slowest decision of the whole table is 0.877 ns at 0.25 uA on the same
-output, and the fastest is 0.264 ns (ff_hot, -40 C, 20 uA).
+A rising output is faster than a falling one by 30 to 90 ps at 20 uA, because
+the NAND SR latch raises q straight from its set input, while a falling q
+waits for qb to rise through the other gate. The gap grows at small overdrive
+because the nominal thresholds are not exactly ideal. At tt, 27 C they sit at
+4.875 uA and 24.625 uA (nominal run of section 4), so at 0.25 uA the falling
+side of t4 sees 0.125 uA of real overdrive and the rising side 0.375 uA. For
+the same reason t6 decides wrong at 0.25 uA at every setting, at 0.5 uA at
+tt, 125 C and at both ff_hot temperatures (its threshold below 24.5 uA), and
+up to 1 uA at ss_cold, 125 C (its threshold above 26 uA). These misses are
+threshold errors, not timing faults. At the delay row's overdrive of 2.5 uA
+(LSB/4) every decision is right, and the slowest is 0.787 ns (ss_cold, 125 C,
+t4 falling). The slowest decision of the whole table is 0.877 ns at 0.25 uA
+on the same output, and the fastest is 0.264 ns (ff_hot, -40 C, 20 uA).
 
 The spread that a DAC driven straight from t1..t6 would see is given below
 for each corner and output, in ns. "rise-fall" is the largest difference
@@ -165,13 +165,13 @@ ss_cold, 125 C  82.1                  82.1           158                      39
 ff_hot, -40 C   39.1                  39.1           355                      234          234 at 1000 MHz  0.46
 ==============  ====================  =============  =======================  ===========  ===============  ==============
 
-The impedance is the common-gate transconductance raised by the booster's
-loop gain, so it rises as the loop gain falls with frequency, from 4 to
-8 Ohm at 1 MHz to 234 to 399 Ohm near 1 GHz. The limit holds at every setting
-with at least 18 Ohm to spare, ss_cold at 125 C being the worst (82.1 Ohm,
-the zin row's figure), and 100 Ohm is crossed no lower than 158 MHz. The
-stretch limit of 50 Ohm holds only at -40 C. The two nodes agree within
-0.5 %.
+The admittance of a summing node is the common-gate transconductance times
+the booster's loop gain, so the impedance rises as that gain falls with
+frequency, from 4 to 8 Ohm at 1 MHz to 234 to 399 Ohm near 1 GHz. The limit
+holds at every setting with at least 17.9 Ohm to spare, ss_cold at 125 C
+being the worst (82.1 Ohm, the zin row's figure), and 100 Ohm is crossed no
+lower than 158 MHz. The stretch limit of 50 Ohm holds only at -40 C. The two
+nodes agree within 0.5 %.
 
 3. Summing-node common mode
 ===========================
@@ -203,8 +203,8 @@ ff_hot, 125 C   0.4536    0.20                   0.18         0.18              
 ==============  ========  =====================  ===========  =====================  ===========
 
 The summing nodes stay within 0.2 mV of their level through every edge at
-every corner, so the kick of the comparators and reset switches does not
-reach the inputs in any amount that matters. The level itself is the
+every corner, so little of the kick of the comparators and reset switches
+reaches the inputs. The level itself is the
 gate-source voltage of the booster's input device, from 0.454 V at ff_hot to
 0.656 V at ss_cold. Because the 10 kOhm returns go to vmid, the level also
 sets the common-mode current that the source resistance feeds into each node:
