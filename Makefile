@@ -95,28 +95,29 @@ curves-delay: setup extract
 	-$(SIM) delay_overdrive --corner tt -j 2 --out $(CURVES)/delay_typical
 	-$(SIM) delay_overdrive --corner $(CORNERS) --at temp=-40,125 -j 2 --out $(CURVES)/delay_ends
 	$(PYTHON) scripts/curve_delay.py $(CURVES)/delay_typical/spec $(CURVES)/delay_ends/spec \
-	  --png doc/curve_delay.png
+	  --runs 7 --png doc/curve_delay.png
 
 curves-zin: setup extract
 	-$(SIM) zin_sweep --corner $(CORNERS) -j 2 --out $(CURVES)/zin
 	-$(SIM) zin_sweep --corner $(CORNERS) --at temp=-40,125 -j 2 --out $(CURVES)/zin_ends
-	$(PYTHON) scripts/curve_zin.py $(CURVES)/zin/spec $(CURVES)/zin_ends/spec --png doc/curve_zin.png
+	$(PYTHON) scripts/curve_zin.py $(CURVES)/zin/spec $(CURVES)/zin_ends/spec \
+	  --runs 7 --png doc/curve_zin.png
 
 curves-summing: setup extract
 	-$(SIM) summing_cm --corner $(CORNERS) -j 2 --out $(CURVES)/summing
-	$(PYTHON) scripts/curve_summing.py $(CURVES)/summing/spec --png doc/curve_summing_cm.png
+	$(PYTHON) scripts/curve_summing.py $(CURVES)/summing/spec --runs 3 --png doc/curve_summing_cm.png
 
 curves-range: setup extract
 	-$(SIM) cm_range --corner tt --at icm=$(CM_CURRENTS) -j 2 --out $(CURVES)/range_tt
 	-$(SIM) cm_range --corner ss_cold --at icm=$(CM_CURRENTS) -j 2 --out $(CURVES)/range_ss_cold
 	$(PYTHON) scripts/curve_cm_range.py $(CURVES)/range_tt/spec $(CURVES)/range_ss_cold/spec \
-	  --png doc/curve_cm_range.png
+	  --runs 26 --png doc/curve_cm_range.png
 
 curves-transfer: setup extract
 	-$(SIM) thresholds --corner tt --samples 0 -j 2 --out $(CURVES)/transfer_nominal
 	-$(SIM) thresholds --corner tt --samples 10 -j 2 --out $(CURVES)/transfer_samples
 	$(PYTHON) scripts/curve_transfer.py $(CURVES)/transfer_nominal/spec \
-	  $(CURVES)/transfer_samples/spec --png doc/curve_transfer.png
+	  $(CURVES)/transfer_samples/spec --runs 11 --png doc/curve_transfer.png
 
 # ------------------------------------------------------------------------------
 # Sign-off

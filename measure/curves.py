@@ -74,10 +74,12 @@ def run_folders(spec, bench):
     return {run.folder.name: run for run in runs}
 
 
-def unique_runs(specs, bench, failures):
+def unique_runs(specs, bench, failures, expected):
     """Runs of bench in the spec folders, each setting once, in corner order.
 
-    A spec folder without runs is added to failures, a list of messages.
+    A spec folder without runs, or fewer or more settings than expected, adds
+    a message to failures, so that a run that signoff never wrote is not
+    passed over.
     """
     seen = set()
     for spec in specs:
@@ -87,10 +89,13 @@ def unique_runs(specs, bench, failures):
             failures.append(str(error))
             continue
         for run in runs.values():
-            key = (run_label(run), tuple(sorted(run.params.items())))
+            sample = re.findall(r"_sample_\d+$", run.folder.name)
+            key = (run_label(run), tuple(sorted(run.params.items())), tuple(sample))
             if key not in seen:
                 seen.add(key)
                 yield run_label(run), run
+    if len(seen) != expected:
+        failures.append(f"{len(seen)} settings of bench {bench}, {expected} expected")
 
 
 def corner_of(run):

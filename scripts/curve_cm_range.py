@@ -20,7 +20,8 @@ def main(argv=None):
 
     fig, axis = plt.subplots(figsize=(6, 3.8))
     rows, failures, series = [], [], {}
-    for corner, run in curves.unique_runs(arguments.specs, BENCH, failures):
+    runs = curves.unique_runs(arguments.specs, BENCH, failures, arguments.runs)
+    for corner, run in runs:
         current = run.params.get("icm")
         try:
             if current is None:

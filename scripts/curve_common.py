@@ -11,10 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
 def setup(description, title, argv):
-    """Arguments (spec folders, png, title) and pyplot on the Agg backend."""
+    """Arguments (spec folders, png, runs, title) and pyplot on the Agg backend."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("specs", nargs="+", help="spec folders of signoff sim runs")
     parser.add_argument("--png", required=True)
+    parser.add_argument("--runs", type=int, required=True,
+                        help="settings that the spec folders must hold together")
     parser.add_argument("--title", default=title)
     arguments = parser.parse_args(argv)
 

@@ -34,7 +34,8 @@ def main(argv=None):
 
     fig, axes = plt.subplots(1, len(COMPARATORS), figsize=(9, 3.6), sharey=True)
     rows, spreads, failures, overdrives = [], [], [], []
-    for where, run in curves.unique_runs(arguments.specs, BENCH, failures):
+    runs = curves.unique_runs(arguments.specs, BENCH, failures, arguments.runs)
+    for where, run in runs:
         try:
             table = read_record(run.folder / f"{BENCH}.txt", [TIME, CLOCK, INPUT, *OUTPUTS])
             found = {k: curves.delay_table(curves.decisions(table, run.vdd, k))

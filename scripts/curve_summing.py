@@ -23,7 +23,8 @@ def main(argv=None):
 
     fig, axis = plt.subplots(figsize=(6, 3.6))
     rows, failures, marked = [], [], False
-    for where, run in curves.unique_runs(arguments.specs, BENCH, failures):
+    runs = curves.unique_runs(arguments.specs, BENCH, failures, arguments.runs)
+    for where, run in runs:
         try:
             table = read_record(run.folder / f"{BENCH}.txt", [TIME, CLOCK, *curves.SUMMING])
             level, rise, fall = curves.edge_disturbance(

@@ -3,7 +3,6 @@
 # Threshold transfer of the mismatch samples
 # ------------------------------------------------------------------------------
 
-import argparse
 import sys
 
 import numpy as np
@@ -32,40 +31,28 @@ def threshold_statistics(samples):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Threshold transfer of thresholds runs.")
-    parser.add_argument("nominal", help="spec folder of the nominal run")
-    parser.add_argument("samples", help="spec folder of the mismatch samples")
-    parser.add_argument("--png", required=True)
-    parser.add_argument("--title", default="threshold transfer, tt, extracted core")
-    arguments = parser.parse_args(argv)
-
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    arguments, plt = curve_common.setup(
+        "Threshold transfer of the nominal run and the mismatch samples.",
+        "threshold transfer, tt, extracted core", argv)
 
     fig, axis = plt.subplots(figsize=(6, 4))
     found, failures = {}, []
-    for spec in (arguments.nominal, arguments.samples):
+    for _, run in curves.unique_runs(arguments.specs, BENCH, failures, arguments.runs):
+        name = run.folder.name
         try:
-            runs = curves.run_folders(spec, BENCH)
+            levels, codes, thresholds = transfer(run)
         except MeasureError as error:
-            failures.append(str(error))
+            failures.append(f"{name}: {error}")
             continue
-        for name, run in runs.items():
-            try:
-                levels, codes, thresholds = transfer(run)
-            except MeasureError as error:
-                failures.append(f"{name}: {error}")
-                continue
-            found[name] = thresholds
+        found[name] = thresholds
 
-            # up ramp of each run, nominal on top
-            up = slice(0, int(np.argmax(levels)) + 1)
-            nominal = "sample" not in name
-            axis.step(levels[up], codes[up], where="post",
-                      color="black" if nominal else "tab:blue",
-                      linewidth=1.6 if nominal else 0.6, alpha=1 if nominal else 0.6,
-                      label="nominal" if nominal else None, zorder=3 if nominal else 2)
+        # up ramp of each run, nominal on top
+        up = slice(0, int(np.argmax(levels)) + 1)
+        nominal = "sample" not in name
+        axis.step(levels[up], codes[up], where="post",
+                  color="black" if nominal else "tab:blue",
+                  linewidth=1.6 if nominal else 0.6, alpha=1 if nominal else 0.6,
+                  label="nominal" if nominal else None, zorder=3 if nominal else 2)
     axis.plot([], [], color="tab:blue", linewidth=0.6, label="mismatch samples")
 
     samples = {name: value for name, value in found.items() if "sample" in name}
@@ -100,7 +87,7 @@ def main(argv=None):
     curve_common.save(fig, arguments.png, "curve_transfer")
 
     if not nominal:
-        failures.append(f"{arguments.nominal}: no nominal run")
+        failures.append("no nominal run")
     return curve_common.finish("curve_transfer", failures)
 
 

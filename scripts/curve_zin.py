@@ -23,7 +23,8 @@ def main(argv=None):
 
     fig, axis = plt.subplots(figsize=(6, 3.8))
     rows, failures = [], []
-    for where, run in curves.unique_runs(arguments.specs, BENCH, failures):
+    runs = curves.unique_runs(arguments.specs, BENCH, failures, arguments.runs)
+    for where, run in runs:
         try:
             frequency, positive, negative, largest = curves.impedance_figures(
                 run.folder / f"{BENCH}.txt")

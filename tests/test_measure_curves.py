@@ -129,7 +129,7 @@ def summing_run(spec, rise_mv, fall_mv, columns=("time", "v(clk)", "v(inp)", "v(
 
 def test_summing_script_table(tmp_path, capsys):
     summing_run(tmp_path, 3.0, 6.0)
-    assert curve_summing.main([str(tmp_path), "--png", str(tmp_path / "s.png")]) == 0
+    assert curve_summing.main([str(tmp_path), "--runs", "1", "--png", str(tmp_path / "s.png")]) == 0
     row = [line for line in capsys.readouterr().out.splitlines() if line.startswith("tt")]
     cells = row[0].split()
     assert float(cells[3]) == pytest.approx(0.6, abs=1e-3)
@@ -139,7 +139,7 @@ def test_summing_script_table(tmp_path, capsys):
 
 def test_summing_script_without_a_node_fails(tmp_path, capsys):
     summing_run(tmp_path, 3.0, 6.0, columns=("time", "v(clk)", "v(inp)"))
-    assert curve_summing.main([str(tmp_path), "--png", str(tmp_path / "s.png")]) == 1
+    assert curve_summing.main([str(tmp_path), "--runs", "1", "--png", str(tmp_path / "s.png")]) == 1
     assert "no column v(inn)" in capsys.readouterr().err
 
 
@@ -251,16 +251,29 @@ def test_unique_runs_in_corner_order(tmp_path):
     write_run(tmp_path / "b" / "zin_sweep" / "ff_hot_temp_-40.0", 1.98, -40)
     failures = []
     labels = [label for label, _ in curves.unique_runs(
-        [tmp_path / "a", tmp_path / "b", tmp_path / "c"], "zin_sweep", failures)]
+        [tmp_path / "a", tmp_path / "b", tmp_path / "c"], "zin_sweep", failures, 4)]
     assert labels == ["tt, 27 C", "ss_cold, -40 C", "ss_cold, 125 C", "ff_hot, -40 C"]
     assert len(failures) == 1 and "no runs of bench zin_sweep" in failures[0]
+
+
+def test_missing_run_is_a_failure(tmp_path):
+    write_run(tmp_path / "zin_sweep" / "tt", 1.8, 27)
+    write_run(tmp_path / "zin_sweep" / "ss_cold", 1.62, -40)
+    failures = []
+    assert len(list(curves.unique_runs([tmp_path], "zin_sweep", failures, 3))) == 2
+    assert failures == ["2 settings of bench zin_sweep, 3 expected"]
 
 
 def test_unique_runs_keep_each_parameter(tmp_path):
     write_run(tmp_path / "cm_range" / "tt_icm_10.0", 1.8, 27, icm=10.0)
     write_run(tmp_path / "cm_range" / "tt_icm_-10.0", 1.8, 27, icm=-10.0)
-    runs = list(curves.unique_runs([tmp_path], "cm_range", []))
+    write_run(tmp_path / "thresholds" / "tt_sample_1", 1.8, 27)
+    write_run(tmp_path / "thresholds" / "tt_sample_2", 1.8, 27)
+    failures = []
+    runs = list(curves.unique_runs([tmp_path], "cm_range", failures, 2))
     assert sorted(run.params["icm"] for _, run in runs) == [-10.0, 10.0]
+    assert len(list(curves.unique_runs([tmp_path], "thresholds", failures, 2))) == 2
+    assert failures == []
 
 
 def test_rst_table():
@@ -286,5 +299,5 @@ def test_threshold_statistics_of_one_sample_fail():
 
 
 def test_delay_script_without_runs_fails(tmp_path, capsys):
-    assert curve_delay.main([str(tmp_path), "--png", str(tmp_path / "d.png")]) == 1
+    assert curve_delay.main([str(tmp_path), "--runs", "1", "--png", str(tmp_path / "d.png")]) == 1
     assert "no runs of bench delay_overdrive" in capsys.readouterr().err
