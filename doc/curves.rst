@@ -328,15 +328,22 @@ error   2.375  2.125  5.625  7.625  6.125  5.625  4.125  4.375  7.625  4.625
 5. Run time
 ===========
 
-The times below were taken with ``make`` on this project's 8-core machine
-while other work shared it, two simulations at a time. Run one after the
-other, as ``make curves`` runs them, the targets take about 33 minutes.
+The whole of ``make curves`` took 29.2 minutes of wall time and 51.9 minutes
+of CPU time on this project's 8-core machine, two simulations at a time,
+while other work shared the machine. The table gives each target's share.
 
-===============================  ====  =========
-target                           runs  wall time
-===============================  ====  =========
-curves-zin and curves-delay      16    6.1 min
-curves-summing                   3     3.8 min
-curves-range                     26    7.6 min
-curves-transfer                  11    15.0 min
-===============================  ====  =========
+================  ====  =========
+target            runs  wall time
+================  ====  =========
+curves-delay      7     5.0 min
+curves-zin        9     0.6 min
+curves-summing    3     3.2 min
+curves-range      26    5.6 min
+curves-transfer   11    15.0 min
+================  ====  =========
+
+The time of curves-delay includes drawing and extracting the core, which
+make does once before the first target. Each plotting script checks that every run its
+target asks for is there. The run of the ten samples ends with a non-zero
+status because the thresholds row misses its limit in most of them, and the
+target goes on to plot them.
