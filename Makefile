@@ -87,8 +87,9 @@ power: setup
 # Datasheet curves
 # ------------------------------------------------------------------------------
 # Each target runs its benches two at a time, then writes its figure to doc/
-# and prints its table. A bench that fails still leaves the others' runs, and
-# the script then names the failed run and exits non-zero.
+# and prints its table, so run these targets without make -j. A bench that
+# fails still leaves the others' runs, and the script then names the failed
+# or missing run and exits non-zero.
 curves: curves-delay curves-zin curves-summing curves-range curves-transfer
 
 curves-delay: setup extract
