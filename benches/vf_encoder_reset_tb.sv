@@ -14,6 +14,7 @@ module vf_encoder_reset_tb;
     logic       clock_on = 1'b0;
     logic       rst_n = 1'bx;
     logic [6:1] t = 'x;
+    logic [6:1] thermometer;
     logic [2:0] code;
 
     bit reset_seen = 1'b0;
@@ -22,7 +23,7 @@ module vf_encoder_reset_tb;
 
     always #(PERIOD_PS / 2.0) if (clock_on) clk = ~clk;
 
-    vf_encoder dut (.clk(clk), .rst_n(rst_n), .t(t), .code(code));
+    vf_encoder dut (.clk(clk), .rst_n(rst_n), .t(t), .thermometer(thermometer), .code(code));
 
     task automatic count_unknown(string where);
         checks++;
@@ -30,6 +31,11 @@ module vf_encoder_reset_tb;
             if (code[k] !== 1'b0 && code[k] !== 1'b1) begin
                 unknown++;
                 $display("unknown at %0t (%s): code %b", $time, where, code);
+            end
+        for (int k = 1; k <= 6; k++)
+            if (thermometer[k] !== 1'b0 && thermometer[k] !== 1'b1) begin
+                unknown++;
+                $display("unknown at %0t (%s): thermometer %b", $time, where, thermometer);
             end
     endtask
 

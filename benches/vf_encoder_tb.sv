@@ -26,6 +26,7 @@ module vf_encoder_tb;
     logic [6:1] t_forced;
     logic       bypass;
     logic [6:1] t;
+    logic [6:1] retimed;
     logic [2:0] code;
 
     int failures = 0;
@@ -44,7 +45,7 @@ module vf_encoder_tb;
 
     assign t = bypass ? t_forced : t_model;
 
-    vf_encoder dut (.clk(clk), .rst_n(rst_n), .t(t), .code(code));
+    vf_encoder dut (.clk(clk), .rst_n(rst_n), .t(t), .thermometer(retimed), .code(code));
 
     // -------------------------------------------------------------------------
     // Reference
@@ -115,6 +116,24 @@ module vf_encoder_tb;
 
     always @(negedge clk)
         if (code_known) check(expected_code, bypass ? "forced" : "model");
+
+    // the retimed decisions for the DAC, bubbles and all
+    logic [6:1] expected_thermometer;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) expected_thermometer <= '0;
+        else        expected_thermometer <= t;
+
+    always @(negedge clk)
+        if (sampled_known) begin
+            checks++;
+            if (retimed !== expected_thermometer) begin
+                failures++;
+                if (failures <= SHOWN)
+                    $display("mismatch at %0t: thermometer %b, expected %b", $time, retimed,
+                             expected_thermometer);
+            end
+        end
 
     // -------------------------------------------------------------------------
     // Stimulus

@@ -34,6 +34,7 @@ set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports rst_n]
 set_input_delay -clock clk -min 0.0                    [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports rst_n]
 
-set_output_delay -clock clk -max [expr {0.2 * $period}] [get_ports {code[*]}]
-set_output_delay -clock clk -min 0.0                    [get_ports {code[*]}]
-set_load 0.01 [get_ports {code[*]}]
+set outputs [get_ports {code[*] thermometer[*]}]
+set_output_delay -clock clk -max [expr {0.2 * $period}] $outputs
+set_output_delay -clock clk -min 0.0                    $outputs
+set_load 0.01 $outputs

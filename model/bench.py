@@ -37,8 +37,10 @@ MODEL_RUNS = {
 SAMPLING_CENTER_UA = 5.0     # benches/sampling.sp as written
 SAMPLING_REACH_UA  = 2.5     # of its +-5 uA steps
 LEAD_TOLERANCE_NS  = 0.010   # the model's own sweep step
-LAG_ITERATIONS     = 10
+LAG_ITERATIONS     = 12
+LAG_RESOLUTION_NS  = 0.005
 MINIMUM_LAG_NS     = 0.05
+MAXIMUM_LAG_NS     = 1.8       # where the model's lead stops growing
 
 
 class BenchError(Exception):
@@ -218,32 +220,46 @@ def model_lead(folder, parameters, center):
 
 
 def fit_lag(folder, parameters, lead_ns, center):
-    """Fan-out lag at which the model's sampling lead matches the transistors'.
+    """Fan-out lag at which the model's sampling lead comes closest to the transistors'.
 
     The stimulus is the transistor bench's, so the previous cycle's level still
-    decays in the copy when the window opens. The lag is therefore found by
-    secant steps on the model itself, from the guess of a pure delay.
+    decays in the copy when the window opens. The lag is therefore found on
+    the model itself, by secant steps from the guess of a pure delay, kept
+    inside a bracket that bisection shrinks where a step would leave it. The
+    model's lead stops growing near a lag of MAXIMUM_LAG_NS, and a lead beyond
+    its reach gets that lag. Returns the lag and the model's lead less lead_ns.
     """
-    trial = dict(parameters)
-    lags, errors = [], []
-    for lag in (parameters["LAG_NS"], parameters["LAG_NS"] * 1.3 + 0.05):
-        trial["LAG_NS"] = lag
-        lags.append(lag)
-        errors.append(model_lead(folder, trial, center) - lead_ns)
+    def error(lag):
+        return model_lead(folder, {**parameters, "LAG_NS": lag}, center) - lead_ns
+
+    low, high = MINIMUM_LAG_NS, MAXIMUM_LAG_NS
+    start = min(max(parameters["LAG_NS"], low), high)
+    lags, errors = [start], [error(start)]
     for _ in range(LAG_ITERATIONS):
         if abs(errors[-1]) <= LEAD_TOLERANCE_NS:
-            return lags[-1]
-        slope = (errors[-1] - errors[-2]) / (lags[-1] - lags[-2]) if lags[-1] != lags[-2] else 0
-        if slope <= 0:
-            raise BenchError(f"the model's sampling lead does not grow with its lag near "
-                             f"{lags[-1]:.4g} ns")
-        trial["LAG_NS"] = max(lags[-1] - errors[-1] / slope, MINIMUM_LAG_NS)
-        lags.append(trial["LAG_NS"])
-        errors.append(model_lead(folder, trial, center) - lead_ns)
-    if abs(errors[-1]) <= LEAD_TOLERANCE_NS:
-        return lags[-1]
+            return lags[-1], errors[-1]
+        if errors[-1] < 0:
+            low = lags[-1]
+        else:
+            high = lags[-1]
+        if len(lags) == 1:
+            trial = lags[-1] * 1.3 + 0.05
+        elif errors[-1] != errors[-2]:
+            trial = lags[-1] - errors[-1] * (lags[-1] - lags[-2]) / (errors[-1] - errors[-2])
+        else:
+            trial = math.nan
+        if not low < trial < high:
+            trial = (low + high) / 2
+        if high - low <= LAG_RESOLUTION_NS:
+            break
+        lags.append(trial)
+        errors.append(error(trial))
+
+    best = min(range(len(lags)), key=lambda index: (abs(errors[index]), -lags[index]))
+    if abs(errors[best]) <= LEAD_TOLERANCE_NS or lags[best] >= MAXIMUM_LAG_NS - LAG_RESOLUTION_NS:
+        return lags[best], errors[best]
     raise BenchError(f"no lag gives the model a sampling lead of {lead_ns:.4g} ns "
-                     f"(last {lags[-1]:.4g} ns of lag, {errors[-1] * 1e3:+.1f} ps off)")
+                     f"(best {lags[best]:.4g} ns of lag, {errors[best] * 1e3:+.1f} ps off)")
 
 
 def model_figures(folder, parameters):
@@ -280,14 +296,16 @@ def main():
         figures = transistor_figures(folder, header, netlist, vdd)
         figures["vdd"] = vdd
         parameters = model_parameters(figures)
-        parameters["LAG_NS"] = fit_lag(folder / "model", parameters, figures["sampling_lead_ns"],
-                                       figures["sampling_center_ua"])
+        parameters["LAG_NS"], lead_error = fit_lag(folder / "model", parameters,
+                                                   figures["sampling_lead_ns"],
+                                                   figures["sampling_center_ua"])
         figures.update(model_figures(folder / "model", parameters))
     except (BenchError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     figures["lag_ns"] = parameters["LAG_NS"]
+    figures["model_lead_error_ns"] = lead_error
     figures["sndr_error_db"] = abs(figures["model_sndr_db"] - figures["transistor_sndr_db"])
     del figures["vdd"]
     for name, value in figures.items():

@@ -7,6 +7,7 @@ module vf_encoder (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [6:1] t,
+    output logic [6:1] thermometer,
     output logic [2:0] code
 );
 
@@ -21,6 +22,10 @@ module vf_encoder (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) sampled <= '0;
         else        sampled <= t;
+
+    // The direct-path DAC takes the retimed decisions, so that every unit
+    // switches at the register's clock-to-output time, whatever the overdrive.
+    assign thermometer = sampled;
 
     // A count of ones corrects any single bubble and never exceeds 6. It is
     // taken by pairs (two ones per full pair, one per odd pair), which keeps

@@ -44,20 +44,22 @@ def fake_model(monkeypatch, lead_of_lag):
 @pytest.mark.parametrize("target", [1.2, 1.526])
 def test_fit_finds_the_lag_of_a_known_lead(monkeypatch, target):
     fake_model(monkeypatch, lambda lag: 0.8333 + 1.2 * lag - 0.3 * lag ** 2)
-    lag = bench.fit_lag("unused", {"LAG_NS": 0.3}, target, 5.0)
+    lag, error = bench.fit_lag("unused", {"LAG_NS": 0.3}, target, 5.0)
     assert 0.8333 + 1.2 * lag - 0.3 * lag ** 2 == pytest.approx(target, abs=0.010)
+    assert abs(error) <= 0.010
 
 
-def test_fit_fails_where_the_lead_saturates(monkeypatch):
+def test_lead_beyond_reach_gets_the_longest_lag(monkeypatch):
     fake_model(monkeypatch, lambda lag: min(1.4, 0.8333 + lag))
-    assert "does not grow" in bench_error(bench.fit_lag, "unused", {"LAG_NS": 0.7}, 1.526, 5.0)
+    lag, error = bench.fit_lag("unused", {"LAG_NS": 0.7}, 1.526, 5.0)
+    assert lag == pytest.approx(bench.MAXIMUM_LAG_NS, abs=0.01)
+    assert error == pytest.approx(1.4 - 1.526, abs=1e-6)
 
 
-def test_fit_fails_without_convergence(monkeypatch):
-    runs = fake_model(monkeypatch, lambda lag: 0.8333 + lag + 0.05 * math.sin(40 * lag))
-    with pytest.raises(bench.BenchError):
-        bench.fit_lag("unused", {"LAG_NS": 0.5}, 1.526, 5.0)
-    assert len(runs) <= bench.LAG_ITERATIONS + 2
+def test_lead_between_two_steps_of_the_model_fails(monkeypatch):
+    runs = fake_model(monkeypatch, lambda lag: 1.0 if lag < 0.7 else 1.6)
+    assert "no lag gives" in bench_error(bench.fit_lag, "unused", {"LAG_NS": 0.5}, 1.3, 5.0)
+    assert len(runs) <= bench.LAG_ITERATIONS + 1
 
 
 # ------------------------------------------------------------------------------
