@@ -437,3 +437,29 @@ settled. Three attempts are recorded.
 Both rows stay in signoff/pending with their figures. A driven gate line
 whose loop holds its speed at 125 C would serve these rows and the
 thresholds row together.
+
+38. Model's lag against a lead beyond its reach
+===============================================
+
+With the reset switch fault at ff_hot the transistors' sampling lead came to
+1.66 ns, beyond the 1.63 ns that the model's two poles reach on the same
+stimulus, so the secant steps ran the lag far out, where the model's own
+sweep turned non-monotonic and the bench stopped with no figure. The fit now
+keeps each step inside a bracket, bisects where a step would leave it, stops
+at a lag of 1.8 ns, and the bench prints the lead that the model misses
+(model_lead_error_ns). Near the flip the transistors' decisions may also
+change back and forth within a few tens of picoseconds of lead, where the
+pair's overdrive is nearly nil, so the lead is then placed by the count of
+decisions, as long as the changes lie within 0.2 ns.
+
+39. Common-mode input current at ss_cold
+========================================
+
+With no current added, the trim of the common-mode loop sits at 10 to 20 uA
+of its 60 uA range at ss_cold, against about 30 uA at tt. Drawing 20 uA more
+from each summing node turns it off, and the comparison nodes rise out of
+their window, which has only 16 mV of room there (make curves-range). The
+quantizer converts from -10 to +40 uA of added current at ss_cold and from
+-30 to +40 uA at tt. Re-centring the trim (a smaller fixed sink or a larger
+error-amplifier tail) would widen the range; it was not done, and the
+datasheet gives the range as measured.
