@@ -107,14 +107,16 @@ vss     supply     ground
 
 The encoder's ports are listed in the following table.
 
-=========  =========  =====  ============================================================
-port       direction  width  function
-=========  =========  =====  ============================================================
-clk        input      1      the quantizer's clock
-rst_n      input      1      asynchronous reset, active low, clears every register
-t[6:1]     input      6      the quantizer's t1 to t6
-code[2:0]  output     3      count of ones, 0 to 6
-=========  =========  =====  ============================================================
+================  =========  =====  ======================================================
+port              direction  width  function
+================  =========  =====  ======================================================
+clk               input      1      the quantizer's clock
+rst_n             input      1      asynchronous reset, active low, clears every register
+t[6:1]            input      6      the quantizer's t1 to t6
+thermometer[6:1]  output     6      t1 to t6 retimed on the next rising edge, for the
+                                    direct-path DAC
+code[2:0]         output     3      count of ones, 0 to 6
+================  =========  =====  ======================================================
 
 3. Operating conditions
 =======================
@@ -154,7 +156,7 @@ ff_hot     ff       1.98 V  125 C   low
 -----------------------------
 
 The figures below come from the whole sign-off run of .ci/run on a fresh
-clone of commit @RUN@ (`signoff run` on signoff/valley_flash.toml,
+clone of commit @RUN@ (``signoff run`` on signoff/valley_flash.toml,
 signoff/vf_core.toml and signoff/crossed.toml), in ngspice with the kit's
 models. The core is the extracted layout of vf_core, and the comparators,
 resets and clock buffer are schematics with junction areas and the estimated
@@ -245,4 +247,328 @@ encoder_pair_loop_short.patch          the ones count stops one pair short, so t
 =====================================  ==========================================  ================
 
 With the reset switch fault the model bench reads 10.75 uA of threshold
-error at tt against 0.25 uA without it (`signoff sim` on a patched copy).
+error at tt against 0.25 uA without it (``signoff sim`` on a patched copy).
+
+5. Timing and interface in the loop
+===================================
+
+5.1 Sampling instant and decision delay
+---------------------------------------
+
+Each pair integrates over the low clock phase, behind the lag of the fan-out,
+so the quantizer samples its input well before the rising edge that decides.
+The effective sampling instant is measured by benches/sampling.sp: the input
+steps across threshold 4 at a swept time before the edge, and the decision
+flips where that time equals the sampling lead. The decision delay runs from
+the clk pin at vdd/2 to t_k at vdd/2, at LSB/4 (2.5 uA) of overdrive. Both are
+listed in the following table from the model bench of the run in section 4
+(extracted core, at each corner's own temperature).
+
+@TIMING_TABLE@
+
+Over -40 C and 125 C the delay row gives 0.44 and 0.55 ns at tt, 0.68 and
+0.80 ns at ss_cold, and 0.32 and 0.43 ns at ff_hot.
+
+The middle of the low phase lies 0.83 ns before the edge, and the rest of
+the lead is the fan-out's lag. From the sampling instant to a settled output
+the quantizer therefore takes about 2.0 ns at tt and up to 2.3 ns at ss_cold,
+and a DAC driven from t1..t6 adds its own delay to this.
+
+5.2 Delay spread and the retiming register
+------------------------------------------
+
+The delay depends on the overdrive and on the direction of the output
+(doc/curves.rst, section 1, ``make curves-delay``). A rising output is faster
+than a falling one, because the NAND SR latch raises q straight from its set
+input while a falling q waits for qb. The spread is listed in the following
+table for a middle and an outer comparator, over overdrives of 0.25 to 20 uA
+(extracted core).
+
+==============  ======  =========================  =========================
+corner          output  rise less fall, worst (ns) slowest less fastest (ns)
+==============  ======  =========================  =========================
+tt, 27 C        t4      0.109                      0.182
+tt, 27 C        t6      0.136                      0.195
+ss_cold, -40 C  t4      0.117                      0.263
+ss_cold, 125 C  t4      0.126                      0.240
+ff_hot, 125 C   t4      0.135                      0.189
+==============  ======  =========================  =========================
+
+A DAC driven straight from t1..t6 would switch each unit at these instants,
+so the charge that it delivers in a cycle would depend on the decision's
+direction and on the input's distance from the threshold. At ss_cold, -40 C
+the spread is 0.263 ns, 7.9 % of the period, or on one 10 uA unit the charge
+of 0.79 uA held for a whole cycle. The direct-path DAC must therefore be
+driven from a register on the quantizer clock, so that every unit switches at
+the register's own clock-to-output time whatever the decision. The
+encoder's comparator register, which samples t1..t6 on the next rising edge,
+is that register, and its outputs come out of the encoder as thermometer[6:1]
+(section 7). They give the DAC exactly one clock of excess loop delay, which
+the loop's direct path must compensate. Hold is safe, since no output moves earlier than 0.264 ns after
+the edge. A register on the falling edge would halve the excess delay but
+leave only 1.667 - 0.877 = 0.79 ns at ss_cold and 125 C for its setup time and
+the clock skew, and no bench here checks that.
+
+5.3 Summing-node common mode
+----------------------------
+
+The summing nodes sit at the gate-source voltage of the booster's input
+device, and the loop filter's outputs must work into that level. During the
+full-scale sine each clock edge disturbs the common mode of the two nodes by
+no more than 0.2 mV (doc/curves.rst, section 3, ``make curves-summing``). Both
+figures are listed in the following table (extracted core).
+
+==============  ==================  ===========================  ===========================
+corner          common mode (V)     after rising edge, peak (mV)  after falling edge, peak (mV)
+==============  ==================  ===========================  ===========================
+tt, 27 C        0.565               0.18                          0.16
+ss_cold, -40 C  0.656               0.16                          0.12
+ff_hot, 125 C   0.454               0.20                          0.18
+==============  ==================  ===========================  ===========================
+
+5.4 Common-mode input current
+-----------------------------
+
+The common-mode loop holds each fan-out at I_M while its trim has range, so
+the common-mode current that each summing node receives must stay inside the
+range listed in the following table (``make curves-range``, the function
+staircase with a common-mode current added to both nodes, extracted core).
+The range counts the current that the bench's 10 kOhm returns to vmid feed in
+at the node's own level (33.5 uA at tt and 15.4 uA at ss_cold). Outside it
+the outer comparison nodes leave their window of 0.35 V to vdd - 0.4 V.
+
+==============  =================================  ===============================
+corner          added to each node (uA)            total into each node (uA)
+==============  =================================  ===============================
+tt, 27 C        -30 to +40                         3.5 to 73.5
+ss_cold, -40 C  -10 to +40                         5.4 to 55.4
+==============  =================================  ===============================
+
+6. Real-number model
+====================
+
+6.1 Equations
+-------------
+
+model/vf_model.sv is a real-number SystemVerilog model of the quantizer,
+stepped every 10 ps. The source current I_s divides between the source
+resistance R_s = 10 kOhm and the summing-node impedance Z_in, behind the pole
+of C_s = 0.2 pF with R_s || Z_in:
+
+    I_node = I_s R_s / (R_s + Z_in)
+
+Each fan-out copy follows I_node through two equal poles, the fold and the
+mirror gate, whose time constants add up to the lag tau_f. Pair k is released
+at the falling edge and integrates I_copy - T_k until the rising edge decides
+it, where T_k is the threshold referred to the summing node:
+
+    Q_k = integral over the low phase of (I_copy - T_k R_s / (R_s + Z_in)) dt
+
+    t_k = (Q_k > 0), latched t_d after the rising edge
+
+6.2 Parameters
+--------------
+
+The model bench (model/bench.py, bench model) takes every parameter from
+transistor runs at the corner at which it runs, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, on the extracted core with the schematic comparators,
+resets and clocks. It runs benches/model_thresholds.sp (the six thresholds,
+from a ramp of -45 to +45 uA in 2 uA steps whose down ramp sits half a step
+off, so each is resolved to 0.5 uA), benches/sampling.sp (the sampling lead,
+its steps rerun about the threshold 4 found where that lies more than 2.5 uA
+off its place), benches/delay.sp (the decision delay at LSB/4 overdrive about
+the thresholds found), benches/zin.sp (Z_in, its largest value up to
+100 MHz) and benches/sndr.sp (the transistors' own SNDR). The lag is then
+fitted on the model itself until the model's sampling lead on the same
+stimulus is within 10 ps of the transistors', or, where no lag reaches it,
+set to 1.8 ns, where the model's lead stops growing, and the lead that the
+model misses is printed. The model then runs in Icarus on the sndr stimulus
+and on the threshold ramp, and the bench prints the model's SNDR, its
+thresholds' largest error and sndr_error_db, the difference of the model's
+SNDR from the transistors'. The parameters of the run in section 4 are listed
+in the following table.
+
+@PARAMETER_TABLE@
+
+6.3 Long records
+----------------
+
+``make spectra`` and ``make linearity`` run the model bench at the three corners
+and then the model alone on records too long for ngspice (figures from the
+model). The spectra hold 8192 decisions of a low tone (bin 67, 2.45 MHz) and a
+high tone (bin 2731, 100.0 MHz), each at full scale and at -6 dBFS. The ramp
+runs from -40 to +40 uA over 16384 cycles and gives the INL of every
+threshold and the DNL of every inner code. The tables, with every corner, are
+doc/model_spectra.rst and doc/model_linearity.rst. At tt the full-scale low
+tone gives 18.24 dB of SNDR and the -6 dBFS low tone 12.97 dB, and the INL
+stays within 0.075 LSB and the DNL within 0.05 LSB at every corner. The
+model carries no mismatch, so these figures show the systematic thresholds
+alone.
+
+.. image:: model_spectra.png
+   :width: 80%
+
+7. Encoder
+==========
+
+rtl/vf_encoder.sv registers t1 to t6 in a comparator register on each rising
+edge, takes the count of ones by pairs, and holds it in a code register. The
+comparator register's outputs are brought out as thermometer[6:1] for the
+direct-path DAC (section 5.2).
+Because the code is a count of ones, a thermometer code with one bubble gives
+the code of its ones count, and no input pattern gives a code above 6.
+
+The comparators decide on rising edge n, and their outputs settle within
+1.4 ns. The comparator register samples them on edge n + 1, and the code is
+valid after edge n + 2. A low rst_n clears both registers at once, with or
+without a running clock, and the inputs may be unknown while it is asserted.
+rst_n must be released through a synchronizer on clk, because its release is
+timed against the clock. After the release the code stays 0 for one edge and
+follows the inputs from the second.
+
+The encoder testbench (benches/vf_encoder_tb.sv) drives the model with a
+staircase and a ramp through every code and past full scale, and with random
+jumps, and checks every registered code against a code that it computes
+itself from the input. It then forces every single-bubble pattern of every
+code into the encoder and checks those too (861 checks). The reset test
+(benches/vf_encoder_reset_tb.sv) counts unknown output bits after reset with
+unknown inputs (89 checks).
+
+The flow script (scripts/encoder_flow.py) runs OpenROAD-flow-scripts on the
+encoder for sky130hd with the constraints in the following table, then times
+the routed design with OpenSTA one corner at a time.
+
+=============  ==================================================================
+item           constraint
+=============  ==================================================================
+clock          3.333 ns period, 0.05 ns uncertainty, 50 ps edge at clk
+t1 to t6       0 to 1.4 ns after the rising edge, driven by an inv_2
+rst_n          0 to 0.667 ns after the rising edge
+code,          valid 0.667 ns before the next edge, 10 fF load
+thermometer
+derate         5 %, early and late, on cells and nets
+slow corner    ss, 1.60 V, -40 C (the kit has no 1.62 V library)
+fast corner    ff, 1.95 V, -40 C
+=============  ==================================================================
+
+The routed encoder's slack and markers are given in section 4.1.
+
+8. Power and noise
+==================
+
+8.1 Power by block
+------------------
+
+The power of each block, below, comes from ``make power``: the sndr stimulus on
+the quantizer built from its block schematics, each block on a supply of its
+own (benches/power.sp, 128 recorded cycles). Its totals lie 0.09 to 0.11 mW
+under the sndr row's figures on the extracted core, whose wiring capacitance
+the block schematics leave out. The references carry the 40 uA drawn from
+iref, and the fan-outs draw their current from the summing stages' fold
+sources. The encoder is not counted.
+
+===================================================  ========  ========  ========
+block                                                tt (mW)   ss_cold   ff_hot
+===================================================  ========  ========  ========
+summing stages and fan-outs (vf_summing, vf_fanout)  1.06      0.91      1.20
+common-mode amplifier (vf_cmfb)                      0.16      0.11      0.20
+references and bias (vf_references)                  1.40      1.25      1.54
+comparators (6 x vf_comparator)                      0.57      0.41      0.85
+resets (6 x vf_reset)                                0.59      0.44      0.80
+clock buffer (vf_clocks)                             0.25      0.19      0.33
+total                                                4.02      3.32      4.91
+===================================================  ========  ========  ========
+
+8.2 Noise
+---------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is an estimate from .noise at tt (``make noise``,
+doc/noise.rst). A decision sees the input noise current averaged over the
+1.67 ns integration window. The estimate is listed in the following table,
+referred to the differential input current.
+
+=====================================  ==============  ===================================
+source                                 rms in window   from
+=====================================  ==============  ===================================
+summing stages, fan-outs, references   215.6 nA        .noise, extracted core
+comparator input pair                  40.9 nA         .noise of the pair, node gain from
+                                                       a transient
+reset kT/C                             21.3 nA         node capacitance from a transient
+total                                  220.5 nA        extracted core
+=====================================  ==============  ===================================
+
+Against the rms quantization noise of a 10 uA LSB (2.89 uA) the total lowers
+the SNDR of the full-scale tone by 0.02 dB (18.067 to 18.045 dB at tt). The
+summing stages carry 58 % of the core's noise power and the fan-outs 32 %,
+with the bias sinks, the fan-out copies and diodes and the fold sources
+leading, and flicker noise dominates below about 5 MHz.
+
+9. Known limits
+===============
+
+The thresholds row is not met under mismatch (section 4.1). The fan-out's
+devices are small so that a +-40 uA jump settles within a cycle, and their
+mismatch sets most of the threshold spread. The same fan-out settles slowly
+after a large step at some corners: the first decision after the +20 to
+-20 uA step of the start-up bench reads one code wrong at ss_cold and ff_hot,
+the function staircase reads two codes wrong at three crossed corners at
+1.62 V, and at ss, 1.62 V and 125 C the delay bench makes 5 wrong decisions
+of 24 (no row). Every one of these happens in the first cycle after a step of
+40 uA or more. Three attempts at each are recorded in doc/design_notes.rst
+(entries 24 to 27 and 37).
+
+The stretch row on the summing-node impedance (50 Ohm) is missed, with
+82.1 Ohm at ss_cold and 125 C.
+
+Each summing node must receive 5.4 to 55.4 uA of common-mode current at
+ss_cold (3.5 to 73.5 uA at tt), because the trim of the common-mode loop has
+little room below its ss_cold setting (section 5.4, doc/design_notes.rst,
+entry 39).
+
+The comparators, resets and clock buffer are not drawn, and the wire loads
+between them and the core are estimates. The encoder is routed alone and its
+connection to the quantizer is not drawn.
+
+10. Plots
+=========
+
+Every plot below is a small PNG in doc/, written by a committed script from a
+run named beside it. The output spectrum of the sndr run at tt on the
+extracted core (``make plots``, scripts/spectrum.py):
+
+.. image:: sndr_spectrum.png
+   :width: 60%
+
+The threshold transfer at tt on the extracted core, nominal and the ten
+fixed-seed mismatch samples of the thresholds row (``make curves-transfer``):
+
+.. image:: curve_transfer.png
+   :width: 60%
+
+The clock-to-output delay against overdrive on the extracted core at every
+corner and temperature (``make curves-delay``):
+
+.. image:: curve_delay.png
+   :width: 70%
+
+The summing-node impedance against frequency on the extracted core
+(``make curves-zin``):
+
+.. image:: curve_zin.png
+   :width: 70%
+
+The summing nodes' common mode through four clock cycles of the sndr
+stimulus (``make curves-summing``) and the common-mode current range
+(``make curves-range``), both on the extracted core:
+
+.. image:: curve_summing_cm.png
+   :width: 60%
+
+.. image:: curve_cm_range.png
+   :width: 60%
+
+The INL and DNL of the model at the three corners (``make linearity``):
+
+.. image:: model_linearity.png
+   :width: 70%

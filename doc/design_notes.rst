@@ -380,10 +380,12 @@ A reset switch at a tenth of its partner moves all six thresholds by 6 to
 +31 uA ramp at tt and ff_hot, error 6.9 uA at ss_cold), so the model bench,
 built on that bench, stopped with no figure, and so did its sampling sweep,
 whose steps no longer crossed threshold 4. The model bench now reads its
-thresholds from benches/model_thresholds.sp (-45 to +45 uA in 1 uA steps,
-the down ramp half a step off) and centres the sampling steps on the
-threshold 4 that it found. The fault now reads 10.75 uA at tt against
-0.25 uA without it.
+thresholds from benches/model_thresholds.sp (-45 to +45 uA in 2 uA steps,
+the down ramp half a step off), reruns the sampling steps about the
+threshold 4 that it found when that lies more than 2.5 uA off, and places
+the delay bench's steps about the thresholds found (the first CI run with the
+fault stopped again at ff_hot, where the delay bench's outputs never fell).
+The fault now reads @FAULT@ at tt against @NOMINAL@ without it.
 
 34. Ones count at the slow corner
 =================================

@@ -48,10 +48,10 @@ def find_steps(table, vdd, level=LEVEL_UA):
     return Steps(np.array(leads), np.array(directions), np.array(bits))
 
 
-def flip_lead(leads, bits, short_lead_bit):
+def flip_lead(leads, bits, short_lead_bit, unsettled=UNSETTLED):
     """Lead at which the decision changes from short_lead_bit at the shortest leads.
 
-    Near the flip the decision may change back and forth within UNSETTLED,
+    Near the flip the decision may change back and forth within unsettled (s),
     where the pair's overdrive is nearly nil. The flip is then placed by the
     count of short_lead_bit decisions, as if they had all come first.
     """
@@ -64,7 +64,7 @@ def flip_lead(leads, bits, short_lead_bit):
     if bits[0] != short_lead_bit or bits[-1] == short_lead_bit:
         raise MeasureError("the decision follows the input before the step, not after it")
     span = leads[changes[-1] + 1] - leads[changes[0]]
-    if span > UNSETTLED:
+    if span > unsettled:
         raise MeasureError(f"the decision changes {len(changes)} times over the sweep, "
                            f"from {leads[changes[0]] * 1e9:.3f} to "
                            f"{leads[changes[-1] + 1] * 1e9:.3f} ns")
@@ -72,7 +72,7 @@ def flip_lead(leads, bits, short_lead_bit):
     return (leads[index - 1] + leads[index]) / 2
 
 
-def measure(path, vdd, skip=None, level=LEVEL_UA):
+def measure(path, vdd, skip=None, level=LEVEL_UA, unsettled=UNSETTLED):
     steps = find_steps(read_record(path, [TIME, CLOCK, INPUT, OUTPUT]), vdd, level)
     figures = {}
     for name, rising in (("rise", True), ("fall", False)):
@@ -80,8 +80,8 @@ def measure(path, vdd, skip=None, level=LEVEL_UA):
         if chosen.sum() < 2:
             raise MeasureError(f"{int(chosen.sum())} {name} step(s), the sweep needs two or more")
         # A short lead leaves the level before the step in charge of the decision.
-        figures[f"sampling_lead_{name}_ns"] = flip_lead(steps.leads[chosen],
-                                                       steps.bits[chosen], not rising) * 1e9
+        figures[f"sampling_lead_{name}_ns"] = flip_lead(steps.leads[chosen], steps.bits[chosen],
+                                                       not rising, unsettled) * 1e9
     figures = {"sampling_lead_ns": (figures["sampling_lead_rise_ns"]
                                     + figures["sampling_lead_fall_ns"]) / 2, **figures}
     return figures

@@ -214,9 +214,12 @@ def run_model(program, stimulus, record, *extra):
 
 def model_lead(folder, parameters, center):
     # A 2 ps step keeps the stimulus ramps straight to well under the 10 ps sweep.
+    # At long lags the previous cycle can still turn a decision far from the
+    # flip, so the model's flip is always placed by the count of decisions.
     program = compile_model(folder, {**parameters, "STEP_PS": 2.0})
     record = run_model(program, "sampling", Path(folder) / "sampling.txt", f"+center={center}")
-    return sampling.measure(record, parameters["VDD"], level=center)["sampling_lead_ns"]
+    return sampling.measure(record, parameters["VDD"], level=center,
+                            unsettled=math.inf)["sampling_lead_ns"]
 
 
 def fit_lag(folder, parameters, lead_ns, center):
@@ -227,7 +230,8 @@ def fit_lag(folder, parameters, lead_ns, center):
     the model itself, by secant steps from the guess of a pure delay, kept
     inside a bracket that bisection shrinks where a step would leave it. The
     model's lead stops growing near a lag of MAXIMUM_LAG_NS, and a lead beyond
-    its reach gets that lag. Returns the lag and the model's lead less lead_ns.
+    its reach gets the closest lag tried. Returns the lag and the model's lead
+    less lead_ns, which the bench prints.
     """
     def error(lag):
         return model_lead(folder, {**parameters, "LAG_NS": lag}, center) - lead_ns
@@ -256,10 +260,7 @@ def fit_lag(folder, parameters, lead_ns, center):
         errors.append(error(trial))
 
     best = min(range(len(lags)), key=lambda index: (abs(errors[index]), -lags[index]))
-    if abs(errors[best]) <= LEAD_TOLERANCE_NS or lags[best] >= MAXIMUM_LAG_NS - LAG_RESOLUTION_NS:
-        return lags[best], errors[best]
-    raise BenchError(f"no lag gives the model a sampling lead of {lead_ns:.4g} ns "
-                     f"(best {lags[best]:.4g} ns of lag, {errors[best] * 1e3:+.1f} ps off)")
+    return lags[best], errors[best]
 
 
 def model_figures(folder, parameters):

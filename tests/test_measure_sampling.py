@@ -101,6 +101,8 @@ def test_decision_that_flips_twice_fails(tmp_path):
     bits[3] = True
     path = write_sweep(tmp_path / "sampling.txt", 0, 0, bits=bits)
     assert "changes 3 times" in measure_error(sampling.measure, path, VDD)
+    figures = sampling.measure(path, VDD, unsettled=float("inf"))
+    assert figures["sampling_lead_rise_ns"] == pytest.approx(1.375, abs=0.01)
 
 
 def test_decision_that_dithers_at_the_flip_is_placed_by_count(tmp_path):

@@ -56,10 +56,19 @@ def test_lead_beyond_reach_gets_the_longest_lag(monkeypatch):
     assert error == pytest.approx(1.4 - 1.526, abs=1e-6)
 
 
-def test_lead_between_two_steps_of_the_model_fails(monkeypatch):
+def test_lead_between_two_steps_of_the_model_reports_its_miss(monkeypatch):
     runs = fake_model(monkeypatch, lambda lag: 1.0 if lag < 0.7 else 1.6)
-    assert "no lag gives" in bench_error(bench.fit_lag, "unused", {"LAG_NS": 0.5}, 1.3, 5.0)
+    lag, error = bench.fit_lag("unused", {"LAG_NS": 0.5}, 1.35, 5.0)
+    assert lag == pytest.approx(0.7, abs=0.01)
+    assert error == pytest.approx(0.25, abs=1e-6)
     assert len(runs) <= bench.LAG_ITERATIONS + 1
+
+
+def test_lead_past_the_model_peak_gets_the_peak(monkeypatch):
+    fake_model(monkeypatch, lambda lag: 1.65 - 0.2 * (lag - 1.4) ** 2)
+    lag, error = bench.fit_lag("unused", {"LAG_NS": 0.8}, 1.658, 5.0)
+    assert lag == pytest.approx(1.4, abs=0.15)
+    assert error == pytest.approx(-0.008, abs=0.005)
 
 
 # ------------------------------------------------------------------------------

@@ -40,6 +40,7 @@ packages of requirements.txt on first use.
 | `make noise` | noise estimate at tt from .noise, the tables of doc/noise.rst |
 | `make encoder` | the encoder's self-checking testbench and reset test in Icarus |
 | `make flow` | the encoder through OpenROAD-flow-scripts on sky130hd, slack and routing markers |
+| `make curves` | the characterisation curves of doc/curves.rst (delay against overdrive, impedance, summing-node common mode, common-mode current range, transfer under mismatch), about 30 min on two cores; run without -j |
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI does (.ci/run) |
 
 ## 2. Benches
@@ -69,6 +70,7 @@ figures.
 | encoder | command bench (scripts/encoder_bench.py): benches/vf_encoder_tb.sv around the model and benches/vf_encoder_reset_tb.sv in Icarus | failures, unknown_outputs |
 | flow | command bench (scripts/encoder_flow.py): OpenROAD-flow-scripts on the encoder, then OpenSTA on the routed design at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 | noise, noise_comparator | .noise of the core and of the comparator's input pair, a short transient for the node gain | tables of doc/noise.rst (no row) |
+| delay_overdrive, zin_sweep, summing_cm, cm_range | the curves of doc/curves.rst | (no row) |
 | zin (vf_core.toml) | benches/zin_core.sp: the extracted core alone with closed resets, as zin | zin_max_ohm |
 
 ## 3. Run time
@@ -94,8 +96,10 @@ cores, each with the machine otherwise idle.
 
 ## 4. Documents
 
-doc/datasheet.rst is the datasheet. doc/design_notes.rst keeps the design failures met so far with their causes
-and fixes, doc/design_review.rst the review of the plan with the run that
-covers each case, doc/matching.rst the threshold offset budget by device
-group, and doc/crossed_corners.rst the runs at the crossed corners. doc/noise.rst holds the noise estimate, doc/model_spectra.rst and
+doc/datasheet.rst is the datasheet. doc/design_notes.rst keeps the design
+failures met so far with their causes and fixes, doc/design_review.rst the
+review of the plan with the run that covers each case, doc/matching.rst the
+threshold offset budget by device group, and doc/crossed_corners.rst the runs
+at the crossed corners. doc/curves.rst holds the characterisation curves,
+doc/noise.rst the noise estimate, and doc/model_spectra.rst and
 doc/model_linearity.rst the long records on the model.
