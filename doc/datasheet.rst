@@ -202,20 +202,20 @@ where the row does not apply.
 
 The project adds the rows in the following table, from the same run.
 
-=====================  ===============  ==========================  =========================  ==================  =========
-row                    limit            worst figure                where                      from                status
-=====================  ===============  ==========================  =========================  ==================  =========
-q_window_low           >= 0 V           0.072 V                     ss_cold, -40 C             extracted core      met
-q_window_high          >= 0 V           0.016 V                     ss_cold, -40 C             extracted core      met
-reset_order            0 cycles         0                           every corner, both temps   extracted core      met
-register_levels        0 levels         0                           every corner, both temps   extracted core      met
-startup_branch         <= 150 mV        68.1 mV                     ff_hot                     extracted core      met
-startup_codes          0 codes          1 code                      ss_cold and ff_hot         extracted core      not met
-model_thresholds       <= 3 uA          0.75 uA                     ff_hot                     model               met
-crossed, function      0 codes          2 codes                     ff and ss at 1.62 V and    extracted core      not met
+=====================  ===============  ==========================  =============================  ==================  =========
+row                    limit            worst figure                where                          from                status
+=====================  ===============  ==========================  =============================  ==================  =========
+q_window_low           >= 0 V           0.072 V                     ss_cold, -40 C                 extracted core      met
+q_window_high          >= 0 V           0.016 V                     ss_cold, -40 C                 extracted core      met
+reset_order            0 cycles         0                           every corner, both temps       extracted core      met
+register_levels        0 levels         0                           every corner, both temps       extracted core      met
+startup_branch         <= 150 mV        68.1 mV                     ff_hot                         extracted core      met
+startup_codes          0 codes          1 code                      ss_cold and ff_hot             extracted core      not met
+model_thresholds       <= 3 uA          0.75 uA                     ff_hot                         model               met
+crossed, function      0 codes          2 codes                     ff and ss at 1.62 V and        extracted core      not met
                                                                     125 C, fs at 1.62 V, -40 C
-crossed, other rows    as above         79.9 Ohm, 53.5 deg, 0, 0    ss_hot, ff_rc_high         extracted core      met
-=====================  ===============  ==========================  =========================  ==================  =========
+crossed, other rows    as above         79.9 Ohm, 53.5 deg, 0, 0    ss_hot, ff_rc_high             extracted core      met
+=====================  ===============  ==========================  =============================  ==================  =========
 
 The q window rows keep the outer comparison nodes between 0.35 V and
 vdd - 0.4 V on the whole staircase. reset_order and register_levels hold the
@@ -246,8 +246,9 @@ encoder_pair_loop_short.patch          the ones count stops one pair short, so t
                                        and t6 are never counted
 =====================================  ==========================================  ================
 
-With the reset switch fault the model bench reads 10.75 uA of threshold
-error at tt against 0.25 uA without it (``signoff sim`` on a patched copy).
+With the reset switch fault the model bench reads 10.5 uA of threshold error
+at tt, 8.5 uA at ss_cold and 13.5 uA at ff_hot, against 0.5 uA at each
+without it (``signoff sim`` on a patched copy).
 
 5. Timing and interface in the loop
 ===================================
@@ -284,15 +285,15 @@ input while a falling q waits for qb. The spread is listed in the following
 table for a middle and an outer comparator, over overdrives of 0.25 to 20 uA
 (extracted core).
 
-==============  ======  =========================  =========================
-corner          output  rise less fall, worst (ns) slowest less fastest (ns)
-==============  ======  =========================  =========================
-tt, 27 C        t4      0.109                      0.182
-tt, 27 C        t6      0.136                      0.195
-ss_cold, -40 C  t4      0.117                      0.263
-ss_cold, 125 C  t4      0.126                      0.240
-ff_hot, 125 C   t4      0.135                      0.189
-==============  ======  =========================  =========================
+==============  ======  ==========================  =========================
+corner          output  rise less fall, worst (ns)  slowest less fastest (ns)
+==============  ======  ==========================  =========================
+tt, 27 C        t4      0.109                       0.182
+tt, 27 C        t6      0.136                       0.195
+ss_cold, -40 C  t4      0.117                       0.263
+ss_cold, 125 C  t4      0.126                       0.240
+ff_hot, 125 C   t4      0.135                       0.189
+==============  ======  ==========================  =========================
 
 A DAC driven straight from t1..t6 would switch each unit at these instants,
 so the charge that it delivers in a cycle would depend on the decision's
@@ -318,13 +319,13 @@ full-scale sine each clock edge disturbs the common mode of the two nodes by
 no more than 0.2 mV (doc/curves.rst, section 3, ``make curves-summing``). Both
 figures are listed in the following table (extracted core).
 
-==============  ==================  ===========================  ===========================
-corner          common mode (V)     after rising edge, peak (mV)  after falling edge, peak (mV)
-==============  ==================  ===========================  ===========================
-tt, 27 C        0.565               0.18                          0.16
-ss_cold, -40 C  0.656               0.16                          0.12
-ff_hot, 125 C   0.454               0.20                          0.18
-==============  ==================  ===========================  ===========================
+==============  ===============  ============================  =============================
+corner          common mode (V)  after rising edge, peak (mV)  after falling edge, peak (mV)
+==============  ===============  ============================  =============================
+tt, 27 C        0.565            0.18                          0.16
+ss_cold, -40 C  0.656            0.16                          0.12
+ff_hot, 125 C   0.454            0.20                          0.18
+==============  ===============  ============================  =============================
 
 5.4 Common-mode input current
 -----------------------------
