@@ -103,11 +103,11 @@ model: setup extract
 	signoff sim signoff/valley_flash.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_RUN)
 
 spectra: model
-	$(PYTHON) scripts/model_records.py spectra --run $(MODEL_RUN) --command "make spectra" \
+	$(PYTHON) scripts/model_records.py spectra --run $(MODEL_RUN) --source "make model" \
 	  --table doc/model_spectra.rst --png doc/model_spectra.png
 
 linearity: model
-	$(PYTHON) scripts/model_records.py linearity --run $(MODEL_RUN) --command "make linearity" \
+	$(PYTHON) scripts/model_records.py linearity --run $(MODEL_RUN) --source "make model" \
 	  --table doc/model_linearity.rst --png doc/model_linearity.png
 
 # ------------------------------------------------------------------------------

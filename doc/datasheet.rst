@@ -156,7 +156,7 @@ ff_hot     ff       1.98 V  125 C   low
 -----------------------------
 
 The figures below come from the whole sign-off run of .ci/run on a fresh
-clone of commit @RUN@ (``signoff run`` on signoff/valley_flash.toml,
+clone of commit 75136e9 (``signoff run`` on signoff/valley_flash.toml,
 signoff/vf_core.toml and signoff/crossed.toml), in ngspice with the kit's
 models. The core is the extracted layout of vf_core, and the comparators,
 resets and clock buffer are schematics with junction areas and the estimated
@@ -179,11 +179,11 @@ power                          <= 5.5 mW        4.12 mW                     tt, 
 function_typical               0 codes          0 codes                     tt                     extracted core          met
 function                       0 codes          0 codes                     every corner           extracted core          met
 stability                      >= 45 deg        52.0 deg                    ff_hot, 125 C          schematic               met
-model_agreement                <= 1.5 dB        0.25 dB                     tt                     model and extracted     met
+model_agreement                <= 1.5 dB        0.13 dB                     tt                     model and extracted     met
 encoder_bench                  0 errors         0                           RTL with the model     Icarus                  met
 encoder_reset                  0 bits           0                           RTL                    Icarus                  met
-encoder_setup                  >= 0 ns          0.383 ns                    slow Liberty corner    routed encoder          met
-encoder_hold                   >= 0 ns          0.144 ns                    fast Liberty corner    routed encoder          met
+encoder_setup                  >= 0 ns          0.403 ns                    slow Liberty corner    routed encoder          met
+encoder_hold                   >= 0 ns          0.159 ns                    fast Liberty corner    routed encoder          met
 encoder_routing                0 markers        0                           detailed route         routed encoder          met
 vf_core DRC and LVS            0, match         0 errors, 201 devices       drawn core             layout                  met
 =============================  ===============  ==========================  =====================  ======================  =========
@@ -211,7 +211,7 @@ reset_order            0 cycles         0                           every corner
 register_levels        0 levels         0                           every corner, both temps       extracted core      met
 startup_branch         <= 150 mV        68.1 mV                     ff_hot                         extracted core      met
 startup_codes          0 codes          1 code                      ss_cold and ff_hot             extracted core      not met
-model_thresholds       <= 3 uA          0.75 uA                     ff_hot                         model               met
+model_thresholds       <= 3 uA          0.5 uA                      every corner                   model               met
 crossed, function      0 codes          2 codes                     ff and ss at 1.62 V and        extracted core      not met
                                                                     125 C, fs at 1.62 V, -40 C
 crossed, other rows    as above         79.9 Ohm, 53.5 deg, 0, 0    ss_hot, ff_rc_high             extracted core      met
@@ -265,15 +265,21 @@ the clk pin at vdd/2 to t_k at vdd/2, at LSB/4 (2.5 uA) of overdrive. Both are
 listed in the following table from the model bench of the run in section 4
 (extracted core, at each corner's own temperature).
 
-@TIMING_TABLE@
+==================================  =====  =======  ======
+figure                              tt     ss_cold  ff_hot
+==================================  =====  =======  ======
+sampling lead before the edge (ns)  1.526  1.426    1.628
+decision delay after the edge (ns)  0.483  0.694    0.426
+==================================  =====  =======  ======
 
 Over -40 C and 125 C the delay row gives 0.44 and 0.55 ns at tt, 0.68 and
 0.80 ns at ss_cold, and 0.32 and 0.43 ns at ff_hot.
 
 The middle of the low phase lies 0.83 ns before the edge, and the rest of
 the lead is the fan-out's lag. From the sampling instant to a settled output
-the quantizer therefore takes about 2.0 ns at tt and up to 2.3 ns at ss_cold,
-and a DAC driven from t1..t6 adds its own delay to this.
+the quantizer therefore takes about 2.0 ns at tt and ff_hot and 2.1 ns at
+ss_cold (2.2 ns with the delay at 125 C), and a DAC driven from t1..t6 adds
+its own delay to this.
 
 5.2 Delay spread and the retiming register
 ------------------------------------------
@@ -295,20 +301,20 @@ ss_cold, 125 C  t4      0.126                       0.240
 ff_hot, 125 C   t4      0.135                       0.189
 ==============  ======  ==========================  =========================
 
-A DAC driven straight from t1..t6 would switch each unit at these instants,
-so the charge that it delivers in a cycle would depend on the decision's
+A DAC driven straight from t1..t6 would switch each unit at these instants, so
+the charge that it delivers in a cycle would depend on the decision's
 direction and on the input's distance from the threshold. At ss_cold, -40 C
 the spread is 0.263 ns, 7.9 % of the period, or on one 10 uA unit the charge
 of 0.79 uA held for a whole cycle. The direct-path DAC must therefore be
 driven from a register on the quantizer clock, so that every unit switches at
-the register's own clock-to-output time whatever the decision. The
-encoder's comparator register, which samples t1..t6 on the next rising edge,
-is that register, and its outputs come out of the encoder as thermometer[6:1]
-(section 7). They give the DAC exactly one clock of excess loop delay, which
-the loop's direct path must compensate. Hold is safe, since no output moves earlier than 0.264 ns after
-the edge. A register on the falling edge would halve the excess delay but
-leave only 1.667 - 0.877 = 0.79 ns at ss_cold and 125 C for its setup time and
-the clock skew, and no bench here checks that.
+the register's own clock-to-output time whatever the decision. The encoder's
+comparator register, which samples t1..t6 on the next rising edge, is that
+register, and its outputs come out of the encoder as thermometer[6:1] (section
+7). They give the DAC exactly one clock of excess loop delay, which the loop's
+direct path must compensate. Hold is safe, since no output moves earlier than
+0.264 ns after the edge. A register on the falling edge would halve the excess
+delay but leave only 1.667 - 0.877 = 0.79 ns at ss_cold and 125 C for its
+setup time and the clock skew, and no bench here checks that.
 
 5.3 Summing-node common mode
 ----------------------------
@@ -389,7 +395,25 @@ thresholds' largest error and sndr_error_db, the difference of the model's
 SNDR from the transistors'. The parameters of the run in section 4 are listed
 in the following table.
 
-@PARAMETER_TABLE@
+=================================  ======  =======  ======
+parameter                          tt      ss_cold  ff_hot
+=================================  ======  =======  ======
+T_1 (uA)                           -24.50  -24.50   -24.50
+T_2 (uA)                           -14.50  -14.50   -14.50
+T_3 (uA)                           -4.50   -4.50    -4.50
+T_4 (uA)                           +4.50   +5.50    +4.50
+T_5 (uA)                           +14.50  +15.50   +14.50
+T_6 (uA)                           +24.50  +24.50   +24.50
+sampling lead (ns)                 1.526   1.426    1.628
+tau_f (ns)                         0.804   0.648    1.145
+model lead less transistors' (ps)  -8      +7       -10
+t_d (ns)                           0.483   0.694    0.426
+Z_in (Ohm)                         50.6    48.7     68.7
+SNDR, transistors (dB)             18.07   18.25    18.32
+SNDR, model (dB)                   18.19   18.32    18.32
+sndr_error_db (dB)                 0.13    0.06     0.00
+model threshold error (uA)         0.50    0.50     0.50
+=================================  ======  =======  ======
 
 6.3 Long records
 ----------------
@@ -400,11 +424,12 @@ model). The spectra hold 8192 decisions of a low tone (bin 67, 2.45 MHz) and a
 high tone (bin 2731, 100.0 MHz), each at full scale and at -6 dBFS. The ramp
 runs from -40 to +40 uA over 16384 cycles and gives the INL of every
 threshold and the DNL of every inner code. The tables, with every corner, are
-doc/model_spectra.rst and doc/model_linearity.rst. At tt the full-scale low
-tone gives 18.24 dB of SNDR and the -6 dBFS low tone 12.97 dB, and the INL
-stays within 0.075 LSB and the DNL within 0.05 LSB at every corner. The
-model carries no mismatch, so these figures show the systematic thresholds
-alone.
+doc/model_spectra.rst and doc/model_linearity.rst, made with the parameters
+of the run in section 4. At tt the full-scale low tone gives 18.05 dB of SNDR
+and the -6 dBFS low tone 13.66 dB, and the INL stays within 0.05 LSB and the
+DNL within 0.1 LSB at every corner, the resolution of the thresholds that the
+model takes. The model carries no mismatch, so these figures show the
+systematic thresholds alone.
 
 .. image:: model_spectra.png
    :width: 80%
@@ -449,7 +474,7 @@ code,          valid 0.667 ns before the next edge, 10 fF load
 thermometer
 derate         5 %, early and late, on cells and nets
 slow corner    ss, 1.60 V, -40 C (the kit has no 1.62 V library)
-fast corner    ff, 1.95 V, -40 C
+fast corner    ff, 1.95 V, -40 C (the kit has no library above 1.95 V)
 =============  ==================================================================
 
 The routed encoder's slack and markers are given in section 4.1.
