@@ -80,7 +80,8 @@ the case, and "pending" where the covering part is not built yet.
      - blocks the layout rows
      - vf_core listed with its layout and extraction, plus a configuration
        of kind analog for the core alone.
-     - pending (core_layout, step 2)
+     - signoff/vf_core.toml (DRC, LVS and the zin row on the extracted
+       core)
    * - 9
      - About 500 BSIM4 devices take 2.2 to 4.7 minutes for a 136-cycle run,
        and sign-off needs about 60 such runs.
