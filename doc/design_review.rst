@@ -91,7 +91,7 @@ the case, and "pending" where the covering part is not built yet.
      - CPU time in the README
 
 2. Review of the revised fan-out and matching plan
-=================================================
+==================================================
 
 The first cut failed the thresholds row under mismatch, and the plan's
 matching budget, fan-out and headroom were revised. A reviewer who had no
