@@ -88,7 +88,9 @@ the three start-up runs (about 5 min each) and the model bench at the three
 corners (about 5 min each, four simulations at once, then the model in
 Icarus). The faults' time is the model bench again at the three corners on
 the copy with the reset switch fault, and the encoder's flow takes about a
-minute.
+minute. The same run on commit cd65d91, which changes only documents,
+took 24.1 min of wall time and 140.5 min of CPU time, again with nothing else
+running, and gave the same figure in every row.
 
 Before the model, the encoder and its flow, the run took 14.1 min of wall
 time and 89.6 min of CPU time (commit ae6827b), and before layout/reduce.py
