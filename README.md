@@ -79,26 +79,28 @@ The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
 
 The whole of .ci/run on a fresh clone of commit 75136e9 with an empty HOME
-(set-up, tests and `signoff run` on all three configurations) took 25.8 min
-of wall time with nothing else running. The valley_flash configuration took
-18.1 min for its rows and 5.6 min for its planted faults, the crossed-corner
+(set-up, tests and `signoff run` on all three configurations) took 25.8 min of
+wall time with nothing else running. The valley_flash configuration took 18.1
+min for its rows and 5.6 min for its planted faults, the crossed-corner
 configuration about 2 min and vf_core.toml under a minute. Most of the rows'
 time is the 30 thresholds runs (about 2 min each with eight running at once),
 the three start-up runs (about 5 min each) and the model bench at the three
 corners (about 5 min each, four simulations at once, then the model in
-Icarus). The faults' time is the model bench again at the three corners on
-the copy with the reset switch fault, and the encoder's flow takes about a
-minute. The same run on commit cd65d91, which changes only documents,
-took 24.1 min of wall time and 140.5 min of CPU time, again with nothing else
-running, and gave the same figure in every row.
+Icarus). The faults' time is the model bench again at the three corners on the
+copy with the reset switch fault, and the encoder's flow takes about a minute.
+The same run on commit cd65d91, which changes documents and the script of the
+long records on the model (run by no row), took 24.1 min of wall time and
+140.5 min of CPU time, again with nothing else running, and gave the same
+figure in every row.
 
 Before the model, the encoder and its flow, the run took 14.1 min of wall
 time and 89.6 min of CPU time (commit ae6827b), and before layout/reduce.py
 merged the extracted fingers (613 devices against 115) it took 56.6 min
-(design notes, entry 29). `make power` takes about 70 s a corner on one core,
-`make offsets` about a minute a corner on two cores, `make spectra` and
-`make linearity` about 6 min each with their model bench, and `make curves`
-about 30 min on two cores, each with the machine otherwise idle.
+(design notes, entry 29). `make power` takes about 70 s a corner on one core
+and `make offsets` about a minute a corner on two cores, with the machine
+otherwise idle. `make spectra` and `make linearity` take about 6 min each with
+their model bench, and `make curves` about 30 min on two cores, both with
+other work sharing the machine.
 
 ## 4. Documents
 
