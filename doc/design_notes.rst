@@ -338,7 +338,7 @@ sigma of N independent fingers. The schematics' own m = N devices (the
 reference cascodes, the dummy drains) therefore draw one finger's sigma in
 schematic runs, which overstates their share there; the extracted runs are
 not affected. Ten thresholds samples at tt now take 4.6 min on eight cores,
-and the whole CI run took 14.1 min of wall time (README, section 5).
+and the whole CI run took 14.1 min of wall time (README, section 4).
 
 30. Power bench behind the quantizer's wire loads
 =================================================
@@ -467,3 +467,23 @@ quantizer converts from -10 to +40 uA of added current at ss_cold and from
 -30 to +40 uA at tt. Re-centring the trim (a smaller fixed sink or a larger
 error-amplifier tail) would widen the range; it was not done, and the
 datasheet gives the range as measured.
+
+40. Model ramp from a cold start
+================================
+
+The first linearity record on the model failed at ff_hot with the code
+falling in its second cycle: the model starts with its copies at 0 uA, code
+3, and with the 1.1 ns lag of ff_hot the first decision on the -40 uA ramp
+still read code 1. scripts/model_records.py now leaves out the first 16
+cycles of the ramp, as it does for the spectra.
+
+41. CI time with the model bench
+================================
+
+The first whole run with the model bench took 29.1 min, close to the
+30 min aim: the bench ran its thresholds ramp (1 uA steps), then its sampling
+steps, one after the other at each corner, and the planted fault reran it all
+at the three corners. The ramp now takes 2 uA steps, the sampling run starts
+beside it and is rerun only when threshold 4 lies far off, only the short
+delay run waits for the thresholds, and four simulations run at once, which
+brought the run to 24 to 26 min.

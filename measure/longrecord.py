@@ -12,6 +12,13 @@ FULL_SCALE  = 3.5        # code amplitude of a 35 uA peak
 NOISE_FLOOR = 1e-12      # power ratio taken as nothing
 
 
+def one_sided_power(codes):
+    """Power of each bin from 1 to N/2, DC dropped."""
+    power = np.abs(np.fft.rfft(np.asarray(codes, dtype=float)))[1:] ** 2
+    power[:-1] *= 2
+    return power
+
+
 def tone_figures(codes, signal_bin):
     """SNDR, SFDR and tone level (dB against a 35 uA peak) of a coherent record."""
     codes = np.asarray(codes, dtype=float)
@@ -24,9 +31,7 @@ def tone_figures(codes, signal_bin):
         raise MeasureError(f"bin {signal_bin} and length {length} share a factor, "
                            f"so the record is not coherent over every sample")
 
-    # one-sided power, DC dropped
-    power = np.abs(np.fft.rfft(codes))[1:] ** 2
-    power[:-1] *= 2
+    power = one_sided_power(codes)
     signal = power[signal_bin - 1]
     rest = np.delete(power, signal_bin - 1)
     noise = rest.sum()
@@ -45,11 +50,8 @@ def tone_figures(codes, signal_bin):
 
 def spectrum_dbfs(codes):
     """Bin power of a record in dB against a full-scale tone, DC dropped."""
-    codes = np.asarray(codes, dtype=float)
-    power = np.abs(np.fft.rfft(codes))[1:] ** 2
-    power[:-1] *= 2
     full_scale = (FULL_SCALE * len(codes) / 2) ** 2 * 2
-    return 10 * np.log10(np.maximum(power / full_scale, 1e-30))
+    return 10 * np.log10(np.maximum(one_sided_power(codes) / full_scale, 1e-30))
 
 
 def transitions(inputs, codes):

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import delay, sampling, sndr, thresholds          # noqa: E402
 from measure.record import MeasureError                        # noqa: E402
+from measure.run_log import read_figures                        # noqa: E402
 
 BENCHES       = ("model_thresholds", "sndr", "sampling", "delay", "zin")
 MODEL_SOURCES = (ROOT / "model" / "vf_model.sv", ROOT / "model" / "vf_model_tb.sv")
@@ -25,7 +26,6 @@ MODEL_TOP     = "vf_model_tb"
 PERIOD_NS     = 3.33333
 WORKERS       = 4
 INCLUDE       = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
-PRINTED       = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR         = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
 # stimulus of each model run: the transistor decks' own
@@ -101,23 +101,8 @@ def assemble(deck, header, netlist, parameters=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
 
 
-def printed(text, name):
-    """The last value printed as 'name = value'."""
-    values = [match.group(2) for match in map(PRINTED.match, text.splitlines())
-              if match and match.group(1).lower() == name]
-    if not values:
-        raise BenchError(f"no '{name} = ...' line")
-    try:
-        value = float(values[-1])
-    except ValueError:
-        raise BenchError(f"{name} reads '{values[-1]}', not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} reads '{values[-1]}'")
-    return value
-
-
 def run_deck(name, folder, header, netlist, parameters=None):
-    """One transistor bench in its own folder; the log text on success."""
+    """One transistor bench in its own folder, whose log shows no error."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = assemble(ROOT / "benches" / f"{name}.sp", header, netlist, parameters)
@@ -130,7 +115,6 @@ def run_deck(name, folder, header, netlist, parameters=None):
     if status != 0 or errors:
         detail = errors[0].strip() if errors else f"exit status {status}"
         raise BenchError(f"{name} bench failed ({detail}), see {folder / 'run.log'}")
-    return text
 
 
 # ------------------------------------------------------------------------------
@@ -167,7 +151,8 @@ def transistor_figures(folder, header, netlist, vdd):
             center = found["threshold_4"]
             runs["sampling"] = pool.submit(run_deck, "sampling", folder, header, netlist,
                                            {"center": center})
-        logs = {name: run.result() for name, run in runs.items()}
+        for run in runs.values():
+            run.result()
 
     figures = {f"threshold_{k}_ua": found[f"threshold_{k}"] for k in range(1, 7)}
     figures["transistor_sndr_db"] = sndr.measure(folder / "sndr" / "sndr.txt", vdd)["sndr_db"]
@@ -175,7 +160,7 @@ def transistor_figures(folder, header, netlist, vdd):
     figures["sampling_lead_ns"] = sampling.measure(folder / "sampling" / "sampling.txt", vdd,
                                                    level=center)["sampling_lead_ns"]
     figures["delay_ns"] = delay.measure(folder / "delay" / "delay.txt", vdd)["delay_ns"]
-    figures["zin_ohm"] = printed(logs["zin"], "zin_max_ohm")
+    figures["zin_ohm"] = read_figures(folder / "zin" / "run.log", ["zin_max_ohm"])["zin_max_ohm"]
     return figures
 
 

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import longrecord                     # noqa: E402
 from measure.record import MeasureError            # noqa: E402
+from measure.run_log import read_figures           # noqa: E402
 from model import bench                            # noqa: E402
 
 CLOCK_MHZ    = 300.0
@@ -45,11 +46,10 @@ def corner_figures(run, corner):
     """Figures that the model bench printed at a corner, and that corner's supply."""
     folder = Path(run) / "spec" / "model" / corner
     try:
-        log = (folder / "command.log").read_text()
         header = (folder / "header.spice").read_text()
     except OSError as error:
         raise bench.BenchError(f"{folder}: no model bench run ({error.strerror})") from None
-    figures = {name: bench.printed(log, name) for name in PARAMETERS}
+    figures = read_figures(folder / "command.log", PARAMETERS)
     supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.MULTILINE)
     if not supply:
         raise bench.BenchError(f"{folder / 'header.spice'}: no vdd parameter")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import sndr                        # noqa: E402
 from measure.record import MeasureError         # noqa: E402
-from run_log import RunLogError, read_figures   # noqa: E402
+from measure.run_log import RunLogError, read_figures   # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 

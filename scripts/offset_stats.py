@@ -8,7 +8,9 @@ import math
 import sys
 from pathlib import Path
 
-from run_log import RunLogError, read_figures
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.run_log import RunLogError, read_figures  # noqa: E402
 
 NAMES = tuple(f"t{k}_ua" for k in range(1, 7)) + ("error_max_ua",)
 

@@ -125,22 +125,3 @@ def test_missing_netlist_fails(tmp_path):
     deck = tmp_path / "benches" / "probe.sp"
     deck.write_text("probe bench\n.end\n")
     assert "cannot be read" in bench_error(bench.assemble, deck, "h", tmp_path / "none")
-
-
-# ------------------------------------------------------------------------------
-# Printed figures
-# ------------------------------------------------------------------------------
-
-def test_last_printed_value_is_taken():
-    text = "zin_max_ohm = 7.1e+01\nnoise\nzin_max_ohm = 5.056200e+01\n"
-    assert bench.printed(text, "zin_max_ohm") == pytest.approx(50.562)
-
-
-def test_unprinted_figure_fails():
-    assert "no 'zin_max_ohm" in bench_error(bench.printed, "zinp = 3\n", "zin_max_ohm")
-
-
-@pytest.mark.parametrize("value", ["nan", "abc"])
-def test_garbled_figure_fails(value):
-    assert "zin_max_ohm reads" in bench_error(bench.printed, f"zin_max_ohm = {value}\n",
-                                              "zin_max_ohm")

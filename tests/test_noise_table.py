@@ -14,7 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import noise_table  # noqa: E402
 
-CASES     = Path(__file__).parent / "cases"
 WINDOW    = 0.5 / 300e6
 BANDWIDTH = 1 / (2 * WINDOW)      # noise bandwidth of the sinc^2 window
 KELVIN    = 300.15
@@ -190,9 +189,15 @@ def test_no_core_device():
         noise_table.core_noise(core_vectors(frequency, {SOURCE: 3e-12}), WINDOW)
 
 
-def test_truncated_raw():
+def test_truncated_raw(tmp_path):
+    # a four-point header cut off after two points
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    vectors = {"inoise_spectrum": np.full(4, 1e-5), "onoise_spectrum": np.full(4, 1e-11)}
+    path = write_raw(tmp_path / "noise.raw", frequency, vectors)
+    text = path.read_text()
+    path.write_text(text[:text.index(" 2\t")])
     with pytest.raises(noise_table.NoiseError, match="values where"):
-        noise_table.read_raw(CASES / "noise_truncated.raw")
+        noise_table.read_raw(path)
 
 
 def test_garbled_raw(tmp_path):

@@ -7,15 +7,17 @@ import math
 import re
 from pathlib import Path
 
+from .record import MeasureError
+
 LINE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$")
 
 
-class RunLogError(Exception):
-    pass
+class RunLogError(MeasureError):
+    """A run log without one of the figures asked for."""
 
 
 def read_figures(log, names):
-    """Figures printed as name = value in a run log, keyed by name."""
+    """Figures printed as name = value in a run log, keyed by name; the last one counts."""
     try:
         text = Path(log).read_text()
     except OSError as error:

@@ -13,7 +13,33 @@ its pins and operating conditions, every result with the run that made it,
 the timing that a loop designer needs, the real-number model, the encoder and
 the known limits. This page covers building and checking the project.
 
-## 1. Use
+## 1. Results
+
+Every figure below comes from the whole sign-off run of .ci/run on a fresh
+clone of commit 75136e9 (`signoff run` on the three configurations in
+signoff/), and the run on ab23013 gave the same figures. The core is its
+extracted layout, and the comparators, resets and clock buffer are
+schematics. The datasheet gives every row with its corner and temperature.
+
+| row | limit | worst figure | from | status |
+|---|---|---|---|---|
+| sndr | at least 16 dB | 18.07 dB (tt) | extracted core | met |
+| thresholds, 10 mismatch samples a corner | at most 3 uA | 9.125 uA (ss_cold, sample 9) | extracted core | not met, pending |
+| delay | at most 1.4 ns | 0.797 ns (ss_cold, 125 C) | extracted core | met |
+| zin | at most 100 Ohm | 82.1 Ohm (ss_cold, 125 C) | extracted core | met |
+| power | at most 5.5 mW | 4.12 mW (tt) | extracted core | met |
+| function, function_typical | 0 codes | 0 codes | extracted core | met |
+| stability | at least 45 deg | 52.0 deg (ff_hot, 125 C) | schematic of the loops' blocks | met |
+| model_agreement | at most 1.5 dB | 0.13 dB (tt) | model against extracted core | met |
+| encoder_bench, encoder_reset | 0 | 0, 0 | RTL in Icarus | met |
+| encoder_setup, encoder_hold | at least 0 ns | 0.403 ns, 0.159 ns | routed encoder | met |
+| encoder_routing | 0 markers | 0 | routed encoder | met |
+| vf_core DRC, LVS, zin | 0, match, at most 100 Ohm | 0, match, 82.1 Ohm | drawn and extracted core | met |
+| model_thresholds (project) | at most 3 uA | 0.5 uA | model | met |
+| startup_codes (project) | 0 codes | 1 code (ss_cold, ff_hot) | extracted core | not met, pending |
+| crossed corners, function | 0 codes | 2 codes (three corners at 1.62 V) | extracted core | not met, pending |
+
+## 2. Use
 
 The sign-off tool `signoff` is required, together with ngspice, Magic,
 netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog,
@@ -43,7 +69,7 @@ packages of requirements.txt on first use.
 | `make curves` | the characterisation curves of doc/curves.rst (delay against overdrive, impedance, summing-node common mode, common-mode current range, transfer under mismatch), about 30 min on two cores; run without -j |
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI does (.ci/run) |
 
-## 2. Benches
+## 3. Benches
 
 Each quantizer bench is a plain ngspice deck in benches/ that drives
 vf_quantizer as benches/fixture.sp sets out: Norton inputs of 10 kOhm and
@@ -73,7 +99,7 @@ figures.
 | delay_overdrive, zin_sweep, summing_cm, cm_range | the curves of doc/curves.rst | (no row) |
 | zin (vf_core.toml) | benches/zin_core.sp: the extracted core alone with closed resets, as zin | zin_max_ohm |
 
-## 3. Run time
+## 4. Run time
 
 The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
@@ -102,7 +128,7 @@ otherwise idle. `make spectra` and `make linearity` take about 6 min each with
 their model bench, and `make curves` about 30 min on two cores, both with
 other work sharing the machine.
 
-## 4. Documents
+## 5. Documents
 
 doc/datasheet.rst is the datasheet. doc/design_notes.rst keeps the design
 failures met so far with their causes and fixes, doc/design_review.rst the
