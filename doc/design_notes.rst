@@ -487,3 +487,80 @@ at the three corners. The ramp now takes 2 uA steps, the sampling run starts
 beside it and is rerun only when threshold 4 lies far off, only the short
 delay run waits for the thresholds, and four simulations run at once, which
 brought the run to 24 to 26 min.
+
+42. Driven fan-out after step 3: attempts
+=========================================
+
+The fan-out was attempted again as a driven gate line, which would hold the
+mirror input D near 0.6 V and let the copies grow for matching. Each attempt
+was run on a development bench of the schematic core built from its blocks,
+with every reset closed, the comparison nodes at vmid through the reset
+switches, 35 fF added on D for wiring, and the input jumping by 80 uA (and
+from +20 to -20 uA) 0.3 ns after a clock edge. The figure is the part of the
+jump still missing from the differential copy current, averaged over the
+integration window that follows (1.37 to 3.03 ns after the jump). On that
+bench the landed diode-connected fan-out leaves 12 % at ss_cold, 21 % at
+ff_hot, 39 % at ff, 1.62 V, 125 C and 48 % at ss, 1.62 V, 125 C, and the
+quantizer converts the first cycle after the jump at the first two only.
+Every attempt used copies of 6/3 um (18 um2, gm/Id near 4) under the lvt
+cascodes, a replica of the input cascode's source plus 0.1 V as the driver's
+reference, and a constant-gm bias (a K = 4 beta multiplier on a
+res_high_po_0p35 resistor, the same poly as the lead resistor).
+
+1. Class-A driver with a lead at D. A PMOS lvt pair with diode loads and 4x
+   output mirrors, cascoded, 36 uA of tail current at ss_cold, and 2 kOhm
+   with 3.2 pF of MIM capacitor from D to ground. The loop crossed at 38 to
+   77 MHz at ss_cold with 63 to 72 degrees, and 57 % of the jump was missing
+   in the window. The first start-up device of the bias, a follower from a
+   diode node, could not lift the bias line past its threshold and left a
+   second operating point; an always-on weak pull-up mended it.
+2. Shunted-diode push-pull driver with the same lead. Current sinks take
+   70 % of each side of the pair, so the 8x output mirrors multiply the
+   signal and not the standing current (80 to 120 uA at the output, up to
+   0.4 mA while slewing). The window error was 3 to 18 % at ss_cold (29 %
+   after the +20 to -20 uA step), 34 to 47 % at ff_hot, 45 to 57 % at ff,
+   1.62 V, 125 C and 70 to 80 % at ss, 1.62 V, 125 C. D jumps by the step
+   times the lead resistor (0.16 to 0.22 V) before the line moves, the lead
+   capacitor keeps that charge, and the mirror returns it for about 10 ns
+   (54 uA against a final 40 uA after the jump at ss_cold). A PMOS output
+   cascode on vbpc also limited the pull-up until it was removed.
+3. Zero resistor between the input device's gate and the copies' line, with
+   no capacitor at D, so that the copies see a second-order response with no
+   stored charge. With 0.4 pF added at D the crossing at 0 uA ran from
+   136 MHz (ff, 1.62 V, 125 C) to 485 MHz (ff, 1.98 V, -40 C) with -20 to 28
+   degrees of margin, and the bench rang at ss_cold (the +20 to -20 uA step
+   never settled). The zero (the resistor with the line) and the pole (the
+   resistor with the input gate and the driver drains) sit only
+   C_line/C_in, about 5.5, apart, which bounds the margin near 42 degrees
+   before any other pole, while the crossing moves 3.6 times over the
+   corners.
+
+Every attempt fails at the same place: the crossing follows the mirror's gm,
+which moves 2.35 to 3.7 times between -40 C at 67.5 uA and 125 C at 27.5 uA,
+while the window of phase that a lead network gives is narrower, and a type-2
+loop whose lead capacitor carries the signal returns a slow tail after every
+large step. The landed core keeps the diode-connected fan-out, and the
+thresholds, startup_codes, wrong_decisions and crossed function_hot_low rows
+stay in signoff/pending. Two ways on are left untried: a type-1 loop that
+integrates on D through a line buffer inside the loop (about 5 mS of output
+conductance at 1 GHz on 0.9 pF, near 0.3 mA a side), and a lead whose
+resistor tracks the mirror's gm. The offsets bench (entry 43) shows that the
+copies may be half the planned area, which halves the line.
+
+43. Copy size from the offsets bench
+====================================
+
+Before a driver was sized, the offsets bench was run with 100 fixed-seed
+samples on a development copy of the schematic core whose fan-out has the
+chosen copies and an ideal amplifier (not a product circuit) holding D at
+0.6 V. With 6/3 um copies the static sigma per threshold came to 0.56 to
+0.59 uA at tt and 0.64 to 0.67 uA at ss_cold, and with 4.2/2.1 um copies
+(9 um2) to 0.74 to 0.78 uA at ss_cold, against 0.55 to 0.62 uA with the
+fan-out's mismatch made ten times smaller (doc/matching.rst). The fan-out's
+share is then about 0.29 uA at 18 um2 and 0.49 uA at 9 um2 at ss_cold, close
+to what sigma(Vth) alone predicts for these long devices (0.31 uA at
+18 um2), where step 2's 17 um2 copies at L = 2 um had measured 0.51 to
+0.86 uA on a different bench. Both sizes meet the 0.58 uA share at ss_cold.
+The systematic offset moved to +0.34 uA at T1 and -0.40 uA at T6, because
+the 1.6 % trim of the reference units was set for the landed mirror's gain
+loss and must be set again with the driven one.

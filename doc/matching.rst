@@ -96,7 +96,18 @@ landed core, mirror 1.26/0.36, extracted layout       2.71 to 3.28  3.22 to 3.85
 driven fan-out, 8.5/2, schematic                      0.65 to 0.85  not run
 resized core, mirror 1.75/0.5, schematic              1.96 to 2.33  2.37 to 2.81
 core with fan-out mismatch made ten times smaller     0.49 to 0.55  0.55 to 0.62
+copies 6/3 um, ideal driver, schematic                0.56 to 0.59  0.64 to 0.67
+copies 4.2/2.1 um, ideal driver, schematic            not run       0.74 to 0.78
 ====================================================  ============  ============
+
+The last two lines size the copies of a driven fan-out before its driver
+(design notes, entries 42 and 43). They were run with ``signoff sim
+signoff/valley_flash.toml offsets --corner C --schematic --samples 100`` on a
+development copy of cells/vf_fanout.sp whose copies and input device have the
+size named, under 20/0.5 um lvt cascodes (the landed ones are 6/0.5), with
+an ideal amplifier holding D at 0.6 V. Against the line above them, the fan-out's share at
+ss_cold is about 0.29 uA with 18 um2 copies and 0.49 uA with 9 um2 copies,
+both within the 0.58 uA that the budget leaves it.
 
 The Monte Carlo total of the core is 0.4 to 0.9 uA above the sensitivity sum,
 because the kit's mismatch of the short fan-out devices exceeds sigma(Vth)
