@@ -10,6 +10,10 @@ valley-flash start-up bench
 * and a railed trim pulls it to ground. The input then steps to +20 uA and to
 * -20 uA for 20 cycles each, so that a dead core, whose pairs sit balanced at
 * vmid, cannot pass for a working one.
+*
+* The reading must not start earlier. At ff_hot the sense node leaves the
+* ramp near ground and comes within 20 mV of the level it reads at the end
+* of the window only 0.58 us after the ramp, and within 10 mV at 0.64 us.
 
 .include ../cells/vf_core.sp
 .include ../cells/vf_quantizer.sp
