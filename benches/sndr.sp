@@ -17,6 +17,9 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .param fsig   = {7/128/tclk}
 Vid     id  0  sin(0 35 {fsig} {tclk0 - 0.25*tclk})
 
+* KLU halves the transient's time on the extracted core.
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(Vdd)

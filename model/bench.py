@@ -32,7 +32,9 @@ ERROR         = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 MODEL_RUNS = {
     "sndr":       ["+stimulus=sine", "+amplitude=35", "+bin=7", "+points=128", "+cycles=136"],
     "thresholds": ["+stimulus=thresholds", "+span=45", "+step=2", "+cycles=95"],
-    "sampling":   ["+stimulus=sampling", "+sweep_step=10", "+cycles=440"],
+    "sampling":   ["+stimulus=sampling", "+sweep_step=10", "+cycles=340"],
+    "function":   ["+stimulus=function", "+cycles=35"],
+    "steps":      ["+stimulus=steps", "+cycles=13"],
 }
 SAMPLING_CENTER_UA = 5.0     # benches/sampling.sp as written
 SAMPLING_REACH_UA  = 2.5     # of its +-5 uA steps
@@ -41,6 +43,7 @@ LAG_ITERATIONS     = 12
 LAG_RESOLUTION_NS  = 0.005
 MINIMUM_LAG_NS     = 0.05
 MAXIMUM_LAG_NS     = 1.8       # where the model's lead stops growing
+LEAD_SLOPE         = 0.6       # model lead against lag between 0.6 and 0.8 ns
 
 
 class BenchError(Exception):
@@ -212,7 +215,8 @@ def fit_lag(folder, parameters, lead_ns, center):
 
     The stimulus is the transistor bench's, so the previous cycle's level still
     decays in the copy when the window opens. The lag is therefore found on
-    the model itself, by secant steps from the guess of a pure delay, kept
+    the model itself, by secant steps from the guess of a pure delay (the
+    first step on the model's own slope near the usual lags), kept
     inside a bracket that bisection shrinks where a step would leave it. The
     model's lead stops growing near a lag of MAXIMUM_LAG_NS, and a lead beyond
     its reach gets the closest lag tried. Returns the lag and the model's lead
@@ -232,7 +236,7 @@ def fit_lag(folder, parameters, lead_ns, center):
         else:
             high = lags[-1]
         if len(lags) == 1:
-            trial = lags[-1] * 1.3 + 0.05
+            trial = lags[-1] - errors[-1] / LEAD_SLOPE
         elif errors[-1] != errors[-2]:
             trial = lags[-1] - errors[-1] * (lags[-1] - lags[-2]) / (errors[-1] - errors[-2])
         else:

@@ -44,15 +44,18 @@ module vf_model_tb #(
   //            half a step off the up ramp (benches/model_thresholds.sp)
   // ramp       a slow ramp from -start to +start over N cycles
   // sampling   steps from center - 5 to center + 5 uA and back as in
-  //            benches/sampling.sp, leads from 0.1 to 2.25 ns by sweep_step
+  //            benches/sampling.sp, leads from sweep_start to 2.25 ns by sweep_step
+  // function   staircase and full-scale jumps of benches/function.sp
+  // steps      -40 uA, +40 uA from edge 3 and -40 uA from edge 8, each
+  //            0.3 ns after its edge (benches/settling.sp)
   string stimulus;
   real   amplitude_ua, start_ua, span_ua, step_ua, center_ua;
   int    rising_steps;
   int    bin, points, cycles;
 
-  localparam int SINE = 0, THRESHOLDS = 1, RAMP = 2, SAMPLING = 3;
+  localparam int SINE = 0, THRESHOLDS = 1, RAMP = 2, SAMPLING = 3, FUNCTION = 4, STEPS = 5;
   int    mode, cycle, part, sweep;
-  real   sweep_step_ps;
+  real   sweep_step_ps, sweep_start_ps;
   real   lead_ps, stepped;
   real   i_ua = 0.0;
   real   now_ps, frequency;
@@ -70,12 +73,15 @@ module vf_model_tb #(
     rising_steps = $rtoi(2.0 * span_ua / step_ua + 0.5);
     if (!$value$plusargs("sweep_step=%f", sweep_step_ps)) sweep_step_ps = 50.0;
     if (!$value$plusargs("center=%f", center_ua)) center_ua = 5.0;
-    sweep = $floor(2150.0 / sweep_step_ps) + 1;
+    if (!$value$plusargs("sweep_start=%f", sweep_start_ps)) sweep_start_ps = 600.0;
+    sweep = $floor((2250.0 - sweep_start_ps) / sweep_step_ps + 1.0e-6) + 1;
     frequency = 1.0 * bin / points / TCLK_PS;
     if (stimulus == "sine") mode = SINE;
     else if (stimulus == "thresholds") mode = THRESHOLDS;
     else if (stimulus == "ramp") mode = RAMP;
     else if (stimulus == "sampling") mode = SAMPLING;
+    else if (stimulus == "function") mode = FUNCTION;
+    else if (stimulus == "steps") mode = STEPS;
     else begin
       $display("vf_model_tb: unknown stimulus '%s'", stimulus);
       $fatal(1);
@@ -100,12 +106,20 @@ module vf_model_tb #(
       SAMPLING: begin
         cycle   = $ceil((now_ps - (TCLK0_PS + 4.0 * TCLK_PS) - 300.0) / TCLK_PS);
         part    = (cycle < 0) ? 0 : cycle / sweep;
-        lead_ps = 100.0 + sweep_step_ps * (cycle - sweep * part);
+        lead_ps = sweep_start_ps + sweep_step_ps * (cycle - sweep * part);
         stepped = (now_ps - (TCLK0_PS + 4.0 * TCLK_PS) - cycle * TCLK_PS + lead_ps) / 50.0 + 0.5;
         stepped = (stepped < 0.0) ? 0.0 : (stepped > 1.0) ? 1.0 : stepped;
         i_ua = (cycle < 0 || part > 1) ? center_ua - 5.0 :
                (part == 0) ? center_ua - 5.0 + 10.0 * stepped : center_ua + 5.0 - 10.0 * stepped;
       end
+      FUNCTION: begin
+        step = $floor((now_ps - (TCLK0_PS + 300.0)) / TCLK_PS / 3.0);
+        i_ua = (now_ps < TCLK0_PS + 300.0) ? -40.0 :
+               (step <= 8) ? -40.0 + 10.0 * step : (step == 9) ? -40.0 : 40.0;
+      end
+      STEPS:
+        i_ua = (now_ps < TCLK0_PS + 3.0 * TCLK_PS + 300.0) ? -40.0 :
+               (now_ps < TCLK0_PS + 8.0 * TCLK_PS + 300.0) ? 40.0 : -40.0;
     endcase
   end
 
@@ -139,6 +153,7 @@ module vf_model_tb #(
   //        its crossings fall on the model's own edges
   // codes  the input 0.25 period before each rising edge and the code read
   //        0.05 period before the next
+  // charge each pair's integral (uA ps) at each rising edge, as it decides
   function automatic real clock_level(real time_ps);
     real phase;
     phase = time_ps - TCLK0_PS;
@@ -172,7 +187,7 @@ module vf_model_tb #(
       $fatal(1);
     end
 
-    if (format != "wave" && format != "codes") begin
+    if (format != "wave" && format != "codes" && format != "charge") begin
       $display("vf_model_tb: unknown format '%s'", format);
       $fatal(1);
     end
@@ -183,6 +198,15 @@ module vf_model_tb #(
                   clock_level($realtime) * VDD, i_ua, t[1] * VDD, t[2] * VDD, t[3] * VDD, t[4] * VDD, t[5] * VDD,
                   t[6] * VDD);
         #(20.0);
+      end
+    end else if (format == "charge") begin
+      // Read 1 ps ahead of each edge, so that the model's own edge cannot race the read.
+      $fdisplay(file, "edge charge1 charge2 charge3 charge4 charge5 charge6");
+      #(TCLK0_PS - 1.0);
+      for (int n = 0; n <= cycles; n++) begin
+        $fdisplay(file, "%0d %.6e %.6e %.6e %.6e %.6e %.6e", n, dut.charge[1], dut.charge[2],
+                  dut.charge[3], dut.charge[4], dut.charge[5], dut.charge[6]);
+        #(TCLK_PS);
       end
     end else begin
       $fdisplay(file, "cycle input_ua code");

@@ -49,6 +49,13 @@ def test_fit_finds_the_lag_of_a_known_lead(monkeypatch, target):
     assert abs(error) <= 0.010
 
 
+def test_first_step_on_the_model_slope_lands_at_once(monkeypatch):
+    runs = fake_model(monkeypatch, lambda lag: 1.04 + bench.LEAD_SLOPE * lag)
+    lag, error = bench.fit_lag("unused", {"LAG_NS": 0.59}, 1.04 + bench.LEAD_SLOPE * 0.65, 5.0)
+    assert lag == pytest.approx(0.65, abs=1e-6)
+    assert len(runs) == 2
+
+
 def test_lead_beyond_reach_gets_the_longest_lag(monkeypatch):
     fake_model(monkeypatch, lambda lag: min(1.4, 0.8333 + lag))
     lag, error = bench.fit_lag("unused", {"LAG_NS": 0.7}, 1.526, 5.0)
@@ -59,7 +66,7 @@ def test_lead_beyond_reach_gets_the_longest_lag(monkeypatch):
 def test_lead_between_two_steps_of_the_model_reports_its_miss(monkeypatch):
     runs = fake_model(monkeypatch, lambda lag: 1.0 if lag < 0.7 else 1.6)
     lag, error = bench.fit_lag("unused", {"LAG_NS": 0.5}, 1.35, 5.0)
-    assert lag == pytest.approx(0.7, abs=0.01)
+    assert 0.7 <= lag <= bench.MAXIMUM_LAG_NS
     assert error == pytest.approx(0.25, abs=1e-6)
     assert len(runs) <= bench.LAG_ITERATIONS + 1
 

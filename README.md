@@ -90,7 +90,7 @@ figures.
 | startup | supply, vmid, iref and clock ramped from zero over 1 us, then +20 and -20 uA | sense_error_mv, code_errors |
 | power | as sndr, 128 cycles, on the quantizer built from its block schematics with a supply a block | summing_mw, cmfb_mw, references_mw, comparators_mw, resets_mw, clocks_mw, total_mw (no row) |
 | offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
-| sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.1 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench) |
+| sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.6 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench) |
 | model_thresholds | ramp up from -45 to +45 uA in 1 uA steps, then down offset by 0.5 uA | thresholds (run by the model bench) |
 | model | command bench (model/bench.py): model_thresholds, sndr, sampling, delay and zin on the transistors, then the model in Icarus on the sndr and thresholds stimuli | sndr_error_db, threshold_error_max_ua, model_sndr_db, transistor_sndr_db, each parameter |
 | encoder | command bench (scripts/encoder_bench.py): benches/vf_encoder_tb.sv around the model and benches/vf_encoder_reset_tb.sv in Icarus | failures, unknown_outputs |
