@@ -12,6 +12,7 @@ SNDR_TITLE     := extracted core, tt, 1.8 V, 27 C
 OFFSETS        := build/signoff/offsets
 NOISE          := build/signoff/noise
 MODEL_RUN      := build/signoff/model
+SETTLING       := build/settling
 CURVES         := build/curves
 CORNERS        := tt,ss_cold,ff_hot
 CM_CURRENTS    := -60,-50,-40,-30,-20,-10,0,10,20,30,40,50,60
@@ -19,7 +20,7 @@ SIM            := signoff sim signoff/valley_flash.toml
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise model spectra linearity encoder flow signoff clean
+.PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise model spectra linearity settling encoder flow signoff clean
 .PHONY: curves curves-delay curves-zin curves-summing curves-range curves-transfer
 
 all: test
@@ -109,6 +110,13 @@ spectra: model
 linearity: model
 	$(PYTHON) scripts/model_records.py linearity --run $(MODEL_RUN) --source "make model" \
 	  --table doc/model_linearity.rst --png doc/model_linearity.png
+
+# Full-scale jumps on the extracted core at the three corners, then the lag
+# fit, the model's conversion sweep and the fan-out budget (doc/settling.rst)
+settling: model
+	$(SIM) settling --corner $(CORNERS) -j 2 --out $(SETTLING)
+	$(PYTHON) scripts/settling_budget.py --steps $(SETTLING)/spec/settling --model $(MODEL_RUN) \
+	  --corners $(CORNERS) --work $(SETTLING)/model
 
 # ------------------------------------------------------------------------------
 # Encoder

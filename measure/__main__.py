@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import delay, function, margin, sampling, sndr, thresholds
+from . import delay, function, margin, sampling, settling, sndr, thresholds
 from .record import MeasureError
 
 MODULES = {
@@ -19,6 +19,7 @@ MODULES = {
     "function":   function,
     "margin":     margin,
     "sampling":   sampling,
+    "settling":   settling,
 }
 
 
