@@ -487,3 +487,47 @@ at the three corners. The ramp now takes 2 uA steps, the sampling run starts
 beside it and is rerun only when threshold 4 lies far off, only the short
 delay run waits for the thresholds, and four simulations run at once, which
 brought the run to 24 to 26 min.
+
+42. Comparison-node integrals on the settling bench
+===================================================
+
+The settling bench (benches/settling.sp, ``make settling``) first took the
+mean signal current of a window from a straight line through all six pairs'
+end-of-window voltages against their thresholds. The outer pairs swing up
+to 0.6 V and the comparison nodes compress well before that (about 11 mV/uA
+near the flip against 6 mV/uA at the far pair), so settled windows read
+about 43 uA for a 40 uA input and the settled fraction after the falling jump
+came out 0.876 at tt and 0.788 at ff_hot. The latter is past the model's own
+limit of 0.81, though the transistors convert there. measure/settling.py now
+fits the line through the three pairs nearest their flip only, which gives
+0.899 and 0.826 (two or four pairs move the fraction by at most 0.005). The
+model's charge record was also first read at the rising edge itself, where
+the model's own edge races the read by one 10 ps step; it is now read 1 ps
+ahead.
+
+43. Model bench time
+====================
+
+The planted reset switch fault reruns the model bench at the three corners,
+where threshold 4 lies far off, so the sampling steps are rerun after the
+threshold ramp and the two run one after the other. Three changes shorten
+the bench without moving a figure. Its four transient decks (model
+thresholds, sndr, sampling and delay) now set option klu. The sampling sweep
+starts at 0.6 ns instead of 0.1 ns on the transistors (34 steps each way
+against 44) and on the model, since a step later than the window's middle,
+0.83 ns before the edge, cannot win the decision. The lag fit takes its first
+step on the model's own slope (0.6 ns of lead per ns of lag) rather than 1.3
+times the guess, which saves one model run of about 20 s at ss_cold. Run
+alone side by side on one core each at ss_cold, the sndr deck took 203 s
+against 224 s, the model thresholds deck 137 s against 155 s and the
+sampling deck 119 s against 152 s, so KLU saves about a tenth on these decks
+here, not the half that a single earlier sndr run showed. The whole bench at
+ss_cold on two cores (``signoff sim signoff/valley_flash.toml model --corner
+ss_cold``, four simulations sharing the two cores) took 442 s before and 344
+to 373 s after, on a machine that other work shared, with the same figures
+(transistor SNDR 18.251 dB, sampling lead 1.4258 ns, delay 0.6944 ns, Z_in
+48.68 Ohm, threshold error 0.5 uA, sndr_error_db 0.064 dB; lag 0.6479 ns
+before and 0.6472 ns after, both within the fit's 10 ps of lead). At tt and
+ff_hot the fitted lag moved within the same tolerance against the datasheet's
+CI run (0.804 to 0.798 ns, 1.145 to 1.162 ns), and sndr_error_db stayed
+0.13 dB and 0.00 dB.

@@ -4,6 +4,10 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -193,3 +197,26 @@ def test_record_without_the_fold_nodes_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such record"):
         settling.measure(tmp_path / "settling.txt", VDD)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_command_line_prints_the_figures_and_refuses_a_garbled_record(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    env = {**os.environ, "PYTHONPATH": str(root), "SIGNOFF_DIR": str(tmp_path),
+           "SIGNOFF_VDD": "1.8"}
+    record(tmp_path / "settling.txt", 0.5e-9, 1.0e-9, 0.3e-9, 0.6e-9)
+    result = subprocess.run([sys.executable, "-m", "measure", "settling"], cwd=root, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names[:2] == ["rise_fraction", "fall_fraction"]
+    assert "fold_fall_lag_ns" in names
+
+    (tmp_path / "settling.txt").write_text("time v(clk)\n0 1.8\n1e-9 x\n")
+    result = subprocess.run([sys.executable, "-m", "measure", "settling"], cwd=root, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "measure settling" in result.stderr

@@ -63,6 +63,7 @@ packages of requirements.txt on first use.
 | `make model` | the model bench at tt, ss_cold and ff_hot into build/signoff/model |
 | `make spectra` | 8192-point spectra on the model at the three corners, doc/model_spectra.rst and .png |
 | `make linearity` | slow ramp on the model at the three corners, DNL and INL, doc/model_linearity.rst and .png |
+| `make settling` | full-scale jumps on the extracted core at the three corners, the model's lag fitted to them and swept on the function staircase, and the fan-out's settling budget (doc/settling.rst) |
 | `make noise` | noise estimate at tt from .noise, the tables of doc/noise.rst |
 | `make encoder` | the encoder's self-checking testbench and reset test in Icarus |
 | `make flow` | the encoder through OpenROAD-flow-scripts on sky130hd, slack and routing markers |
@@ -91,7 +92,8 @@ figures.
 | power | as sndr, 128 cycles, on the quantizer built from its block schematics with a supply a block | summing_mw, cmfb_mw, references_mw, comparators_mw, resets_mw, clocks_mw, total_mw (no row) |
 | offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
 | sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.6 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench) |
-| model_thresholds | ramp up from -45 to +45 uA in 1 uA steps, then down offset by 0.5 uA | thresholds (run by the model bench) |
+| model_thresholds | ramp up from -45 to +45 uA in 2 uA steps, then down offset by 1 uA | thresholds (run by the model bench) |
+| settling | -40 uA, +40 uA from 0.3 ns after edge 3 and -40 uA from 0.3 ns after edge 8 | rise_fraction, fall_fraction, fold and fan-out input lags (no row, see doc/settling.rst) |
 | model | command bench (model/bench.py): model_thresholds, sndr, sampling, delay and zin on the transistors, then the model in Icarus on the sndr and thresholds stimuli | sndr_error_db, threshold_error_max_ua, model_sndr_db, transistor_sndr_db, each parameter |
 | encoder | command bench (scripts/encoder_bench.py): benches/vf_encoder_tb.sv around the model and benches/vf_encoder_reset_tb.sv in Icarus | failures, unknown_outputs |
 | flow | command bench (scripts/encoder_flow.py): OpenROAD-flow-scripts on the encoder, then OpenSTA on the routed design at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
@@ -119,6 +121,12 @@ long records on the model (run by no row), took 24.1 min of wall time and
 140.5 min of CPU time, again with nothing else running, and gave the same
 figure in every row.
 
+The model bench at ss_cold alone, run with `signoff sim` on two cores while
+other work shared the machine, took 442 s of wall time before its decks set
+option klu and its sampling sweeps started at 0.6 ns, and 344 to 373 s after,
+with the same figures (design notes, entry 43). No whole CI run has been
+timed since.
+
 Before the model, the encoder and its flow, the run took 14.1 min of wall
 time and 89.6 min of CPU time (commit ae6827b), and before layout/reduce.py
 merged the extracted fingers (613 devices against 115) it took 56.6 min
@@ -135,5 +143,6 @@ failures met so far with their causes and fixes, doc/design_review.rst the
 review of the plan with the run that covers each case, doc/matching.rst the
 threshold offset budget by device group, and doc/crossed_corners.rst the runs
 at the crossed corners. doc/curves.rst holds the characterisation curves,
-doc/noise.rst the noise estimate, and doc/model_spectra.rst and
-doc/model_linearity.rst the long records on the model.
+doc/noise.rst the noise estimate, doc/model_spectra.rst and
+doc/model_linearity.rst the long records on the model, and doc/settling.rst
+the settling budget of the fan-out.
