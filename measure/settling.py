@@ -10,23 +10,23 @@ import numpy as np
 from .record import CLOCK, THRESHOLDS_UA, TIME, MeasureError, clock_edges, read_record
 
 DEFAULT_SKIP = None
-PAIRS       = range(1, 7)
-PAIRS_P     = tuple(f"v(xdut.q{k}p)" for k in PAIRS)
-PAIRS_N     = tuple(f"v(xdut.q{k}n)" for k in PAIRS)
-FOLD        = ("v(xdut.xcore.xsump_fold)", "v(xdut.xcore.xsumn_fold)")
-FANOUT_IN   = ("v(xdut.xcore.dp)", "v(xdut.xcore.dn)")
+PAIRS        = range(1, 7)
+PAIRS_P      = tuple(f"v(xdut.q{k}p)" for k in PAIRS)
+PAIRS_N      = tuple(f"v(xdut.q{k}n)" for k in PAIRS)
+FOLD         = ("v(xdut.xcore.xsump_fold)", "v(xdut.xcore.xsumn_fold)")
+FANOUT_IN    = ("v(xdut.xcore.dp)", "v(xdut.xcore.dn)")
 
-RISE_EDGE   = 3        # benches/settling.sp: +40 uA from 0.3 ns after edge 3
-FALL_EDGE   = 8        # and -40 uA from 0.3 ns after edge 8
-SETTLED     = 5        # edges after a jump taken as settled
-JUMP_DELAY  = 0.3e-9   # s after its edge
-READ_GUARD  = 40e-12   # s before the clock crossing, ahead of the comparator's kickback
-NEAREST     = 3        # pairs nearest their flip that give a window's current
-LEAST_SLOPE = 1e-6     # integral per uA of threshold below which no pair integrates
-LEAST_STEP  = 1e-9     # step of a node below which it carries no signal
-SPAN        = 2        # periods of a node response that are integrated
-REFERENCE   = 3        # periods after the jump where the node is periodic again
-RESOLUTION  = 1e-12    # s, grid of the node integral
+RISE_EDGE    = 3        # benches/settling.sp: +40 uA from 0.3 ns after edge 3
+FALL_EDGE    = 8        # and -40 uA from 0.3 ns after edge 8
+SETTLED      = 5        # edges after a jump taken as settled
+JUMP_DELAY   = 0.3e-9   # s after its edge
+READ_GUARD   = 40e-12   # s before the clock crossing, ahead of the comparator's kickback
+NEAREST      = 3        # pairs nearest their flip that give a window's current
+LEAST_SLOPE  = 1e-6     # integral per uA of threshold below which no pair integrates
+LEAST_STEP   = 1e-9     # step of a node below which it carries no signal
+SPAN         = 2        # periods of a node response that are integrated
+REFERENCE    = 3        # periods after the jump where the node is periodic again
+RESOLUTION   = 1e-12    # s, grid of the node integral
 
 
 @dataclass

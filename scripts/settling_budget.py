@@ -14,18 +14,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import settling                       # noqa: E402
-from measure.function import DEFAULT_SKIP          # noqa: E402
-from measure.record import MeasureError, ideal_bits  # noqa: E402
-from model import bench                            # noqa: E402
-from scripts.model_records import corner_figures, rst_table  # noqa: E402
+from measure import settling                                  # noqa: E402
+from measure.function import DEFAULT_SKIP                     # noqa: E402
+from measure.record import MeasureError, ideal_bits           # noqa: E402
+from model import bench                                       # noqa: E402
+from scripts.model_records import corner_figures, rst_table   # noqa: E402
 
-LAG_LOW_NS        = 0.05
-LAG_HIGH_NS       = 3.0
-FIT_RESOLUTION_NS = 0.002
-SWEEP_STEP_NS     = 0.05
+LAG_LOW_NS          = 0.05
+LAG_HIGH_NS         = 3.0
+FIT_RESOLUTION_NS   = 0.002
+SWEEP_STEP_NS       = 0.05
 SWEEP_RESOLUTION_NS = 0.005
-JUMP_UA           = 60.0    # least input change that counts as a full-scale jump
+JUMP_UA             = 60.0    # least input change that counts as a full-scale jump
 
 
 @dataclass

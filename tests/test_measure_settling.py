@@ -41,6 +41,26 @@ def test_window_current_follows_the_sign_of_the_input():
     assert settling.window_current(0.01 * (-33.0 - THRESHOLDS_UA)) == pytest.approx(-33.0)
 
 
+def compressed(current):
+    """Pair integrals whose slope drops to 0.6 beyond 0.4 V from the flip, as the nodes compress."""
+    swing = 0.011 * (current - THRESHOLDS_UA)
+    return np.where(np.abs(swing) < 0.4, swing, np.sign(swing) * (0.4 + 0.6 * (np.abs(swing) - 0.4)))
+
+
+def straight_line(integrals):
+    slope, intercept = np.polyfit(THRESHOLDS_UA, integrals, 1)
+    return intercept / -slope
+
+
+def test_pairs_near_their_flip_hold_the_fraction_under_compression():
+    windows = [40.0, -31.6, -40.0]
+    near = [settling.window_current(compressed(current)) for current in windows]
+    line = [straight_line(compressed(current)) for current in windows]
+    fraction = settling.settled_fraction(np.array(near), 0, 1, 2)
+    assert fraction == pytest.approx(71.6 / 80, abs=0.01)
+    assert abs(settling.settled_fraction(np.array(line), 0, 1, 2) - 71.6 / 80) > 0.015
+
+
 def test_integrals_rising_with_the_threshold_fail():
     with pytest.raises(MeasureError, match="do not fall"):
         settling.window_current(0.01 * (THRESHOLDS_UA - 12.3))
