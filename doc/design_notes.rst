@@ -500,7 +500,7 @@ about 43 uA for a 40 uA input and the settled fraction after the falling jump
 came out 0.876 at tt and 0.788 at ff_hot. The latter is past the model's own
 limit of 0.81, though the transistors convert there. measure/settling.py now
 fits the line through the three pairs nearest their flip only, which gives
-0.899 and 0.826 (two or four pairs move the fraction by at most 0.005). The
+0.899 and 0.826 (two or four pairs move the fraction by at most 0.008). The
 model's charge record was also first read at the rising edge itself, where
 the model's own edge races the read by one 10 ps step; it is now read 1 ps
 ahead.

@@ -81,7 +81,7 @@ ff_hot   0.8257             0.8177             1.313          0.8258       0.826
 =======  =================  =================  =============  ===========  ===========  =================
 
 Two or four pairs instead of three move each transistor fraction by at most
-0.005. The falling and the rising jump settle alike on the present core, to
+0.008. The falling and the rising jump settle alike on the present core, to
 within 0.008, and the model's rising fraction at the step lag matches the
 transistors' to within 0.01. The step lag exceeds the sampling lag by
 0.26 ns at tt, 0.61 ns at ss_cold and 0.15 ns at ff_hot. A full-scale jump
@@ -213,7 +213,8 @@ cores, and the script about 12 s a corner.
 The fold nodes and the fan-out inputs are voltages that stand for currents,
 so their lags carry the nonlinearity of the devices that hold them, and the
 fold's share is an estimate. The window currents depend on the three pairs
-nearest their flip staying in the comparison nodes' linear range. The runs
+nearest their flip staying in the comparison nodes' linear range, and the
+choice of pairs moves a fraction by up to 0.008, about 0.03 ns of lag. The runs
 cover the three sign-off corners at their own temperatures only, without
 mismatch. The slow corner at 125 C and the crossed corners at 1.62 V, where
 the function row fails today, were not run.
