@@ -193,7 +193,9 @@ corners and the script:
     python3 scripts/settling_budget.py --steps build/settling/spec/settling --model build/signoff/model --corners tt,ss_cold,ff_hot
 
 The figures above were made by the same steps, with the model bench run one
-corner at a time on two cores rather than by ``make model``:
+corner at a time on two cores rather than by ``make model``, which runs
+twelve simulations at once, so ``make settling`` itself was not run as a
+whole:
 
     signoff sim signoff/valley_flash.toml model --corner tt --out build/model_tt
     signoff sim signoff/valley_flash.toml model --corner ss_cold --out build/model_t3
