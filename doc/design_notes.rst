@@ -530,4 +530,8 @@ to 373 s after, on a machine that other work shared, with the same figures
 before and 0.6472 ns after, both within the fit's 10 ps of lead). At tt and
 ff_hot the fitted lag moved within the same tolerance against the datasheet's
 CI run (0.804 to 0.798 ns, 1.145 to 1.162 ns), and sndr_error_db stayed
-0.13 dB and 0.00 dB.
+0.13 dB and 0.00 dB. With the reset switch fault applied to a copy, the same
+run at ss_cold took 657 s before and 460 s after. Its threshold error
+(8.5 uA) and sndr_error_db (2.20 dB) stayed the same, while the sampling lead
+moved from 1.4517 to 1.4546 ns and the fitted lag from 0.665 to 0.691 ns,
+both within the fit's 10 ps of lead.

@@ -124,8 +124,9 @@ figure in every row.
 The model bench at ss_cold alone, run with `signoff sim` on two cores while
 other work shared the machine, took 442 s of wall time before its decks set
 option klu and its sampling sweeps started at 0.6 ns, and 344 to 373 s after,
-with the same figures (design notes, entry 43). No whole CI run has been
-timed since.
+with the same figures (design notes, entry 43). The same run on a copy
+with the reset switch fault took 657 s before and 460 s after. No whole CI
+run has been timed since.
 
 Before the model, the encoder and its flow, the run took 14.1 min of wall
 time and 89.6 min of CPU time (commit ae6827b), and before layout/reduce.py
