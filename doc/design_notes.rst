@@ -545,8 +545,11 @@ thresholds, startup_codes, wrong_decisions and crossed function_hot_low rows
 stay in signoff/pending. Two ways on are left untried: a type-1 loop that
 integrates on D through a line buffer inside the loop (about 5 mS of output
 conductance at 1 GHz on 0.9 pF, near 0.3 mA a side), and a lead whose
-resistor tracks the mirror's gm. The offsets bench (entry 43) shows that the
-copies may be half the planned area, which halves the line.
+resistor tracks the mirror's gm. The settling budget of doc/settling.rst,
+fitted after these attempts, asks more of the loop than the 160 to 200 MHz
+of the hand estimate (about 680 MHz at ss_cold and 390 MHz at ff_hot, since
+the fold node takes 0.83 to 1.14 ns of the lag). The offsets bench (entry 43)
+shows that the copies may be half the planned area, which halves the line.
 
 43. Copy size from the offsets bench
 ====================================
