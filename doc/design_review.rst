@@ -160,7 +160,77 @@ faults, numbered on from the first review.
      - function bench stack voltages at ss_cold and ff_hot, zin row,
        q_window rows
 
-3. Cases found in design
+3. Review of the third fan-out revision
+=======================================
+
+The diode-connected fan-out misses the thresholds row under mismatch, so the
+fan-out was revised a third time, back to a driven gate line. The revision
+was reviewed once, by reading and hand calculation against the requirements
+and the landed cells, and the four faults found were checked against this
+project's own figures. The driven fan-out is not yet in the landed core, so
+the runs named below cover it once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Copies of 6 to 10 um2 sized from A_VT alone give 0.42 to 0.70 uA of
+       threshold sigma, but 0.45 to 1.45 uA when scaled from the offsets run
+       on 17 um2 copies (0.51 to 0.86 uA at ss_cold, where A_VT predicts
+       0.39 uA). With the other groups, the comparator and the driver this
+       comes to about 1.2 uA of sigma at ss_cold and a worst near 3.3 uA in
+       ten samples.
+     - fails thresholds
+     - Copies sized from the share measured at ss_cold: 0.58 uA for the
+       fan-out takes 15 to 25 um2 at gm/Id 4, or 0.85 to 1.5 pF on the gate
+       line. The offsets bench checks the copies before the driver is sized.
+     - offsets bench at ss_cold (``make offsets``), thresholds row
+   * - 16
+     - A constant-gm driver bias leaves the loop's crossing to follow the
+       mirror's gm, which moves with sqrt(mu) and the branch current by 2.35
+       to 3.7 times between -40 C at 67.5 uA (least phase margin) and 125 C
+       at 27.5 uA (slowest settling). The second revision's loop crossed
+       near 100 MHz on the hot falling side, where 20 to 25 uA of the 80 uA
+       jump is still missing in the next window.
+     - fails function at ff_hot and the crossed corners
+     - Both ends are specified: a crossing of 160 to 200 MHz or more on the
+       hot falling side, 45 degrees on the cold rising side, non-dominant
+       poles above 1 to 1.5 GHz (R_z near 1 to 1.5 kOhm, driver gm of 2 to
+       5 mS) and class-AB slew sized at ss_cold. The model's lag, fitted to
+       the falling-side step, sets the budget.
+     - stability bench broken at the fan-out driver output at 0 and
+       +-40 uA, every corner at -40 C and 125 C and the crossed corners
+       (signoff/crossed.toml), function rows
+   * - 17
+     - A pfet_01v8_lvt source follower from the mirror input D to the gate
+       line cannot hold D, because its threshold moves three times as far
+       as the mirror's. D then sits at 0 to 0.45 V at ss_cold, with the
+       input cascode and the mirror input in triode and the loop gain near
+       1, and at 0.7 to 0.9 V at ff, 1.62 V, 125 C.
+     - fails thresholds and the crossed corners
+     - No follower. A non-inverting amplifier holds D at a replica of the
+       input cascode's source plus one Vdsat, and D at +-20 uA a side is
+       added to the headroom table.
+     - function bench stack voltages (op_*) at ss_cold and at ff, 1.62 V,
+       125 C (signoff/crossed.toml)
+   * - 18
+     - With D as the dominant pole the loop cannot cross at 500 MHz. D
+       carries 70 to 80 fF before any driver, and the follower adds 65 to
+       250 fF, which puts the crossing at 45 to 135 MHz on the hot falling
+       side. The follower's 250 uA a side was also over the power budget.
+     - fails function
+     - Dropped with the follower of case 17. Both drivers together are
+       budgeted at 1.0 mW at tt, and I_M may fall to 37.5 uA to save
+       reference power.
+     - power row, stability row
+
+4. Cases found in design
 ========================
 
 The cases below were found by simulation while the circuit was built, and
@@ -175,7 +245,7 @@ were worked as the review's findings were.
      - Severity
      - Fix
      - Covered by
-   * - 15
+   * - 19
      - At ss, -40 C with comparator 6 at its threshold, pairs 1 to 3 carry
        15 to 25 uA for 1.6 ns on about 40 fF and leave the 0.35 V to
        vdd - 0.4 V window by up to 0.6 V. Their mirror devices enter triode
@@ -185,7 +255,7 @@ were worked as the review's findings were.
        sized with the reset pedestal counted.
      - rows q_window_low and q_window_high of the function bench, every
        corner
-   * - 16
+   * - 20
      - At 1.62 V and 125 C (ff and ss) and at fs, -40 C, the first cycle
        after a +-40 uA jump decides wrong, because the diode-connected
        fan-out input near 1.0 V leaves the folded cascode 0.10 to 0.17 V.
@@ -193,13 +263,13 @@ were worked as the review's findings were.
      - Mirror devices at L = 0.36 um for speed. Not mended at these three
        crossings, where a lower input node is needed.
      - row function_hot_low of signoff/crossed.toml (pending)
-   * - 17
+   * - 21
      - The booster output sat 0.14 V under vdd at fs, 1.62 V, -40 C.
      - risks zin and the booster loop
      - Short nfet_01v8 booster (120/0.15 um), output 0.20 V under vdd
        there.
      - function bench stack voltages at the crossed corners
-   * - 18
+   * - 22
      - The backup reset at ss_cold lands close to the slowest decisions, so
        a pair decided near its threshold could see its reset close during
        regeneration.
@@ -208,7 +278,7 @@ were worked as the review's findings were.
        more after its comparator is done, at every corner and crossing.
      - rows reset_order and register_levels (margin bench), every corner
        at -40 C and 125 C and every crossing
-   * - 19
+   * - 23
      - After a supply ramp the reference bias could rest at zero current
        (vbpc sunk from vbn, vbn fed through a cascode on vbpc), and then the
        fold bias took 1.4 us to come down.
@@ -216,15 +286,15 @@ were worked as the review's findings were.
      - vbn without a cascode, and a pull-down on the fold bias while the
        fold node is low.
      - rows startup_branch and startup_codes, every corner
-   * - 20
+   * - 24
      - The startup bench's first decision after its +20 to -20 uA step reads
        code 2 at ss_cold and ff_hot on the extracted core: comparator 2
        (T = -15 uA) has 5 uA of room there, and the diode-connected fan-out
        has not settled that far 3 ns after a 40 uA step.
      - fails startup_codes
-     - Not mended: the same fan-out settling as case 16.
+     - Not mended: the same fan-out settling as case 20.
      - row startup_codes (pending)
-   * - 21
+   * - 25
      - A device written with m = N draws one finger's threshold mismatch in
        ngspice, since the kit divides sigma(Vth) by sqrt(W L mult) and m
        leaves mult at 1 (design notes, entry 29).

@@ -41,6 +41,19 @@ schematics. The datasheet gives every row with its corner and temperature.
 
 ## 2. Use
 
+On a fresh clone, these two commands set up and run the project:
+
+```
+make spectrum
+make test
+```
+
+`make spectrum` creates the Python environment in build/venv from
+requirements.txt, draws and extracts the core, runs the full-scale sine at 7/128
+of the clock at tt on the extracted core, prints the SNDR and writes
+build/sndr_spectrum.png. `make test` runs the tests of the measurement code,
+the model bench and the encoder scripts.
+
 The sign-off tool `signoff` is required, together with ngspice, Magic,
 netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), the sky130A PDK
@@ -48,15 +61,13 @@ under `$PDK_ROOT` and Python 3. Only a run whose last line reads SIGNOFF PASS is
 signed off. Every row not yet met, and every part of the specification not
 yet built, stands in signoff/pending with its reason.
 
-The commands below set up a Python environment in build/venv with the
-packages of requirements.txt on first use.
+The other targets are listed below, and those that need the Python environment
+create it on first use.
 
 | command | what it does |
 |---|---|
 | `make layout` | draws the core into build/layout/vf_core.gds |
 | `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its fingers into build/extracted/vf_core.reduced.spice, the netlist that every bench simulates |
-| `make spectrum` | full-scale sine at 7/128 of the clock at tt on the extracted core, prints the SNDR and writes build/sndr_spectrum.png |
-| `make test` | tests of the measurement code, the model bench and the encoder scripts |
 | `make power` | supply power of each block on the sndr stimulus at tt, ss_cold and ff_hot, from the block schematics |
 | `make offsets` | 100 fixed-seed mismatch samples of the core's static threshold offsets at tt and ss_cold, prints mean and sigma per threshold |
 | `make plots` | refreshes the committed plots, doc/sndr_spectrum.png and doc/vf_core_layout.png |
