@@ -9,16 +9,18 @@ import os
 import sys
 from pathlib import Path
 
-from . import delay, function, margin, sampling, sndr, thresholds
+from . import delay, function, margin, sampling, sampling_outer, sndr, thresholds, vmid
 from .record import MeasureError
 
 MODULES = {
-    "sndr":       sndr,
-    "thresholds": thresholds,
-    "delay":      delay,
-    "function":   function,
-    "margin":     margin,
-    "sampling":   sampling,
+    "sndr":           sndr,
+    "thresholds":     thresholds,
+    "delay":          delay,
+    "function":       function,
+    "margin":         margin,
+    "sampling":       sampling,
+    "sampling_outer": sampling_outer,
+    "vmid":           vmid,
 }
 
 

@@ -100,7 +100,7 @@ def unique_runs(specs, bench, failures, expected):
 
 def corner_of(run):
     """Corner name of a run folder such as ss_cold_temp_125.0 or tt_sample_3."""
-    return re.split(r"_(?:temp|icm|sample)_", run.folder.name)[0]
+    return re.split(r"_(?:temp|icm|sample|side|rsource|cdec)_", run.folder.name)[0]
 
 
 def run_label(run):
