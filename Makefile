@@ -13,6 +13,10 @@ OFFSETS        := build/signoff/offsets
 NOISE          := build/signoff/noise
 MODEL_RUN      := build/signoff/model
 CURVES         := build/curves
+LEAD           := build/lead
+VMID           := build/vmid
+VMID_OHMS      := 50,100,200,400
+VMID_CAPS      := 3e-10,1e-9
 CORNERS        := tt,ss_cold,ff_hot
 CM_CURRENTS    := -60,-50,-40,-30,-20,-10,0,10,20,30,40,50,60
 SIM            := signoff sim signoff/valley_flash.toml
@@ -20,6 +24,7 @@ SIM            := signoff sim signoff/valley_flash.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup tools test spectrum plots offsets layout extract layout-plot power noise model spectra linearity encoder flow signoff clean
+.PHONY: lead vmid
 .PHONY: curves curves-delay curves-zin curves-summing curves-range curves-transfer
 
 all: test
@@ -156,6 +161,30 @@ curves-transfer: setup extract
 	-$(SIM) thresholds --corner tt --samples 10 -j 2 --out $(CURVES)/transfer_samples
 	$(PYTHON) scripts/curve_transfer.py $(CURVES)/transfer_nominal/spec \
 	  $(CURVES)/transfer_samples/spec --runs 11 --png doc/curve_transfer.png
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+# Like the curve targets, these run two at a time and fail in their script when
+# a run is missing, so run them without make -j.
+
+# sampling lead at T4 (+-5 uA steps) and at T1 and T6 (full-scale steps)
+lead: setup extract
+	-$(SIM) sampling --corner tt --out $(LEAD)/t4_typical
+	-$(SIM) sampling_outer --corner tt --at side=-1,1 -j 2 --out $(LEAD)/outer_typical
+	-$(SIM) sampling --corner $(CORNERS) --at temp=-40,125 -j 2 --out $(LEAD)/t4_ends
+	-$(SIM) sampling_outer --corner $(CORNERS) --at side=-1,1 --at temp=-40,125 -j 2 \
+	  --out $(LEAD)/outer_ends
+	$(PYTHON) scripts/lead_table.py $(LEAD)/t4_typical/spec $(LEAD)/outer_typical/spec \
+	  $(LEAD)/t4_ends/spec $(LEAD)/outer_ends/spec --runs 7 14
+
+# charge and bounce at the vmid pin, from the fixture's 50 Ohm up, and with a
+# high-impedance source decoupled
+vmid: setup extract
+	-$(SIM) vmid --corner $(CORNERS) --at rsource=$(VMID_OHMS) -j 2 --out $(VMID)/resistance
+	-$(SIM) vmid --corner $(CORNERS) --at rsource=1000 --at cdec=$(VMID_CAPS) -j 2 \
+	  --out $(VMID)/decoupling
+	$(PYTHON) scripts/vmid_table.py $(VMID)/resistance/spec $(VMID)/decoupling/spec --runs 18
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -38,7 +38,7 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .func tau()     {tau0 + dtau*slot()}
 .func decided() {tedge0 + (slots*slot() + slots - 1)*tclk}
 .func stepped() {min(max((time - decided() + tau())/tramp + cross, 0), 1)}
-Bid     id  0  v = (cycle() < 0 || slot() >= nsweep) ? -side*swing : side*(span*stepped() - swing)
+Bid     id  0  v = (cycle() < 0 || slot() >= nsweep) ? -({side})*swing : ({side})*(span*stepped() - swing)
 
 * The 25 ps step keeps each threshold crossing on the record within a few ps.
 * The run ends 0.67 ns after the edge that follows the last deciding one,
