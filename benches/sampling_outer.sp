@@ -32,9 +32,11 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .param span   = {outer + over + swing}
 .param cross  = {(outer + swing)/span}
 
-* cycle m is decided at tedge0 + m*tclk, and slot k at the last of its cycles
+* cycle m is decided at tedge0 + m*tclk, and slot k at the last of its cycles.
+* The half cycle inside floor() is needed, because ngspice's floor(75/3) gives
+* 24 and would move every slot's hold one cycle past its deciding edge.
 .func cycle()   {ceil((time - tedge0 - thold)/tclk)}
-.func slot()    {floor(cycle()/slots)}
+.func slot()    {floor((cycle() + 0.5)/slots)}
 .func tau()     {tau0 + dtau*slot()}
 .func decided() {tedge0 + (slots*slot() + slots - 1)*tclk}
 .func stepped() {min(max((time - decided() + tau())/tramp + cross, 0), 1)}

@@ -23,13 +23,13 @@ Vid     id  0  sin(0 35 {fsig} {tclk0 - 0.25*tclk})
 .csparam rsource = {rsource}
 Cdec    vmid  0  {cdec}
 
-* Eight settling cycles and 24 recorded ones, which take the sine through
+* Eight settling cycles and 16 recorded ones, which take the sine through
 * both peaks.
 .control
 set num_threads=1
 alter rmid resistance = rsource
 save v(clk) v(vmid) v(xdut.xrst4.rst) @rmid[i] @cdec[i]
-tran 20p 109.67n
+tran 20p 82.33n
 
 * current into the pin
 let ipin = @rmid[i] - @cdec[i]

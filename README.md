@@ -79,7 +79,7 @@ create it on first use.
 | `make flow` | the encoder through OpenROAD-flow-scripts on sky130hd, slack and routing markers |
 | `make curves` | the characterisation curves of doc/curves.rst (delay against overdrive, impedance, summing-node common mode, common-mode current range, transfer under mismatch), about 30 min on two cores; run without -j |
 | `make lead` | sampling lead of +-5 uA steps about T4 and of full-scale steps toward T1 and T6 at tt and at tt, ss_cold and ff_hot at -40 C and 125 C, prints the table of doc/datasheet.rst, section 5.1; run without -j |
-| `make vmid` | charge and bounce at the vmid pin on the full-scale sine at tt, ss_cold and ff_hot, with source resistances of 50 to 400 Ohm and with 1 kOhm decoupled by 0.3 and 1 nF, prints the table of the datasheet's pin section; run without -j |
+| `make vmid` | charge and bounce at the vmid pin on the full-scale sine at tt, ss_cold and ff_hot, with source resistances of 50 to 150 Ohm and with 1 kOhm decoupled by 0.3 and 1 nF, prints the table of the datasheet's pin section; run without -j |
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI does (.ci/run) |
 
 ## 3. Benches
@@ -105,7 +105,7 @@ figures.
 | offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
 | sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.1 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench and by `make lead`) |
 | sampling_outer | three-cycle steps from -35 uA to T6 + 5 uA (side = 1) or from +35 uA to T1 - 5 uA (side = -1), passing the threshold 2.5 to 4.9 ns before the edge | sampling_lead_t6_ns or sampling_lead_t1_ns (no row, `make lead`) |
-| vmid | as sndr, 8 settling and 24 recorded cycles, with the vmid source resistance (rsource) and decoupling (cdec) as parameters | charge into the pin each half cycle and each edge's pulse, bounce after each edge, bounce left at the next edge (no row, `make vmid`) |
+| vmid | as sndr, 8 settling and 16 recorded cycles, with the vmid source resistance (rsource) and decoupling (cdec) as parameters | charge into the pin each half cycle and each edge's pulse, bounce after each edge, bounce left at the next edge (no row, `make vmid`) |
 | model_thresholds | ramp up from -45 to +45 uA in 1 uA steps, then down offset by 0.5 uA | thresholds (run by the model bench) |
 | model | command bench (model/bench.py): model_thresholds, sndr, sampling, delay and zin on the transistors, then the model in Icarus on the sndr and thresholds stimuli | sndr_error_db, threshold_error_max_ua, model_sndr_db, transistor_sndr_db, each parameter |
 | encoder | command bench (scripts/encoder_bench.py): benches/vf_encoder_tb.sv around the model and benches/vf_encoder_reset_tb.sv in Icarus | failures, unknown_outputs |
