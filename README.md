@@ -104,7 +104,7 @@ figures.
 | power | as sndr, 128 cycles, on the quantizer built from its block schematics with a supply a block | summing_mw, cmfb_mw, references_mw, comparators_mw, resets_mw, clocks_mw, total_mw (no row) |
 | offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
 | sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.1 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench and by `make lead`) |
-| sampling_outer | three-cycle steps from -35 uA to T6 + 5 uA (side = 1) or from +35 uA to T1 - 5 uA (side = -1), passing the threshold 2.5 to 4.9 ns before the edge | sampling_lead_t6_ns or sampling_lead_t1_ns (no row, `make lead`) |
+| sampling_outer | three-cycle steps from -35 uA to T6 + 5 uA (side = 1) or from +35 uA to T1 - 5 uA (side = -1), passing the threshold 2.5 to 6.4 ns before the edge | sampling_lead_t6_ns or sampling_lead_t1_ns (no row, `make lead`) |
 | vmid | as sndr, 8 settling and 16 recorded cycles, with the vmid source resistance (rsource) and decoupling (cdec) as parameters | charge into the pin each half cycle and each edge's pulse, bounce after each edge, bounce left at the next edge (no row, `make vmid`) |
 | model_thresholds | ramp up from -45 to +45 uA in 1 uA steps, then down offset by 0.5 uA | thresholds (run by the model bench) |
 | model | command bench (model/bench.py): model_thresholds, sndr, sampling, delay and zin on the transistors, then the model in Icarus on the sndr and thresholds stimuli | sndr_error_db, threshold_error_max_ua, model_sndr_db, transistor_sndr_db, each parameter |
