@@ -175,8 +175,8 @@ lead: setup extract
 	-$(SIM) sampling --corner $(CORNERS) --at temp=-40,125 -j 2 --out $(LEAD)/t4_ends
 	-$(SIM) sampling_outer --corner $(CORNERS) --at side=-1,1 --at temp=-40,125 -j 2 \
 	  --out $(LEAD)/outer_ends
-	$(PYTHON) scripts/lead_table.py $(LEAD)/t4_typical/spec $(LEAD)/outer_typical/spec \
-	  $(LEAD)/t4_ends/spec $(LEAD)/outer_ends/spec --runs 7 14
+	$(PYTHON) scripts/lead_table.py --t4 $(LEAD)/t4_typical/spec $(LEAD)/t4_ends/spec \
+	  --outer $(LEAD)/outer_typical/spec $(LEAD)/outer_ends/spec --runs 7 14
 
 # charge and bounce at the vmid pin, from the fixture's 50 Ohm up, and with a
 # high-impedance source decoupled

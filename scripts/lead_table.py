@@ -16,10 +16,14 @@ COLUMNS = ("t4", "t6", "t1")
 
 
 def leads(specs, expected):
-    """Lead in ns of each column at each corner and temperature, and the failures."""
+    """Lead in ns of each column at each corner and temperature, and the failures.
+
+    specs and expected give the spec folders and the number of settings of
+    each bench.
+    """
     failures, found = [], {}
     for bench in ("sampling", "sampling_outer"):
-        for where, run in curves.unique_runs(specs, bench, failures, expected[bench]):
+        for where, run in curves.unique_runs(specs[bench], bench, failures, expected[bench]):
             try:
                 if bench == "sampling":
                     figures = sampling.measure(run.folder / "sampling.txt", run.vdd)
@@ -43,13 +47,17 @@ def leads(specs, expected):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sampling lead at T4, T1 and T6.")
-    parser.add_argument("specs", nargs="+", help="spec folders of signoff sim runs")
+    parser.add_argument("--t4", nargs="+", required=True,
+                        help="spec folders of signoff sim runs of bench sampling")
+    parser.add_argument("--outer", nargs="+", required=True,
+                        help="spec folders of signoff sim runs of bench sampling_outer")
     parser.add_argument("--runs", type=int, nargs=2, required=True, metavar=("T4", "OUTER"),
                         help="settings of the sampling and sampling_outer benches")
     arguments = parser.parse_args(argv)
 
-    found, failures = leads(arguments.specs, dict(zip(("sampling", "sampling_outer"),
-                                                      arguments.runs)))
+    benches = ("sampling", "sampling_outer")
+    found, failures = leads(dict(zip(benches, (arguments.t4, arguments.outer))),
+                            dict(zip(benches, arguments.runs)))
     rows = []
     for where, row in found.items():
         cells = [f"{row[column]:.3f}" if column in row else "n/a" for column in COLUMNS]

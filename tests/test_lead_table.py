@@ -33,6 +33,10 @@ def write_corner(spec, t6_lead, t1_lead, sides=(1, -1)):
         write_run(spec, "sampling_outer", "tt_side_-1", outer_sweep(t1_lead, side=-1), side=-1)
 
 
+def run_table(spec, *runs):
+    return lead_table.main(["--t4", str(spec), "--outer", str(spec), "--runs", *runs])
+
+
 def table_row(capsys):
     rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("tt")]
     assert len(rows) == 1
@@ -41,7 +45,7 @@ def table_row(capsys):
 
 def test_t6_largest(tmp_path, capsys):
     write_corner(tmp_path, 4.52e-9, 2.12e-9)
-    assert lead_table.main([str(tmp_path), "--runs", "1", "2"]) == 0
+    assert run_table(tmp_path, "1", "2") == 0
     t4, t6, t1, spread = table_row(capsys)
     assert (t4, t6, t1) == (pytest.approx(1.525, abs=0.03), pytest.approx(4.55, abs=0.011),
                             pytest.approx(2.15, abs=0.011))
@@ -50,7 +54,7 @@ def test_t6_largest(tmp_path, capsys):
 
 def test_t1_largest(tmp_path, capsys):
     write_corner(tmp_path, 2.12e-9, 5.32e-9)
-    assert lead_table.main([str(tmp_path), "--runs", "1", "2"]) == 0
+    assert run_table(tmp_path, "1", "2") == 0
     t4, t6, t1, spread = table_row(capsys)
     assert (t6, t1) == (pytest.approx(2.15, abs=0.011), pytest.approx(5.35, abs=0.011))
     assert spread == pytest.approx(t1 - t4, abs=0.002)
@@ -58,11 +62,21 @@ def test_t1_largest(tmp_path, capsys):
 
 def test_missing_side_fails(tmp_path, capsys):
     write_corner(tmp_path, 4.52e-9, 2.12e-9, sides=(1,))
-    assert lead_table.main([str(tmp_path), "--runs", "1", "1"]) == 1
+    assert run_table(tmp_path, "1", "1") == 1
     assert "no t1 lead" in capsys.readouterr().err
 
 
 def test_fewer_runs_than_asked_fails(tmp_path, capsys):
     write_corner(tmp_path, 4.52e-9, 2.12e-9)
-    assert lead_table.main([str(tmp_path), "--runs", "1", "4"]) == 1
+    assert run_table(tmp_path, "1", "4") == 1
     assert "2 settings of bench sampling_outer, 4 expected" in capsys.readouterr().err
+
+
+def test_outer_runs_in_their_own_folder(tmp_path, capsys):
+    write_run(tmp_path / "t4", "sampling", "tt", t4_sweep(1.42e-9, 1.62e-9))
+    write_run(tmp_path / "outer", "sampling_outer", "tt_side_1", outer_sweep(4.52e-9), side=1)
+    write_run(tmp_path / "outer", "sampling_outer", "tt_side_-1", outer_sweep(2.12e-9, side=-1),
+              side=-1)
+    assert lead_table.main(["--t4", str(tmp_path / "t4"), "--outer", str(tmp_path / "outer"),
+                            "--runs", "1", "2"]) == 0
+    assert table_row(capsys)[1] == pytest.approx(4.55, abs=0.011)
