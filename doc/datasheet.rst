@@ -281,6 +281,50 @@ the quantizer therefore takes about 2.0 ns at tt and ff_hot and 2.1 ns at
 ss_cold (2.2 ns with the delay at 125 C), and a DAC driven from t1..t6 adds
 its own delay to this.
 
+The lead above belongs to a 10 uA step across a middle threshold. A
+full-scale step must arrive earlier to be seen, because the level before it
+leaves 60 uA of overdrive of the other sign against the 5 uA after it, and the
+fan-out's settling tail still carries part of that current into the window.
+benches/sampling_outer.sp measures this lead about the outer thresholds. The
+input steps from -35 uA to T6 + 5 uA (decided by t6) or from +35 uA to
+T1 - 5 uA (decided by t1), holds the level before each step for at least a
+cycle, and passes the threshold 2.5 to 6.4 ns before the deciding edge in
+0.1 ns steps. The leads are listed in the following table together with the
+T4 lead of benches/sampling.sp at the same settings. The spread is the largest
+of the three leads less the smallest, and it is the excess delay that a
+full-scale transition sees beyond the small-signal lead. The figures come from
+the runs of ``make lead`` on commits 7670726 and 82e117a (extracted core of
+section 4, schematic comparators, resets and clocks), printed by
+scripts/lead_table.py. The full-scale runs at -40 C and 125 C, other than
+ss_cold at 125 C, were made before the sweep was lengthened from 4.9 to
+6.4 ns, and the steps up to 4.9 ns are the same in both.
+
+==============  ===============  ====================  ====================  ===========
+corner          T4, +-5 uA (ns)  T6, from -35 uA (ns)  T1, from +35 uA (ns)  spread (ns)
+==============  ===============  ====================  ====================  ===========
+tt, 27 C        1.526            3.042                 3.042                 1.516
+tt, -40 C       1.426            2.651                 2.651                 1.225
+tt, 125 C       1.605            3.949                 3.949                 2.344
+ss_cold, -40 C  1.426            3.545                 3.545                 2.120
+ss_cold, 125 C  1.500            > 6.4                 > 6.4                 > 4.9
+ff_hot, -40 C   1.451            2.646                 2.647                 1.196
+ff_hot, 125 C   1.628            3.543                 3.643                 2.016
+==============  ===============  ====================  ====================  ===========
+
+The T4 leads agree with those of the model bench in the table above. The
+full-scale lead is the same toward T6 and toward T1 within the 0.1 ns of the
+sweep, because the two sides are mirror images, and it grows by 0.9 to 1.3 ns
+from -40 C to 125 C. At ss_cold and 125 C (ss, 1.62 V) no lead of up to 6.4 ns
+is found: t6 stays low at every edge of the sweep, also where the input has
+held +30 uA across two edges, and t1 likewise stays high. This is the corner
+of the unmet crossed-corner function row (section 4.2), whose cause is the
+fan-out's settling. No thresholds run was made at ss_cold and 125 C, so it is
+not known whether T6 itself lies above 30 uA there. A loop designed for
+full-scale transitions must therefore allow 1.2 to 2.3 ns of excess delay
+beyond the small-signal lead at tt and ff_hot over -40 to 125 C and 2.1 ns at
+ss_cold and -40 C, and must not rely on a full-scale step being decided within
+two cycles at ss, 1.62 V and 125 C.
+
 5.2 Delay spread and the retiming register
 ------------------------------------------
 
