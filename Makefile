@@ -15,7 +15,7 @@ MODEL_RUN      := build/signoff/model
 CURVES         := build/curves
 LEAD           := build/lead
 VMID           := build/vmid
-VMID_OHMS      := 50,75,100,150
+VMID_OHMS      := 25,50,75,100,150
 VMID_CAPS      := 3e-10,1e-9
 CORNERS        := tt,ss_cold,ff_hot
 CM_CURRENTS    := -60,-50,-40,-30,-20,-10,0,10,20,30,40,50,60
@@ -178,13 +178,13 @@ lead: setup extract
 	$(PYTHON) scripts/lead_table.py --t4 $(LEAD)/t4_typical/spec $(LEAD)/t4_ends/spec \
 	  --outer $(LEAD)/outer_typical/spec $(LEAD)/outer_ends/spec --runs 7 14
 
-# charge and bounce at the vmid pin, from the fixture's 50 Ohm up, and with a
-# high-impedance source decoupled
+# charge and bounce at the vmid pin behind 25 to 150 Ohm, and behind 1 kOhm
+# decoupled
 vmid: setup extract
 	-$(SIM) vmid --corner $(CORNERS) --at rsource=$(VMID_OHMS) -j 2 --out $(VMID)/resistance
 	-$(SIM) vmid --corner $(CORNERS) --at rsource=1000 --at cdec=$(VMID_CAPS) -j 2 \
 	  --out $(VMID)/decoupling
-	$(PYTHON) scripts/vmid_table.py $(VMID)/resistance/spec $(VMID)/decoupling/spec --runs 18
+	$(PYTHON) scripts/vmid_table.py $(VMID)/resistance/spec $(VMID)/decoupling/spec --runs 21
 
 # ------------------------------------------------------------------------------
 # Sign-off

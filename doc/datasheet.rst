@@ -98,12 +98,69 @@ inp     input      positive summing node, low impedance, sits near the booster V
 inn     input      negative summing node
 clk     input      300 MHz clock, 0 to vdd; decisions on the rising edge
 iref    bias       40 uA drawn out of the pin by an external sink
-vmid    bias       reset level of the comparison nodes, vdd/2, from a low-impedance source
+vmid    bias       reset level of the comparison nodes, vdd/2, driven from at most 25 Ohm,
+                   returns 0.11 to 0.25 pC at each rising edge and draws 0.15 to 0.25 pC
+                   back at each falling edge (section 2.1)
 t1..t6  output     latched decisions, t1 at the lowest threshold; each drives one
                    sky130_fd_sc_hd inv_2 input and 5 fF of wire
 vdd     supply     1.62 to 1.98 V
 vss     supply     ground
 ======  =========  ==========================================================================
+
+2.1 vmid
+--------
+
+The resets connect the twelve comparison nodes to vmid in every cycle, so the
+pin carries a charge pulse at each clock edge. As the resets close after the
+rising edge, the nodes return charge to vmid within about 0.5 ns, and as they
+open at the falling edge the switches draw a similar charge back.
+benches/vmid.sp measures the current into the pin on the full-scale sine of
+the sndr bench, with the fixture's 50 Ohm replaced by a source resistance and,
+in some runs, a capacitor from the pin to ground. The charge of an edge is the
+charge of its half cycle less the current that the half cycle ends with,
+counted positive into the pin. The peaks after each edge are taken from vmid's
+level at that edge, and "left" is the largest distance from that level at the
+next edge. A source is adequate when vmid is back within 1 mV by the next
+edge, that is, when the resets begin to open and again when they close, and
+when vmid's mean stays within 10 mV of vdd/2. The figures are listed in the
+following table (``make vmid`` with benches/vmid.sp of commit 7670726,
+extracted core of section 4, 16 cycles recorded after 8 of settling, charges
+averaged over the cycles), printed by scripts/vmid_table.py. The 25 Ohm runs
+were added to the target after the others and made with the same command.
+
+==============  ==============  =========  =========  ===============  ===============  =========  ==========
+corner          source          rise (pC)  fall (pC)  after rise (mV)  after fall (mV)  left (mV)  settled
+==============  ==============  =========  =========  ===============  ===============  =========  ==========
+tt, 27 C        25 Ohm          -0.196     +0.196     40.2             -97.2            0.09       yes
+tt, 27 C        50 Ohm          -0.189     +0.190     74.9             -163.2           0.19       yes
+tt, 27 C        100 Ohm         -0.170     +0.185     131.9            -280.9           0.81       yes
+tt, 27 C        150 Ohm         -0.148     +0.181     179.1            -366.8           3.18       no
+tt, 27 C        1 kOhm, 0.3 nF  -0.204     +0.215     0.7              -0.7             0.72       yes
+tt, 27 C        1 kOhm, 1 nF    -0.204     +0.238     0.2              -0.2             0.21       yes
+ss_cold, -40 C  25 Ohm          -0.110     +0.146     22.0             -66.3            0.61       yes
+ss_cold, -40 C  50 Ohm          -0.092     +0.145     43.1             -121.4           1.78       no
+ss_cold, -40 C  100 Ohm         -0.065     +0.142     81.8             -190.7           5.15       no
+ss_cold, -40 C  150 Ohm         -0.048     +0.139     114.0            -259.3           9.09       no
+ss_cold, -40 C  1 kOhm, 0.3 nF  -0.125     +0.168     0.5              -0.5             0.53       yes
+ss_cold, -40 C  1 kOhm, 1 nF    -0.125     +0.168     0.2              -0.1             0.16       yes
+ff_hot, 125 C   25 Ohm          -0.254     +0.254     58.7             -116.1           0.10       yes
+ff_hot, 125 C   50 Ohm          -0.240     +0.242     108.7            -216.7           0.19       yes
+ff_hot, 125 C   100 Ohm         -0.216     +0.228     183.0            -341.4           0.77       yes
+ff_hot, 125 C   150 Ohm         -0.190     +0.220     241.0            -420.9           2.42       no
+ff_hot, 125 C   1 kOhm, 0.3 nF                                                                     no (level)
+ff_hot, 125 C   1 kOhm, 1 nF                                                                       no (level)
+==============  ==============  =========  =========  ===============  ===============  =========  ==========
+
+The charge of each edge varies by less than 0.04 pC over the sine. A
+resistive source settles within 1 mV at 100 Ohm at tt and ff_hot, but
+ss_cold leaves 1.78 mV at the fixture's 50 Ohm and 0.61 mV at 25 Ohm, so
+vmid must be driven from at most 25 Ohm up to the clock frequency. A 1 nF
+capacitor at the pin also settles the bounce behind 1 kOhm at tt and ss_cold.
+At ff_hot, however, the operating point behind 1 kOhm put vmid at 0.37 V, where
+the pin draws 0.62 mA, and vmid had only risen to 0.39 V by the end of the
+run, so its mean lay 0.6 V below vdd/2. A decoupled high-resistance source is
+therefore not shown to work, and its bounce figures are left out. The benches
+themselves keep the fixture's 50 Ohm.
 
 The encoder's ports are listed in the following table.
 

@@ -81,7 +81,9 @@ def measure(path, vdd, skip=DEFAULT_SKIP):
         found["opened"].append(level_open)
         found["delay"].append(opening - fall)
 
+    recorded = (time >= rises[0]) & (time <= rises[-1])
     return {
+        "level_offset_mv":     (float(np.mean(vmid[recorded])) - vdd / 2) * 1e3,
         "current_mean_ua":     mean_current * 1e6,
         "charge_high_pc":      float(np.mean(found["high"])) * 1e12,
         "charge_low_pc":       float(np.mean(found["low"])) * 1e12,

@@ -14,6 +14,7 @@ from measure.record import MeasureError                              # noqa: E40
 
 FIXTURE_OHM = 50.0
 SETTLED_MV  = 1.0     # largest bounce left when the resets begin to open or to close
+OFFSET_MV   = 10.0    # largest distance of vmid's mean from vdd/2
 
 
 def source(run):
@@ -36,10 +37,11 @@ def main(argv=None):
         except MeasureError as error:
             failures.append(f"{run.folder}: {error}")
             continue
-        settled = max(abs(figures["residue_fall_mv"]),
-                      abs(figures["residue_rise_mv"])) <= SETTLED_MV
+        # A source that lets vmid's level go is no source for vmid, however quiet.
+        settled = (max(abs(figures["residue_fall_mv"]), abs(figures["residue_rise_mv"]))
+                   <= SETTLED_MV and abs(figures["level_offset_mv"]) <= OFFSET_MV)
         rows.append([where, resistance, capacitance, f"{resistance:g}", f"{capacitance:g}",
-                     f"{figures['current_mean_ua']:.1f}",
+                     f"{figures['level_offset_mv']:.1f}", f"{figures['current_mean_ua']:.1f}",
                      f"{figures['pulse_rise_pc']:.3f}", f"{figures['pulse_rise_worst_pc']:.3f}",
                      f"{figures['pulse_fall_pc']:.3f}", f"{figures['pulse_fall_worst_pc']:.3f}",
                      f"{figures['bounce_rise_mv']:.1f}", f"{figures['bounce_fall_mv']:.1f}",
@@ -50,7 +52,7 @@ def main(argv=None):
     rows.sort(key=lambda row: (order[row[0]], row[1], row[2]))
     rows = [[row[0], *row[3:]] for row in rows]
     print("\n".join(curves.rst_table(
-        ["corner", "R (Ohm)", "C (pF)", "mean (uA)", "rise (pC)", "worst", "fall (pC)",
+        ["corner", "R (Ohm)", "C (pF)", "offset (mV)", "mean (uA)", "rise (pC)", "worst", "fall (pC)",
          "worst", "bounce rise (mV)", "bounce fall (mV)", "left at fall (mV)",
          "left at rise (mV)", "spread (mV)", "settled"], rows)))
     for failure in failures:

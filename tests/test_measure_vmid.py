@@ -87,6 +87,9 @@ def test_rising_pulse_larger(tmp_path):
     assert figures["residue_rise_mv"] == pytest.approx(-2, abs=0.01)
     assert figures["open_delay_ns"] == pytest.approx(0.1, abs=0.002)
     assert figures["open_spread_mv"] == pytest.approx(0, abs=0.01)
+    # the mean of both triangles and the residue over a period
+    offset = ((50 - 180) * WIDTH / 2 + 2 * (0.2e-9 + OPEN_DELAY + 0.02e-9)) / PERIOD
+    assert figures["level_offset_mv"] == pytest.approx(offset, abs=0.1)
 
 
 def test_falling_pulse_larger_and_signs_swapped(tmp_path):

@@ -79,7 +79,7 @@ create it on first use.
 | `make flow` | the encoder through OpenROAD-flow-scripts on sky130hd, slack and routing markers |
 | `make curves` | the characterisation curves of doc/curves.rst (delay against overdrive, impedance, summing-node common mode, common-mode current range, transfer under mismatch), about 30 min on two cores; run without -j |
 | `make lead` | sampling lead of +-5 uA steps about T4 and of full-scale steps toward T1 and T6 at tt and at tt, ss_cold and ff_hot at -40 C and 125 C, prints the table of doc/datasheet.rst, section 5.1; run without -j |
-| `make vmid` | charge and bounce at the vmid pin on the full-scale sine at tt, ss_cold and ff_hot, with source resistances of 50 to 150 Ohm and with 1 kOhm decoupled by 0.3 and 1 nF, prints the table of the datasheet's pin section; run without -j |
+| `make vmid` | charge and bounce at the vmid pin on the full-scale sine at tt, ss_cold and ff_hot, with source resistances of 25 to 150 Ohm and with 1 kOhm decoupled by 0.3 and 1 nF, prints the table of the datasheet's pin section; run without -j |
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI does (.ci/run) |
 
 ## 3. Benches
