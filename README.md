@@ -141,7 +141,10 @@ merged the extracted fingers (613 devices against 115) it took 56.6 min
 and `make offsets` about a minute a corner on two cores, with the machine
 otherwise idle. `make spectra` and `make linearity` take about 6 min each with
 their model bench, and `make curves` about 30 min on two cores, both with
-other work sharing the machine.
+other work sharing the machine. The runs of `make lead` took 46 min on two
+cores with the full-scale sweep ending at 4.9 ns, and each full-scale run
+takes about 1.6 times as long with the sweep to 6.4 ns. Those of `make vmid`
+took about 20 min on two cores.
 
 ## 5. Documents
 
