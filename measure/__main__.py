@@ -9,17 +9,19 @@ import os
 import sys
 from pathlib import Path
 
-from . import delay, function, margin, sampling, settling, sndr, thresholds
+from . import delay, function, margin, sampling, sampling_outer, settling, sndr, thresholds, vmid
 from .record import MeasureError
 
 MODULES = {
-    "sndr":       sndr,
-    "thresholds": thresholds,
-    "delay":      delay,
-    "function":   function,
-    "margin":     margin,
-    "sampling":   sampling,
-    "settling":   settling,
+    "sndr":           sndr,
+    "thresholds":     thresholds,
+    "delay":          delay,
+    "function":       function,
+    "margin":         margin,
+    "sampling":       sampling,
+    "sampling_outer": sampling_outer,
+    "settling":       settling,
+    "vmid":           vmid,
 }
 
 

@@ -41,6 +41,19 @@ schematics. The datasheet gives every row with its corner and temperature.
 
 ## 2. Use
 
+On a fresh clone, these two commands set up and run the project:
+
+```
+make spectrum
+make test
+```
+
+`make spectrum` creates the Python environment in build/venv from
+requirements.txt, draws and extracts the core, runs the full-scale sine at 7/128
+of the clock at tt on the extracted core, prints the SNDR and writes
+build/sndr_spectrum.png. `make test` runs the tests of the measurement code,
+the model bench and the encoder scripts.
+
 The sign-off tool `signoff` is required, together with ngspice, Magic,
 netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), the sky130A PDK
@@ -48,15 +61,13 @@ under `$PDK_ROOT` and Python 3. Only a run whose last line reads SIGNOFF PASS is
 signed off. Every row not yet met, and every part of the specification not
 yet built, stands in signoff/pending with its reason.
 
-The commands below set up a Python environment in build/venv with the
-packages of requirements.txt on first use.
+The other targets are listed below, and those that need the Python environment
+create it on first use.
 
 | command | what it does |
 |---|---|
 | `make layout` | draws the core into build/layout/vf_core.gds |
 | `make extract` | extracts the drawn core with Magic (`signoff extract`) and merges its fingers into build/extracted/vf_core.reduced.spice, the netlist that every bench simulates |
-| `make spectrum` | full-scale sine at 7/128 of the clock at tt on the extracted core, prints the SNDR and writes build/sndr_spectrum.png |
-| `make test` | tests of the measurement code, the model bench and the encoder scripts |
 | `make power` | supply power of each block on the sndr stimulus at tt, ss_cold and ff_hot, from the block schematics |
 | `make offsets` | 100 fixed-seed mismatch samples of the core's static threshold offsets at tt and ss_cold, prints mean and sigma per threshold |
 | `make plots` | refreshes the committed plots, doc/sndr_spectrum.png and doc/vf_core_layout.png |
@@ -68,6 +79,8 @@ packages of requirements.txt on first use.
 | `make encoder` | the encoder's self-checking testbench and reset test in Icarus |
 | `make flow` | the encoder through OpenROAD-flow-scripts on sky130hd, slack and routing markers |
 | `make curves` | the characterisation curves of doc/curves.rst (delay against overdrive, impedance, summing-node common mode, common-mode current range, transfer under mismatch), about 30 min on two cores; run without -j |
+| `make lead` | sampling lead of +-5 uA steps about T4 and of full-scale steps toward T1 and T6 at tt and at tt, ss_cold and ff_hot at -40 C and 125 C, prints the table of doc/datasheet.rst, section 5.1; run without -j |
+| `make vmid` | charge and bounce at the vmid pin on the full-scale sine at tt, ss_cold and ff_hot, with source resistances of 25 to 150 Ohm and with 1 kOhm decoupled by 0.3 and 1 nF, prints the table of the datasheet's pin section; run without -j |
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI does (.ci/run) |
 
 ## 3. Benches
@@ -91,7 +104,9 @@ figures.
 | startup | supply, vmid, iref and clock ramped from zero over 1 us, then +20 and -20 uA | sense_error_mv, code_errors |
 | power | as sndr, 128 cycles, on the quantizer built from its block schematics with a supply a block | summing_mw, cmfb_mw, references_mw, comparators_mw, resets_mw, clocks_mw, total_mw (no row) |
 | offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
-| sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.6 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench) |
+| sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.6 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench and by `make lead`) |
+| sampling_outer | three-cycle steps from -35 uA to T6 + 5 uA (side = 1) or from +35 uA to T1 - 5 uA (side = -1), passing the threshold 2.5 to 6.4 ns before the edge | sampling_lead_t6_ns or sampling_lead_t1_ns (no row, `make lead`) |
+| vmid | as sndr, 8 settling and 16 recorded cycles, with the vmid source resistance (rsource) and decoupling (cdec) as parameters | charge into the pin each half cycle and each edge's pulse, bounce after each edge, bounce left at the next edge (no row, `make vmid`) |
 | model_thresholds | ramp up from -45 to +45 uA in 2 uA steps, then down offset by 1 uA | thresholds (run by the model bench) |
 | settling | -40 uA, +40 uA from 0.3 ns after edge 3 and -40 uA from 0.3 ns after edge 8 | rise_fraction, fall_fraction, fold and fan-out input lags (no row, see doc/settling.rst) |
 | model | command bench (model/bench.py): model_thresholds, sndr, sampling, delay and zin on the transistors, then the model in Icarus on the sndr and thresholds stimuli | sndr_error_db, threshold_error_max_ua, model_sndr_db, transistor_sndr_db, each parameter |
@@ -135,7 +150,10 @@ merged the extracted fingers (613 devices against 115) it took 56.6 min
 and `make offsets` about a minute a corner on two cores, with the machine
 otherwise idle. `make spectra` and `make linearity` take about 6 min each with
 their model bench, and `make curves` about 30 min on two cores, both with
-other work sharing the machine.
+other work sharing the machine. The runs of `make lead` took 46 min on two
+cores with the full-scale sweep ending at 4.9 ns, and each full-scale run
+takes about 1.6 times as long with the sweep to 6.4 ns. Those of `make vmid`
+took about 20 min on two cores.
 
 ## 5. Documents
 
