@@ -29,7 +29,7 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .func cycle()   {floor((time - tstep0)/tclk)}
 Bid     id  0  v = (time < tstep0) ? center1 - 2.5 : center(floor(cycle()/4)) + 2.5*(2*(cycle() - 2*floor(cycle()/2)) - 1)
 
-* KLU halves the transient's time on the extracted core.
+* KLU cuts a tenth to a quarter of the transient's CPU time on the extracted core.
 .options klu
 
 .control

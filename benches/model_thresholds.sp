@@ -19,7 +19,7 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .param tstep0 = {tclk0 + 4*tclk + 0.3n}
 Bid     id  0  v = (time < tstep0) ? -45 : (floor((time - tstep0)/tclk) <= 45) ? -45 + 2*floor((time - tstep0)/tclk) : 44 - 2*(floor((time - tstep0)/tclk) - 46)
 
-* KLU halves the transient's time on the extracted core.
+* KLU cuts a tenth to a quarter of the transient's CPU time on the extracted core.
 .options klu
 
 .control

@@ -35,7 +35,7 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .func stepped() {min(max((time - tedge0 - cycle()*tclk + tau())/tramp + 0.5, 0), 1)}
 Bid     id  0  v = (cycle() < 0 || part() > 1) ? center - 5 : (part() == 0) ? center - 5 + 10*stepped() : center + 5 - 10*stepped()
 
-* KLU halves the transient's time on the extracted core.
+* KLU cuts a tenth to a quarter of the transient's CPU time on the extracted core.
 .options klu
 
 .control

@@ -17,7 +17,7 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .param fsig   = {7/128/tclk}
 Vid     id  0  sin(0 35 {fsig} {tclk0 - 0.25*tclk})
 
-* KLU halves the transient's time on the extracted core.
+* KLU cuts a tenth to a quarter of the transient's CPU time on the extracted core.
 .options klu
 
 .control

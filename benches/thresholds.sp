@@ -19,6 +19,9 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .param tstep0 = {tclk0 + 4*tclk + 0.3n}
 Bid     id  0  v = (time < tstep0) ? -31 : (floor((time - tstep0)/tclk) <= 124) ? -31 + 0.5*floor((time - tstep0)/tclk) : 30.75 - 0.5*(floor((time - tstep0)/tclk) - 125)
 
+* KLU cuts a tenth to a quarter of the transient's CPU time on the extracted core.
+.options klu
+
 .control
 set num_threads=1
 save v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
