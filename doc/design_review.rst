@@ -167,8 +167,10 @@ The diode-connected fan-out misses the thresholds row under mismatch, so the
 fan-out was revised a third time, back to a driven gate line. The revision
 was reviewed once, by reading and hand calculation against the requirements
 and the landed cells, and the four faults found were checked against this
-project's own figures. The driven fan-out is not yet in the landed core, so
-the runs named below cover it once it is built.
+project's own figures. The driven fan-out was then attempted three times on
+development benches and is not in the landed core (design notes, entry 42),
+so the last column names what has been run so far and the run that covers
+the case once the fan-out is built.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +192,10 @@ the runs named below cover it once it is built.
      - Copies sized from the share measured at ss_cold: 0.58 uA for the
        fan-out takes 15 to 25 um2 at gm/Id 4, or 0.85 to 1.5 pF on the gate
        line. The offsets bench checks the copies before the driver is sized.
-     - offsets bench at ss_cold (``make offsets``), thresholds row
+     - offsets bench at ss_cold on a development copy with 6/3 and
+       4.2/2.1 um copies (design notes, entry 43, doc/matching.rst): 0.29
+       and 0.49 uA of fan-out share. Then the thresholds row on the built
+       fan-out
    * - 16
      - A constant-gm driver bias leaves the loop's crossing to follow the
        mirror's gm, which moves with sqrt(mu) and the branch current by 2.35
@@ -204,8 +209,11 @@ the runs named below cover it once it is built.
        poles above 1 to 1.5 GHz (R_z near 1 to 1.5 kOhm, driver gm of 2 to
        5 mS) and class-AB slew sized at ss_cold. The model's lag, fitted to
        the falling-side step, sets the budget.
-     - stability bench broken at the fan-out driver output at 0 and
-       +-40 uA, every corner at -40 C and 125 C and the crossed corners
+     - not yet covered. Three development loops (entry 42) crossed at
+       38 to 485 MHz over the corners and missed the margin or the
+       settling, and doc/settling.rst puts the budget at 390 to 680 MHz.
+       Once built: stability bench broken at the driver output at 0 and
+       +-40 uA, every corner at both temperatures and the crossed corners
        (signoff/crossed.toml), function rows
    * - 17
      - A pfet_01v8_lvt source follower from the mirror input D to the gate
@@ -217,8 +225,10 @@ the runs named below cover it once it is built.
      - No follower. A non-inverting amplifier holds D at a replica of the
        input cascode's source plus one Vdsat, and D at +-20 uA a side is
        added to the headroom table.
-     - function bench stack voltages (op_*) at ss_cold and at ff, 1.62 V,
-       125 C (signoff/crossed.toml)
+     - development bench of entry 42 (D held at 0.57 to 0.79 V by the
+       amplifier over the corners run). Once built: function bench stack
+       voltages (op_*) at ss_cold and at ff, 1.62 V, 125 C
+       (signoff/crossed.toml)
    * - 18
      - With D as the dominant pole the loop cannot cross at 500 MHz. D
        carries 70 to 80 fF before any driver, and the follower adds 65 to
@@ -228,7 +238,8 @@ the runs named below cover it once it is built.
      - Dropped with the follower of case 17. Both drivers together are
        budgeted at 1.0 mW at tt, and I_M may fall to 37.5 uA to save
        reference power.
-     - power row, stability row
+     - not yet covered (no driver is in the core). Once built: power row
+       and ``make power``, stability row
 
 4. Cases found in design
 ========================
