@@ -155,9 +155,9 @@ ff_hot, 125 C   -24.63  -15.13  -5.13   4.88   14.88  24.38  0.625       0.25
 ==============  ======  ======  ======  =====  =====  =====  ==========  ==========
 
 Four of the six settings miss the 0.5 uA aim by one step of the bench. At
--40 C on tt and ff and at 125 C on ff the outer thresholds sit 0.625 uA
-inside ideal, a gain that is 2.5 % low, which the 1.6 % trim of the units
-leaves at those settings. At ss, 1.62 V and 125 C they sit 0.625 uA outside,
+-40 C on tt and ff and at 125 C on ff the outer thresholds sit 0.375 to
+0.625 uA inside ideal, a gain 1.5 to 2.5 % low that the 1.6 % trim of the
+units does not cover at those settings. At ss, 1.62 V and 125 C they sit 0.625 uA outside,
 with 0.75 uA of hysteresis, because the fan-out there lags the ramp (the
 mean of both crossings keeps the lag out of the threshold only while it is
 the same up and down). The trim of the units was not changed, since a driven
