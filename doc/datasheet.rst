@@ -268,6 +268,7 @@ reset_order            0 cycles         0                           every corner
 register_levels        0 levels         0                           every corner, both temps       extracted core      met
 startup_branch         <= 150 mV        68.1 mV                     ff_hot                         extracted core      met
 startup_codes          0 codes          1 code                      ss_cold and ff_hot             extracted core      not met
+wrong_decisions        0 decisions      5 of 24                     ss_cold, 125 C                 extracted core      not met
 model_thresholds       <= 3 uA          0.5 uA                      every corner                   model               met
 crossed, function      0 codes          2 codes                     ff and ss at 1.62 V and        extracted core      not met
                                                                     125 C, fs at 1.62 V, -40 C
@@ -279,10 +280,11 @@ vdd - 0.4 V on the whole staircase. reset_order and register_levels hold the
 comparators at 0.25 uA of overdrive: every decision must finish before its
 own reset closes, and every output must be at a valid level at the next
 rising edge, where the encoder registers it. startup_branch and startup_codes
-ramp the supply with the clock running. model_thresholds holds the model's
-thresholds, which come from the transistors without mismatch, to the 0.3 LSB
-of the specification. The crossed-corner runs are described in
-doc/crossed_corners.rst.
+ramp the supply with the clock running. wrong_decisions counts the decisions
+of the delay bench, at LSB/4 of overdrive, that do not follow their own
+cycle's input. model_thresholds holds the model's thresholds, which come from
+the transistors without mismatch, to the 0.3 LSB of the specification. The
+crossed-corner runs are described in doc/crossed_corners.rst.
 
 4.3 Planted faults
 ------------------
@@ -375,8 +377,9 @@ from -40 C to 125 C. At ss_cold and 125 C (ss, 1.62 V) no lead of up to 6.4 ns
 is found: t6 stays low at every edge of the sweep, also where the input has
 held +30 uA across two edges, and t1 likewise stays high. This is the corner
 of the unmet crossed-corner function row (section 4.2), whose cause is the
-fan-out's settling. No thresholds run was made at ss_cold and 125 C, so it is
-not known whether T6 itself lies above 30 uA there. A loop designed for
+fan-out's settling. The thresholds bench without mismatch puts T6 at
+25.375 uA there (doc/matching.rst, section 4), so the missing decisions come
+from the settling and not from the threshold. A loop designed for
 full-scale transitions must therefore allow 1.2 to 2.3 ns of excess delay
 beyond the small-signal lead at tt and ff_hot over -40 to 125 C and 2.1 ns at
 ss_cold and -40 C, and must not rely on a full-scale step being decided within
@@ -641,9 +644,11 @@ after a large step at some corners: the first decision after the +20 to
 -20 uA step of the start-up bench reads one code wrong at ss_cold and ff_hot,
 the function staircase reads two codes wrong at three crossed corners at
 1.62 V, and at ss, 1.62 V and 125 C the delay bench makes 5 wrong decisions
-of 24 (no row). Every one of these happens in the first cycle after a step of
-40 uA or more. Three attempts at each are recorded in doc/design_notes.rst
-(entries 24 to 27 and 37).
+of 24 (row wrong_decisions). Every one of these happens after a large step,
+while the fan-out is still settling. Three attempts at each are recorded in
+doc/design_notes.rst (entries 24 to 27 and 37), and three attempts at a driven
+fan-out after step 3 in entry 42. The settling budget that such a fan-out must
+meet is in doc/settling.rst.
 
 The stretch row on the summing-node impedance (50 Ohm) is missed, with
 82.1 Ohm at ss_cold and 125 C.
