@@ -40,23 +40,27 @@ class Conversion:
 # Model runs
 # ------------------------------------------------------------------------------
 
+def model_table(folder, parameters, lag, stimulus, record_format, columns, meaning):
+    """The model's record of one stimulus at one lag, checked for its columns."""
+    program = bench.compile_model(folder, {**parameters, "LAG_NS": lag})
+    record = bench.run_model(program, stimulus, Path(folder) / f"{stimulus}.txt", record_format)
+    table = np.loadtxt(record, skiprows=1, ndmin=2)
+    if table.shape[1] != columns:
+        raise MeasureError(f"{record}: {table.shape[1]} columns, not {meaning}")
+    return table
+
+
 def model_jumps(folder, parameters, lag):
     """Settled fractions of the model's first windows after the settling bench's jumps."""
-    program = bench.compile_model(folder, {**parameters, "LAG_NS": lag})
-    record = bench.run_model(program, "steps", Path(folder) / "steps.txt", "+format=charge")
-    table = np.loadtxt(record, skiprows=1, ndmin=2)
-    if table.shape[1] != 7:
-        raise MeasureError(f"{record}: {table.shape[1]} columns, not an edge and six charges")
+    table = model_table(folder, parameters, lag, "steps", "+format=charge", 7,
+                        "an edge and six charges")
     return settling.jump_fractions([settling.window_current(row[1:]) for row in table])
 
 
 def function_failures(folder, parameters, lag):
     """Wrong cycles of the model on the function stimulus, and the first cycles after its jumps."""
-    program = bench.compile_model(folder, {**parameters, "LAG_NS": lag})
-    record = bench.run_model(program, "function", Path(folder) / "function.txt", "+format=codes")
-    table = np.loadtxt(record, skiprows=1, ndmin=2)
-    if table.shape[1] != 3:
-        raise MeasureError(f"{record}: {table.shape[1]} columns, not cycle, input and code")
+    table = model_table(folder, parameters, lag, "function", "+format=codes", 3,
+                        "cycle, input and code")
     inputs, codes = table[:, 1], table[:, 2].astype(int)
     wrong = {int(cycle) for cycle in np.flatnonzero(codes != ideal_bits(inputs).sum(axis=1))
              if cycle >= DEFAULT_SKIP}
