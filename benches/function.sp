@@ -19,6 +19,9 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .param tstep0 = {tclk0 + 0.3n}
 Bid     id  0  v = (time < tstep0) ? -40 : (floor((time - tstep0)/tclk/3) <= 8) ? -40 + 10*floor((time - tstep0)/tclk/3) : (floor((time - tstep0)/tclk/3) == 9) ? -40 : 40
 
+* KLU cuts a tenth to a quarter of the transient's CPU time on the extracted core.
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(id) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp) v(xdut.gp) v(xdut.xcore.xsump_fold) v(xdut.xcore.dp) v(xdut.xcore.vbpc) v(xdut.xcore.vbfc) v(xdut.xcore.xfanp_s1) v(xdut.xcore.sense) v(xdut.trim) v(xdut.q1p) v(xdut.q1n) v(xdut.q6p) v(xdut.q6n)

@@ -53,6 +53,9 @@ Xload4  t4  0 0 vdd vdd  y4  sky130_fd_sc_hd__inv_2
 Xload5  t5  0 0 vdd vdd  y5  sky130_fd_sc_hd__inv_2
 Xload6  t6  0 0 vdd vdd  y6  sky130_fd_sc_hd__inv_2
 
+* KLU cuts a tenth to a quarter of the transient's CPU time on the extracted core.
+.options klu
+
 .control
 set num_threads=1
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clk) v(vdd) v(vmid) v(xdut.xcore.sense)
