@@ -213,9 +213,10 @@ ff_hot     ff       1.98 V  125 C   low
 -----------------------------
 
 The figures below come from the whole sign-off run of .ci/run on a fresh
-clone of commit 75136e9 (``signoff run`` on signoff/valley_flash.toml,
-signoff/vf_core.toml and signoff/crossed.toml), in ngspice with the kit's
-models. The core is the extracted layout of vf_core, and the comparators,
+clone of commit 11ff7b6 with an empty HOME (``signoff run`` on
+signoff/valley_flash.toml, signoff/vf_core.toml and signoff/crossed.toml), in
+ngspice with the kit's models. Every row gave the same figure as in the run
+on commit 75136e9, which the earlier issues of this datasheet quoted. The core is the extracted layout of vf_core, and the comparators,
 resets and clock buffer are schematics with junction areas and the estimated
 wire loads of vf_quantizer.sp. The stability row alone runs on the schematics
 of the loops' blocks, because the drawn core closes every loop inside. Each
@@ -509,8 +510,8 @@ T_4 (uA)                           +4.50   +5.50    +4.50
 T_5 (uA)                           +14.50  +15.50   +14.50
 T_6 (uA)                           +24.50  +24.50   +24.50
 sampling lead (ns)                 1.526   1.426    1.628
-tau_f (ns)                         0.804   0.648    1.145
-model lead less transistors' (ps)  -8      +7       -10
+tau_f (ns)                         0.798   0.647    1.162
+model lead less transistors' (ps)  -8      +7       -5
 t_d (ns)                           0.483   0.694    0.426
 Z_in (Ohm)                         50.6    48.7     68.7
 SNDR, transistors (dB)             18.07   18.25    18.32

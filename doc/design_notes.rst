@@ -616,3 +616,27 @@ run at ss_cold took 657 s before and 460 s after. Its threshold error
 (8.5 uA) and sndr_error_db (2.20 dB) stayed the same, while the sampling lead
 moved from 1.4517 to 1.4546 ns and the fitted lag from 0.665 to 0.691 ns,
 both within the fit's 10 ps of lead.
+
+46. CI time on a slower host
+============================
+
+The whole .ci/run on commit 11ff7b6 took 62.6 min of wall time and 371 min
+of CPU time, against 25.8 min and 140 to 182 min for the same rows on
+earlier hosts, so it misses the aims of 30 min and 150 min. Each run does no
+more work than before. KLU was added to the thresholds deck (two samples at
+ss_cold, 827 s of CPU against 1116 s, run beside other work, identical
+thresholds) and to the start-up and function decks (659 s against 765 s at
+ss_cold for both, identical figures), beside the model bench's own savings
+(entry 45). The host was slower instead: the sndr bench at tt alone took
+about 190 s of CPU where the notes of the earlier host give 136 s, and with
+eight runs at once each thresholds run took 7 to 8 min against about 2 min
+before. The thresholds row's 30 runs are about 60 % of the CPU time. Windows
+of +-4 uA about each threshold in place of the full ramp were tried and not
+kept: they cut the ramp from 254 to 223 cycles, about 12 %, with the same
+thresholds on four samples at ss_cold and ff_hot, but a sample whose
+threshold lies beyond its window then gives no figure, and 24 of the 30
+samples of the landed core do. The start-up bench cannot start its reading
+earlier, because the sense node at ff_hot comes within 20 mV of its final
+level only 0.58 us after the ramp. A 2-core machine as slow as this host
+would need well over CI's 120 min, so the thresholds stimulus is the first
+place to save once the row is near its limit.

@@ -16,10 +16,11 @@ the known limits. This page covers building and checking the project.
 ## 1. Results
 
 Every figure below comes from the whole sign-off run of .ci/run on a fresh
-clone of commit 75136e9 (`signoff run` on the three configurations in
-signoff/), and the run on ab23013 gave the same figures. The core is its
-extracted layout, and the comparators, resets and clock buffer are
-schematics. The datasheet gives every row with its corner and temperature.
+clone of commit 11ff7b6 with an empty HOME (`signoff run` on the three
+configurations in signoff/), which gave the same figures as the runs on
+75136e9 and ab23013 in every row they share. The core is its extracted
+layout, and the comparators, resets and clock buffer are schematics. The
+datasheet gives every row with its corner and temperature.
 
 | row | limit | worst figure | from | status |
 |---|---|---|---|---|
@@ -37,6 +38,7 @@ schematics. The datasheet gives every row with its corner and temperature.
 | vf_core DRC, LVS, zin | 0, match, at most 100 Ohm | 0, match, 82.1 Ohm | drawn and extracted core | met |
 | model_thresholds (project) | at most 3 uA | 0.5 uA | model | met |
 | startup_codes (project) | 0 codes | 1 code (ss_cold, ff_hot) | extracted core | not met, pending |
+| wrong_decisions (project) | 0 decisions | 5 of 24 (ss_cold, 125 C) | extracted core | not met, pending |
 | crossed corners, function | 0 codes | 2 codes (three corners at 1.62 V) | extracted core | not met, pending |
 
 ## 2. Use
@@ -121,27 +123,22 @@ figures.
 The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
 
-The whole of .ci/run on a fresh clone of commit 75136e9 with an empty HOME
-(set-up, tests and `signoff run` on all three configurations) took 25.8 min of
-wall time with nothing else running. The valley_flash configuration took 18.1
-min for its rows and 5.6 min for its planted faults, the crossed-corner
-configuration about 2 min and vf_core.toml under a minute. Most of the rows'
-time is the 30 thresholds runs (about 2 min each with eight running at once),
-the three start-up runs (about 5 min each) and the model bench at the three
-corners (about 5 min each, four simulations at once, then the model in
-Icarus). The faults' time is the model bench again at the three corners on the
-copy with the reset switch fault, and the encoder's flow takes about a minute.
-The same run on commit cd65d91, which changes documents and the script of the
-long records on the model (run by no row), took 24.1 min of wall time and
-140.5 min of CPU time, again with nothing else running, and gave the same
-figure in every row.
-
-The model bench at ss_cold alone, run with `signoff sim` on two cores while
-other work shared the machine, took 442 s of wall time before its decks set
-option klu and its sampling sweeps started at 0.6 ns, and 344 to 373 s after,
-with the same figures (design notes, entry 45). The same run on a copy
-with the reset switch fault took 657 s before and 460 s after. No whole CI
-run has been timed since.
+The whole of .ci/run on a fresh clone of commit 11ff7b6 with an empty HOME
+(set-up, tests and `signoff run` on all three configurations) took 62.6 min of
+wall time and 371.3 min of CPU time (user), with nothing else running on the
+machine. The valley_flash configuration took 46.6 min for its rows and
+11.0 min for its planted faults, the crossed-corner configuration 2.6 min and
+vf_core.toml about a minute. The 30 thresholds runs took 7 to 8 min each with
+eight running at once, and the sndr runs 3.5 to 4 min each. This misses the
+aims of 30 min of wall time and 150 min of CPU time. The work of each run did
+not grow: the thresholds, start-up and function decks and the model bench's
+decks now use KLU, and the model bench's sampling sweep starts later
+(design notes, entries 45 and 46). The host was slower instead. The sndr
+bench at tt alone on the idle machine took about 190 s of CPU time after this run,
+against 136 s for the same deck with KLU on the host of the earlier runs. On commit
+75136e9 the same run took 25.8 min of wall time, and on cd65d91 24.1 min and
+140.5 min of CPU time, both with nothing else running. On a 2-core machine as
+slow as this host the run would take well over the 120 min that CI allows.
 
 Before the model, the encoder and its flow, the run took 14.1 min of wall
 time and 89.6 min of CPU time (commit ae6827b), and before layout/reduce.py
