@@ -509,21 +509,21 @@ reference, and a constant-gm bias (a K = 4 beta multiplier on a
 res_high_po_0p35 resistor, the same poly as the lead resistor).
 
 1. Class-A driver with a lead at D. A PMOS lvt pair with diode loads and 4x
-   output mirrors, cascoded, 36 uA of tail current at ss_cold, and 2 kOhm
-   with 3.2 pF of MIM capacitor from D to ground. The loop crossed at 38 to
-   77 MHz at ss_cold with 63 to 72 degrees, and 57 % of the jump was missing
-   in the window. The first start-up device of the bias, a follower from a
+   output mirrors, cascoded, about 40 uA of tail current at ss_cold, and
+   2 kOhm with 3.2 pF of MIM capacitor from D to ground. The loop crossed at
+   38 MHz (0 uA) and 45 MHz (+40 uA) at ss_cold with 72 and 64 degrees, and
+   57 % of the jump was missing in the window. The first start-up device of the bias, a follower from a
    diode node, could not lift the bias line past its threshold and left a
    second operating point; an always-on weak pull-up mended it.
 2. Shunted-diode push-pull driver with the same lead. Current sinks take
-   70 % of each side of the pair, so the 8x output mirrors multiply the
-   signal and not the standing current (80 to 120 uA at the output, up to
-   0.4 mA while slewing). The window error was 3 to 18 % at ss_cold (29 %
+   about three quarters of each side of the pair, so the 8x output mirrors
+   multiply the signal and not the standing current, and the output slews
+   in class AB. The window error was 3 to 18 % at ss_cold (29 %
    after the +20 to -20 uA step), 34 to 47 % at ff_hot, 45 to 57 % at ff,
-   1.62 V, 125 C and 70 to 80 % at ss, 1.62 V, 125 C. D jumps by the step
-   times the lead resistor (0.16 to 0.22 V) before the line moves, the lead
-   capacitor keeps that charge, and the mirror returns it for about 10 ns
-   (54 uA against a final 40 uA after the jump at ss_cold). A PMOS output
+   1.62 V, 125 C and 70 to 80 % at ss, 1.62 V, 125 C. D rises by about
+   0.16 V before the line moves, the lead capacitor keeps that charge, and
+   the mirror returns it for about 10 ns (the copies overshot by 14 to
+   17 uA after the jump at ss_cold). A PMOS output
    cascode on vbpc also limited the pull-up until it was removed.
 3. Zero resistor between the input device's gate and the copies' line, with
    no capacitor at D, so that the copies see a second-order response with no
