@@ -137,8 +137,11 @@ decks now use KLU, and the model bench's sampling sweep starts later
 bench at tt alone on the idle machine took about 190 s of CPU time after this run,
 against 136 s for the same deck with KLU on the host of the earlier runs. On commit
 75136e9 the same run took 25.8 min of wall time, and on cd65d91 24.1 min and
-140.5 min of CPU time, both with nothing else running. On a 2-core machine as
-slow as this host the run would take well over the 120 min that CI allows.
+140.5 min of CPU time, both with nothing else running. The run on commit
+ee579ee, which changes only documents, gave the same figure in every row in
+64.8 min of wall time and 375.2 min of CPU time, again with nothing else
+running. On a 2-core machine as slow as this host the run would take well
+over the 120 min that CI allows.
 
 Before the model, the encoder and its flow, the run took 14.1 min of wall
 time and 89.6 min of CPU time (commit ae6827b), and before layout/reduce.py
