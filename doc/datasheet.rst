@@ -299,16 +299,20 @@ patch                                  slip                                     
 =====================================  ==========================================  ================
 cmfb_comp_cap_short.patch              CMFB compensation capacitor at L = 2 um     stability
                                        where 20 um was meant
-reset_switch_narrow.patch              one reset switch at a tenth of its partner  model_thresholds
+reset_switch_narrow.patch              one reset switch at a tenth of its partner  function_typical
 layout_fanout_copy_wrong_node.patch    a fan-out copy strapped to q2p where q3p    LVS of vf_core
                                        was meant
 encoder_pair_loop_short.patch          the ones count stops one pair short, so t5  encoder_bench
                                        and t6 are never counted
 =====================================  ==========================================  ================
 
-With the reset switch fault the model bench reads 10.5 uA of threshold error
-at tt, 8.5 uA at ss_cold and 13.5 uA at ff_hot, against 0.5 uA at each
-without it (``signoff sim`` on a patched copy).
+With the reset switch fault the function bench reads 19 wrong codes of 33 at
+tt, 14 at ss_cold and 19 at ff_hot, against none at each without it, and the
+model bench reads 10.5 uA of threshold error at tt, 8.5 uA at ss_cold and
+13.5 uA at ff_hot, against 0.5 uA at each (``signoff sim`` on a patched copy).
+The run above caught it with model_thresholds. It is now aimed at
+function_typical, one function run at tt, because a fault reruns its row at
+each of the row's corners and the model bench is the longest of them.
 
 5. Timing and interface in the loop
 ===================================
