@@ -640,3 +640,26 @@ earlier, because the sense node at ff_hot comes within 20 mV of its final
 level only 0.58 us after the ramp. A 2-core machine as slow as this host
 would need well over CI's 120 min, so the thresholds stimulus is the first
 place to save once the row is near its limit.
+
+47. CI time: fault row and start-up deck
+========================================
+
+The planted reset switch fault was aimed at model_thresholds, so every run
+reran the model bench at the three corners for it: 742 s of CPU time at tt
+and 1403 s at ss_cold and ff_hot together, on a patched copy on two cores.
+The cheaper rows were run on the same copy. The function bench reads 19, 14
+and 19 wrong codes of 33 at tt, ss_cold and ff_hot with the fault and none
+without it, and q_window_high misses at tt and ss_cold (-0.126 V and
+-0.299 V). zin and stability do not see it (81.9 Ohm and 52.0 deg worst, as
+without it). wrong_decisions and startup_codes fail without the fault, so
+they cannot catch it, and the rows that run at both temperatures run six
+points each. The fault is now aimed at function_typical, one function run at
+tt, which took 72 s of CPU time with the fault.
+
+The start-up bench at tt takes 37139 time points (5093 rejected) and 164060
+Newton iterations, three quarters of its time in device evaluation. Only the
+last 3.5 ns, 79 time points or 0.2 %, lie after the last code that a row
+reads, and the deck already sets option klu and saves ten nodes. A 200 ps
+maximum step in place of the 100 ps that tstep gives took 31911 time points
+and 6 % fewer iterations, but moved sense_error_mv from 18.31192 to
+18.30646 mV, so the deck is unchanged.
