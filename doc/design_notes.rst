@@ -663,3 +663,79 @@ reads, and the deck already sets option klu and saves ten nodes. A 200 ps
 maximum step in place of the 100 ps that tstep gives took 31911 time points
 and 6 % fewer iterations, but moved sense_error_mv from 18.31192 to
 18.30646 mV, so the deck is unchanged.
+
+48. Fan-out input node lowered by wider mirror devices
+=======================================================
+
+The rows that failed in the first cycle after a large step (crossed
+function_hot_low, startup_codes at ss_cold and ff_hot, wrong_decisions at
+ss_cold, 125 C) shared one cause with the fan-out's speed: the diode-connected
+input D sat near 1.0 V, which left the folded cascode 0.10 to 0.20 V at
+1.62 V, so the fold node recovered slowly from an 80 uA step. The mirror
+devices went from 1.26/0.36 um to 3.6/0.36 um (nfet_01v8, W/L of 10 at the
+same length), which lowers D by the smaller overdrive, about 0.2 V, and
+leaves the folded cascode 0.23 to 0.30 V at the crossed corners (function
+bench operating points: D at 0.79 to 0.89 V, op_fc_vsd_v 0.23 V at fs_cold,
+0.28 V at ff_hot_low, 0.30 V at ss_hot). The larger gate area slows the
+mirror itself, but the fold node gains more.
+
+The following table gives the part of the jump missing from the copies in
+the first integration window after it, on the step bench of entry 42 (a
+development deck outside the repository, schematic core from its blocks,
+35 fF added on D, the largest of the +-40 uA jumps and of the +20 to -20 uA
+step), with the largest D over the run.
+
+===================  ============  ============  ============  ===============  ===============
+mirror devices       ss_cold       tt            ff_hot        ff, 1.62 V,      ss, 1.62 V,
+                                                               125 C            125 C
+===================  ============  ============  ============  ===============  ===============
+1.26/0.36 (landed)   12.1 %        12.7 %        21.4 %        39.1 %           44.9 %
+D max                1.12 V        1.11 V        1.12 V        1.12 V           1.18 V
+3.6/0.36             3.7 %         6.9 %         12.5 %        11.1 %           14.8 %
+D max                0.91 V        0.88 V        0.84 V        0.84 V           0.88 V
+3.6/0.36 lvt         3.1 %         6.1 %         11.6 %        9.8 %            13.4 %
+===================  ============  ============  ============  ===============  ===============
+
+Eleven other sizes were run at the last three corners (lvt at 1.26/0.36,
+1.26/0.25, 1.8/0.36, 0.84/0.25, 2.5/0.36, 1.8/0.25, 2.5/0.5, 3.6/0.72,
+2.5/0.3, 3.0/0.3 and 2.0/0.3, and nfet_01v8 at 6/0.36, 8/0.5 and 5/0.3). D
+alone sets the order: L = 0.25 to 0.3 um gains 1 to 2 points more, L = 0.5
+um and above loses it again to the gate capacitance, and the same W/L at a
+smaller area (0.84/0.25) is worse, because its overdrive is higher. The lvt
+devices at 3.6/0.36 mended every row on the extracted core too, but the
+offsets bench at ss_cold (100 fixed-seed samples, extracted core) gave 4.2 to
+5.4 uA of sigma per threshold against 3.2 to 3.9 uA for the landed mirror.
+The nfet_01v8 devices at 3.6/0.36 give 2.9 to 3.8 uA there, and were kept.
+
+On the extracted core (signoff sim, one corner at a time) the 3.6/0.36
+mirror gives 0 wrong codes in the function bench at ff_hot_low, ss_hot and
+fs_cold of signoff/crossed.toml (2 each before at the first two and at
+fs_cold), 0 start-up codes at ss_cold and ff_hot (1 each before), and 0
+wrong decisions on the delay bench at every corner at -40 and 125 C (5 at
+ss_cold, 125 C before), with the delay at 0.754 ns worst (0.797 ns before),
+the sndr at tt unchanged at 18.067 dB, zin at 78.5 Ohm worst and the q
+windows at 63 and 16 mV at ss_cold. The stability bench was run on the lvt
+variant only (52.2 degrees worst) before the whole sign-off. The thresholds
+row stays unmet: the fan-out's mismatch is that of the landed mirror, since
+sigma(I) of a strong-inversion copy goes with 1/L rather than with the area.
+
+49. Power of a driven gate line
+===============================
+
+The thresholds row still needs a fan-out whose copies are large and whose
+line is driven (entries 42 and 43). An operating-point run of one 4.2/2.1 um
+nfet_01v8 with its drain at 0.4 V (kit models at the corner, a development
+deck) gives gm from 0.11 mS (ss, 1.62 V, 125 C) to 0.26 mS (ff, -40 C,
+67.5 uA) and 52 to 60 fF of gate capacitance, so eight such gates put about
+0.45 pF on the line, and D carries about 0.12 pF. A loop that integrates on
+D alone, through an amplifier of gain A and a buffer on the line, crosses at
+A gm / (2 pi C_D). At least 400 MHz at the slow end asks for A of 2.7, which
+puts the crossing at 930 MHz at the fast end, so the line's pole must lie
+near 1.9 GHz (6 mS on 0.45 pF, about 0.4 mA in a PMOS follower at gm/Id of
+15) and the amplifier's near 3 GHz (a 0.9 kOhm load on the follower's gate,
+about 3 mS and 0.2 mA). That is about 0.6 mA a side, 2.2 mW for both sides
+at 1.8 V, against 1.38 mW left under the specification's 5.5 mW power limit
+(4.12 mW now). The type-2 loops of entry 42 cost less but leave either a
+phase window narrower than the gm spread or a slow tail from the lead
+capacitor. These are hand estimates from the operating-point figures, not a
+simulated driver.
