@@ -299,7 +299,7 @@ patch                                  slip                                     
 =====================================  ==========================================  ================
 cmfb_comp_cap_short.patch              CMFB compensation capacitor at L = 2 um     stability
                                        where 20 um was meant
-reset_switch_narrow.patch              one reset switch at a tenth of its partner  function_typical
+reset_switch_narrow.patch              one reset switch at a tenth of its partner  model_thresholds
 layout_fanout_copy_wrong_node.patch    a fan-out copy strapped to q2p where q3p    LVS of vf_core
                                        was meant
 encoder_pair_loop_short.patch          the ones count stops one pair short, so t5  encoder_bench
@@ -310,9 +310,9 @@ With the reset switch fault the function bench reads 19 wrong codes of 33 at
 tt, 14 at ss_cold and 19 at ff_hot, against none at each without it, and the
 model bench reads 10.5 uA of threshold error at tt, 8.5 uA at ss_cold and
 13.5 uA at ff_hot, against 0.5 uA at each (``signoff sim`` on a patched copy).
-The run above caught it with model_thresholds. It is now aimed at
-function_typical, one function run at tt, because a fault reruns its row at
-each of the row's corners and the model bench is the longest of them.
+It stays on model_thresholds, although the function row would catch it in a
+single run at tt, because it is the circuit fault that must move a figure of
+the model.
 
 5. Timing and interface in the loop
 ===================================
@@ -642,18 +642,16 @@ leading, and flicker noise dominates below about 5 MHz.
 9. Known limits
 ===============
 
-The thresholds row is not met under mismatch (section 4.1). The fan-out's
-devices are small so that a +-40 uA jump settles within a cycle, and their
-mismatch sets most of the threshold spread. The same fan-out settles slowly
-after a large step at some corners: the first decision after the +20 to
--20 uA step of the start-up bench reads one code wrong at ss_cold and ff_hot,
-the function staircase reads two codes wrong at three crossed corners at
-1.62 V, and at ss, 1.62 V and 125 C the delay bench makes 5 wrong decisions
-of 24 (row wrong_decisions). Every one of these happens after a large step,
-while the fan-out is still settling. Three attempts at each are recorded in
-doc/design_notes.rst (entries 24 to 27 and 37), and three attempts at a driven
-fan-out after step 3 in entry 42. The settling budget that such a fan-out must
-meet is in doc/settling.rst.
+The thresholds row is not met under mismatch (section 4.1). The fan-out is
+diode-connected, with devices of 3.6/0.36 um so that a +-40 uA jump settles
+within a cycle at every corner, and their mismatch sets most of the threshold
+spread. Three attempts are recorded in doc/design_notes.rst (entries 24 to
+27), three attempts at a driven fan-out after step 3 in entry 42, and the
+power that a driven line with large copies would need in entry 49. The
+settling budget that such a fan-out must meet is in doc/settling.rst. The
+rows that failed in the first cycle after a large step with the earlier
+1.26/0.36 um devices (start-up codes, crossed function at 1.62 V and
+wrong_decisions) are met since the devices were widened (entry 48).
 
 The stretch row on the summing-node impedance (50 Ohm) is missed, with
 82.1 Ohm at ss_cold and 125 C.

@@ -651,10 +651,12 @@ The cheaper rows were run on the same copy. The function bench reads 19, 14
 and 19 wrong codes of 33 at tt, ss_cold and ff_hot with the fault and none
 without it, and q_window_high misses at tt and ss_cold (-0.126 V and
 -0.299 V). zin and stability do not see it (81.9 Ohm and 52.0 deg worst, as
-without it). wrong_decisions and startup_codes fail without the fault, so
-they cannot catch it, and the rows that run at both temperatures run six
-points each. The fault is now aimed at function_typical, one function run at
-tt, which took 72 s of CPU time with the fault.
+without it). wrong_decisions and startup_codes failed without the fault on
+that core (before entry 48), so they could not catch it, and the rows that
+run at both temperatures run six points each. One function run at tt took 72 s of CPU time with the fault,
+but the fault stays on model_thresholds, because it is the planted circuit
+fault that must move a figure of the model, and the other circuit fault
+moves the stability row, which the model does not have.
 
 The start-up bench at tt takes 37139 time points (5093 rejected) and 164060
 Newton iterations, three quarters of its time in device evaluation. Only the

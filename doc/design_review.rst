@@ -238,8 +238,10 @@ the case once the fan-out is built.
      - Dropped with the follower of case 17. Both drivers together are
        budgeted at 1.0 mW at tt, and I_M may fall to 37.5 uA to save
        reference power.
-     - not yet covered (no driver is in the core). Once built: power row
-       and ``make power``, stability row
+     - not yet covered (no driver is in the core). A hand estimate from
+       operating-point figures puts a loop that integrates on D through a
+       line buffer at about 2.2 mW for both sides (design notes, entry 49).
+       Once built: power row and ``make power``, stability row
 
 4. Cases found in design
 ========================
@@ -271,9 +273,10 @@ were worked as the review's findings were.
        after a +-40 uA jump decides wrong, because the diode-connected
        fan-out input near 1.0 V leaves the folded cascode 0.10 to 0.17 V.
      - fails function at crossed corners
-     - Mirror devices at L = 0.36 um for speed. Not mended at these three
-       crossings, where a lower input node is needed.
-     - row function_hot_low of signoff/crossed.toml (pending)
+     - Mirror devices at L = 0.36 um for speed, then widened to 3.6/0.36 um,
+       which lowers the input node by about 0.2 V and leaves the folded
+       cascode 0.23 to 0.30 V there (design notes, entry 48).
+     - row function_hot_low of signoff/crossed.toml
    * - 21
      - The booster output sat 0.14 V under vdd at fs, 1.62 V, -40 C.
      - risks zin and the booster loop
@@ -303,8 +306,8 @@ were worked as the review's findings were.
        (T = -15 uA) has 5 uA of room there, and the diode-connected fan-out
        has not settled that far 3 ns after a 40 uA step.
      - fails startup_codes
-     - Not mended: the same fan-out settling as case 20.
-     - row startup_codes (pending)
+     - The same widened mirror as case 20 (design notes, entry 48).
+     - row startup_codes, every corner
    * - 25
      - A device written with m = N draws one finger's threshold mismatch in
        ngspice, since the kit divides sigma(Vth) by sqrt(W L mult) and m

@@ -72,27 +72,33 @@ The fan-out rows above are those of the first cut's mirror (1.75/0.5). Two
 other fan-outs were run since. The driven fan-out of design notes entry 24
 (17 um2 devices, 8.5/2) left 0.42 to 0.70 uA at tt and 0.51 to 0.86 uA at
 ss_cold, from 20 fixed-seed samples of a development bench that reads each
-copy against its own input device. The landed mirror (1.26/0.36, entry 25)
-has half the first cut's gate area and was not split by group; its share is
-the Monte Carlo total below less the other groups.
+copy against its own input device. The mirror of entry 25 (1.26/0.36) has
+half the first cut's gate area, and the landed mirror (3.6/0.36, entry 48)
+has the same length at three times the width. Neither was split by group;
+their share is the Monte Carlo total below less the other groups.
 
 The Monte Carlo figures below come from the offsets bench with 100 fixed-seed
 samples a corner (``make offsets``, or ``signoff sim
 signoff/valley_flash.toml offsets --corner C --samples 100``). The last line
 was run on a development copy of the core whose fan-out devices were ten
 times larger in area at the same W/L, which leaves the other groups to the
-kit's own mismatch model. The landed core's line is the netlist that every
+kit's own mismatch model. The extracted lines are the netlist that every
 row simulates, Magic's extraction with its fingers merged (mult = m = N, so
-each merged device draws the sigma of N fingers; design notes, entry 29),
-from ``make offsets`` on commit ae6827b; the extraction as Magic writes it
-gave 2.90 to 3.28 uA and 3.41 to 3.85 uA with other draws. The schematic
+each merged device draws the sigma of N fingers; design notes, entry 29).
+The 1.26/0.36 line is from ``make offsets`` on commit ae6827b (the
+extraction as Magic writes it gave 2.90 to 3.28 uA and 3.41 to 3.85 uA with
+other draws), and the 3.6/0.36 line from the same bench at ss_cold only on
+commit 9da43c9, beside a rerun of the 1.26/0.36 core with the same seeds
+(3.22 to 3.85 uA again). The schematic
 lines draw one finger's sigma for every device written with m = N (the
 reference cascodes and dummy drains), which overstates those small shares.
 
 ====================================================  ============  ============
 run                                                   tt (uA)       ss_cold (uA)
 ====================================================  ============  ============
-landed core, mirror 1.26/0.36, extracted layout       2.71 to 3.28  3.22 to 3.85
+landed core, mirror 3.6/0.36, extracted layout        not run       2.94 to 3.80
+earlier core, mirror 1.26/0.36, extracted layout      2.71 to 3.28  3.22 to 3.85
+same, mirror 3.6/0.36 lvt, extracted layout           not run       4.17 to 5.40
 driven fan-out, 8.5/2, schematic                      0.65 to 0.85  not run
 resized core, mirror 1.75/0.5, schematic              1.96 to 2.33  2.37 to 2.81
 core with fan-out mismatch made ten times smaller     0.49 to 0.55  0.55 to 0.62
