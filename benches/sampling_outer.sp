@@ -24,8 +24,8 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 .param over   = 5
 .param tedge0 = {tclk0 + 4*tclk}
 .param slots  = 3
-.param nsweep = 40
-.param tau0   = 2.5n
+.param nsweep = 50
+.param tau0   = 1.5n
 .param dtau   = 0.1n
 .param tramp  = 50p
 .param thold  = 0.3n
@@ -48,7 +48,7 @@ Bid     id  0  v = (cycle() < 0 || slot() >= nsweep) ? -({side})*swing : ({side}
 .control
 set num_threads=1
 save v(clk) v(id) v(t1) v(t6)
-tran 25p 416n
+tran 25p 516n
 set wr_singlescale
 set wr_vecnames
 wrdata sampling_outer.txt v(clk) v(id) v(t1) v(t6)

@@ -26,31 +26,32 @@ ff_rc_high     ff       1.98 V  125 C    high
 ==========
 
 The table below gives each bench's figure at each crossing on the extracted
-core, from ``signoff run signoff/crossed.toml``. The function bench covers the
-summing stages, fan-out and references together (every code and the
-+-40 uA jumps), the margin bench the comparators and resets at 0.25 uA of
-overdrive, the zin bench the summing stages and the stability bench every
-feedback loop.
+core, from ``signoff run signoff/crossed.toml`` in the whole .ci/run on a
+fresh clone of commit 7789fa3 (3.6/0.36 um fan-out devices). The function
+bench covers the summing stages, fan-out and references together (every code
+and the +-40 uA jumps), the margin bench the comparators and resets at
+0.25 uA of overdrive, the zin bench the summing stages and the stability
+bench every feedback loop. The last column gives the folded cascode's
+source-drain voltage at the function bench's operating point.
 
-=============  ==============  ============  ==========  =============  =============
-corner         function        reset order   zin         stability      result
-               (wrong codes)   (early)       (Ohm)       (deg)
-=============  ==============  ============  ==========  =============  =============
-ff_hot_low     2               0             78.6        53.5           fails function
-ss_hot         2               0             79.9        53.5           fails function
-sf_cold        0               0             42.6        53.6           passes
-fs_cold        2               0             52.5        57.4           fails function
-ss_rc_low      0               0             42.8        55.5           passes
-ff_rc_high     0               0             71.9        53.5           passes
-=============  ==============  ============  ==========  =============  =============
+=============  ==============  ============  ==========  =============  ===============
+corner         function        reset order   zin         stability      folded cascode
+               (wrong codes)   (early)       (Ohm)       (deg)          (V)
+=============  ==============  ============  ==========  =============  ===============
+ff_hot_low     0               0             72.3        53.9           0.280
+ss_hot         0               0             76.7        53.9           0.301
+sf_cold        0               0             40.5        53.6           0.349
+fs_cold        0               0             45.5        57.9           0.233
+ss_rc_low      0               0             41.3        55.6           0.361
+ff_rc_high     0               0             68.9        53.5           0.534
+=============  ==============  ============  ==========  =============  ===============
 
-Every failure is the first cycle after a +-40 uA jump of the function
-staircase. At these three crossings the diode-connected fan-out input sits
-near 1.0 V and leaves the folded cascode 0.10 to 0.17 V, so the fold node
-recovers slowly from the 80 uA step (design notes, entry 26). The row
-function_hot_low of signoff/crossed.toml keeps these three cases and stands
-in signoff/pending. The other three crossings form the row function_cold,
-which is met.
+Every crossing passes. With the earlier fan-out devices (1.26/0.36 um) the
+input node sat near 1.0 V and left the folded cascode 0.10 to 0.17 V at
+ff_hot_low, ss_hot and fs_cold, and the first cycle after a +-40 uA jump of
+the function staircase read 2 wrong codes at each (design notes, entries 26
+and 48). The rows keep their split: function_hot_low holds these three
+crossings and function_cold the other three.
 
 3. Before this step
 ===================

@@ -18,6 +18,11 @@ ss_cold    ss       1.62 V  -40 C
 ff_hot     ff       1.98 V  125 C
 =========  =======  ======  =======
 
+Section 3.2 was run on commit 7789fa3, with the fan-out devices at
+3.6/0.36 um. The other sections were run before that commit, with the
+earlier 1.26/0.36 um devices, and were not run again (design notes, entry
+48).
+
 ``make curves`` runs every bench below with at most two simulations at once,
 writes each figure into doc/ and prints the tables given here. Each section
 names its own target. A run that fails still leaves the other runs of its
@@ -222,8 +227,9 @@ every code after the first two cycles is right and the outer comparison nodes
 the q_window rows. The trim gate is the common-mode loop's output, taken as
 its median over the run.
 
-The figure below comes from ``make curves-range`` on the extracted core, at
-tt and ss_cold, with icm from -60 to +60 uA in 10 uA steps. The room is the
+The figure below comes from the runs of ``make curves-range`` on the
+extracted core of commit 7789fa3 (3.6/0.36 um fan-out devices), at tt and
+ss_cold, with icm from -60 to +60 uA in 10 uA steps. The room is the
 distance of the outer nodes from the edges of their window, negative outside
 it, and a red cross marks a setting at which the quantizer does not convert.
 
@@ -235,42 +241,44 @@ edges of the window and the trim gate at each setting.
 ==============  ========  ===========  ============  =============  =============  ========
 corner          icm (uA)  wrong codes  low room (V)  high room (V)  trim gate (V)  converts
 ==============  ========  ===========  ============  =============  =============  ========
-tt, 27 C        -60       7 of 33      0.435         -0.142         0.239          no
-tt, 27 C        -50       0 of 33      0.366         -0.091         0.238          no
-tt, 27 C        -40       0 of 33      0.266         -0.004         0.238          no
-tt, 27 C        -30       0 of 33      0.158         0.120          0.532          yes
-tt, 27 C        -20       0 of 33      0.158         0.119          0.681          yes
-tt, 27 C        -10       0 of 33      0.158         0.119          0.740          yes
-tt, 27 C        0         0 of 33      0.158         0.119          0.785          yes
-tt, 27 C        10        0 of 33      0.157         0.121          0.823          yes
-tt, 27 C        20        0 of 33      0.156         0.122          0.858          yes
-tt, 27 C        30        0 of 33      0.138         0.144          0.886          yes
-tt, 27 C        40        0 of 33      0.005         0.311          0.886          yes
-tt, 27 C        50        0 of 33      -0.110        0.457          0.886          no
-tt, 27 C        60        5 of 33      -0.200        0.509          0.885          no
-ss_cold, -40 C  -60       22 of 33     0.407         -0.381         0.310          no
+tt, 27 C        -60       8 of 33      0.435         -0.143         0.239          no
+tt, 27 C        -50       0 of 33      0.365         -0.090         0.238          no
+tt, 27 C        -40       0 of 33      0.265         -0.002         0.238          no
+tt, 27 C        -30       0 of 33      0.154         0.122          0.539          yes
+tt, 27 C        -20       0 of 33      0.153         0.120          0.682          yes
+tt, 27 C        -10       0 of 33      0.155         0.119          0.740          yes
+tt, 27 C        0         0 of 33      0.155         0.119          0.785          yes
+tt, 27 C        10        0 of 33      0.155         0.120          0.824          yes
+tt, 27 C        20        0 of 33      0.154         0.122          0.859          yes
+tt, 27 C        30        0 of 33      0.130         0.149          0.886          yes
+tt, 27 C        40        0 of 33      -0.011        0.317          0.886          no
+tt, 27 C        50        0 of 33      -0.134        0.460          0.886          no
+tt, 27 C        60        0 of 33      -0.224        0.508          0.885          no
+ss_cold, -40 C  -60       22 of 33     0.407         -0.382         0.310          no
 ss_cold, -40 C  -50       24 of 33     0.407         -0.376         0.310          no
-ss_cold, -40 C  -40       24 of 33     0.400         -0.367         0.310          no
-ss_cold, -40 C  -30       4 of 33      0.314         -0.299         0.305          no
-ss_cold, -40 C  -20       0 of 33      0.159         -0.086         0.302          no
-ss_cold, -40 C  -10       0 of 33      0.072         0.015          0.678          yes
-ss_cold, -40 C  0         0 of 33      0.072         0.016          0.749          yes
-ss_cold, -40 C  10        0 of 33      0.072         0.016          0.793          yes
-ss_cold, -40 C  20        0 of 33      0.071         0.017          0.828          yes
-ss_cold, -40 C  30        0 of 33      0.070         0.016          0.859          yes
-ss_cold, -40 C  40        0 of 33      0.019         0.073          0.877          yes
-ss_cold, -40 C  50        2 of 33      -0.112        0.245          0.875          no
-ss_cold, -40 C  60        2 of 33      -0.216        0.371          0.873          no
+ss_cold, -40 C  -40       24 of 33     0.398         -0.366         0.310          no
+ss_cold, -40 C  -30       4 of 33      0.298         -0.298         0.305          no
+ss_cold, -40 C  -20       0 of 33      0.145         -0.081         0.302          no
+ss_cold, -40 C  -10       0 of 33      0.062         0.018          0.679          yes
+ss_cold, -40 C  0         0 of 33      0.063         0.016          0.749          yes
+ss_cold, -40 C  10        0 of 33      0.064         0.015          0.793          yes
+ss_cold, -40 C  20        0 of 33      0.064         0.016          0.828          yes
+ss_cold, -40 C  30        0 of 33      0.063         0.018          0.859          yes
+ss_cold, -40 C  40        0 of 33      0.005         0.082          0.877          yes
+ss_cold, -40 C  50        0 of 33      -0.139        0.257          0.875          no
+ss_cold, -40 C  60        4 of 33      -0.246        0.390          0.873          no
 ==============  ========  ===========  ============  =============  =============  ========
 
 The common-mode loop holds the fan-out current at I_M as long as its trim
 has range. Beyond it the fan-outs carry more or less than the references,
 every comparison pair integrates the difference in common, and the nodes
 leave their window: upwards when too little common-mode current comes in,
-downwards when too much does. The quantizer converts from -30 to +40 uA at tt
+downwards when too much does. The quantizer converts from -30 to +30 uA at tt
 and from -10 to +40 uA at ss_cold. Counted together with the current that the
 source resistance feeds in (section 3.1), each summing node must receive 3.5
-to 73.5 uA of common-mode current at tt and 5.4 to 55.4 uA at ss_cold. At the
+to 63.5 uA of common-mode current at tt and 5.4 to 55.4 uA at ss_cold. With
+the earlier 1.26/0.36 um fan-out devices tt converted up to +40 uA, and the
+ss_cold range was the same. At the
 lower end the trim gate stops at 0.24 V (tt) and 0.30 V (ss_cold) with its
 device off, and at the upper end, near 0.88 V, the trim carries the whole
 60 uA tail of the error amplifier. At ss_cold the trim sits at 10 to 20 uA of

@@ -77,7 +77,7 @@ klayout.db script. The two summing stages are mirrored about the vertical
 axis, each fan-out is one interdigitated row with dummies at both ends, and
 the reference units sit in a common-centroid grid inside a ring of dummies,
 with the CMFB and its capacitor beside them. The cell is 223.65 um by
-451.66 um and holds 201 devices. It is clean in Magic and KLayout DRC, matches
+454.00 um and holds 201 devices. It is clean in Magic and KLayout DRC, matches
 its schematic in netgen LVS, and every quantizer bench simulates its
 extraction (capacitance only), with parallel fingers merged by
 layout/reduce.py. The comparators, resets and clock buffer stay schematics
@@ -123,8 +123,9 @@ level at that edge, and "left" is the largest distance from that level at the
 next edge. A source is adequate when vmid is back within 1 mV by the next
 edge, that is, when the resets begin to open and again when they close, and
 when vmid's mean stays within 10 mV of vdd/2. The figures are listed in the
-following table (``make vmid`` with benches/vmid.sp of commit 7670726,
-extracted core of section 4, 16 cycles recorded after 8 of settling, charges
+following table (``make vmid`` with benches/vmid.sp of commit 7670726, on
+the extracted core with the earlier 1.26/0.36 um fan-out devices, 16 cycles
+recorded after 8 of settling, charges
 averaged over the cycles), printed by scripts/vmid_table.py. The 25 Ohm runs
 were added to the target after the others and made with the same command.
 
@@ -213,10 +214,10 @@ ff_hot     ff       1.98 V  125 C   low
 -----------------------------
 
 The figures below come from the whole sign-off run of .ci/run on a fresh
-clone of commit 11ff7b6 with an empty HOME (``signoff run`` on
+clone of commit 7789fa3 with an empty HOME (``signoff run`` on
 signoff/valley_flash.toml, signoff/vf_core.toml and signoff/crossed.toml), in
-ngspice with the kit's models. Every row gave the same figure as in the run
-on commit 75136e9, which the earlier issues of this datasheet quoted. The core is the extracted layout of vf_core, and the comparators,
+ngspice with the kit's models, with the fan-out devices at 3.6/0.36 um. The
+core is the extracted layout of vf_core, and the comparators,
 resets and clock buffer are schematics with junction areas and the estimated
 wire loads of vf_quantizer.sp. The stability row alone runs on the schematics
 of the loops' blocks, because the drawn core closes every loop inside. Each
@@ -226,18 +227,18 @@ the row runs both) and where it fell.
 =============================  ===============  ==========================  =====================  ======================  =========
 row                            limit            worst figure                where                  from                    status
 =============================  ===============  ==========================  =====================  ======================  =========
-sndr                           >= 16 dB         18.07 dB                    tt, 27 C               extracted core          met
-thresholds (10 samples each)   <= 3 uA          9.125 uA                    ss_cold, sample 9      extracted core          not met
-delay                          <= 1.4 ns        0.797 ns                    ss_cold, 125 C         extracted core          met
-delay, stretch                 <= 1.0 ns        0.797 ns                    ss_cold, 125 C         extracted core          met
-zin                            <= 100 Ohm       82.1 Ohm                    ss_cold, 125 C         extracted core          met
-zin, stretch                   <= 50 Ohm        82.1 Ohm                    ss_cold, 125 C         extracted core          missed
+sndr                           >= 16 dB         18.25 dB                    ff_hot, 125 C          extracted core          met
+thresholds (10 samples each)   <= 3 uA          8.125 uA                    ss_cold, sample 1      extracted core          not met
+delay                          <= 1.4 ns        0.754 ns                    ss_cold, 125 C         extracted core          met
+delay, stretch                 <= 1.0 ns        0.754 ns                    ss_cold, 125 C         extracted core          met
+zin                            <= 100 Ohm       78.5 Ohm                    ss_cold, 125 C         extracted core          met
+zin, stretch                   <= 50 Ohm        78.5 Ohm                    ss_cold, 125 C         extracted core          missed
 zin, core alone                <= 100 Ohm       82.1 Ohm                    ss_cold, 125 C         extracted core          met
 power                          <= 5.5 mW        4.12 mW                     tt, 27 C               extracted core          met
 function_typical               0 codes          0 codes                     tt                     extracted core          met
 function                       0 codes          0 codes                     every corner           extracted core          met
-stability                      >= 45 deg        52.0 deg                    ff_hot, 125 C          schematic               met
-model_agreement                <= 1.5 dB        0.13 dB                     tt                     model and extracted     met
+stability                      >= 45 deg        52.2 deg                    ff_hot, 125 C          schematic               met
+model_agreement                <= 1.5 dB        0.35 dB                     ss_cold                model and extracted     met
 encoder_bench                  0 errors         0                           RTL with the model     Icarus                  met
 encoder_reset                  0 bits           0                           RTL                    Icarus                  met
 encoder_setup                  >= 0 ns          0.403 ns                    slow Liberty corner    routed encoder          met
@@ -247,13 +248,14 @@ vf_core DRC and LVS            0, match         0 errors, 201 devices       draw
 =============================  ===============  ==========================  =====================  ======================  =========
 
 The thresholds row stays unmet. Over its 30 samples the worst threshold error
-is 7.6 uA at tt, 9.1 uA at ss_cold and 6.1 uA at ff_hot, and 6 of 30 samples
-hold within 3 uA. The diode-connected fan-out, whose devices are small so that
-a +-40 uA jump settles within a cycle, leaves 2.7 to 3.9 uA of static sigma per
-threshold (doc/matching.rst). Three attempts are recorded in
-doc/design_notes.rst, entry 27. The sndr row gives 18.25 dB at ss_cold and
-18.32 dB at ff_hot, and the power is 3.41 mW at ss_cold and 5.02 mW at ff_hot,
-where the row does not apply.
+is 7.125 uA at tt, 8.125 uA at ss_cold and 6.125 uA at ff_hot, and 1 of 30
+samples holds within 3 uA. The diode-connected fan-out, whose devices are
+small so that a +-40 uA jump settles within a cycle, leaves 2.9 to 3.8 uA of
+static sigma per threshold at ss_cold (doc/matching.rst). Three attempts are
+recorded in doc/design_notes.rst, entry 27, and the driven fan-out that the
+row needs in entries 42 and 49. The sndr row gives 18.32 dB at tt and at
+ss_cold, and the power is 3.41 mW at ss_cold and 5.02 mW at ff_hot, where the
+row does not apply.
 
 4.2 Project rows
 ----------------
@@ -263,17 +265,16 @@ The project adds the rows in the following table, from the same run.
 =====================  ===============  ==========================  =============================  ==================  =========
 row                    limit            worst figure                where                          from                status
 =====================  ===============  ==========================  =============================  ==================  =========
-q_window_low           >= 0 V           0.072 V                     ss_cold, -40 C                 extracted core      met
+q_window_low           >= 0 V           0.063 V                     ss_cold, -40 C                 extracted core      met
 q_window_high          >= 0 V           0.016 V                     ss_cold, -40 C                 extracted core      met
 reset_order            0 cycles         0                           every corner, both temps       extracted core      met
 register_levels        0 levels         0                           every corner, both temps       extracted core      met
-startup_branch         <= 150 mV        68.1 mV                     ff_hot                         extracted core      met
-startup_codes          0 codes          1 code                      ss_cold and ff_hot             extracted core      not met
-wrong_decisions        0 decisions      5 of 24                     ss_cold, 125 C                 extracted core      not met
+startup_branch         <= 150 mV        66.5 mV                     ff_hot                         extracted core      met
+startup_codes          0 codes          0 codes                     every corner                   extracted core      met
+wrong_decisions        0 decisions      0                           every corner, both temps       extracted core      met
 model_thresholds       <= 3 uA          0.5 uA                      every corner                   model               met
-crossed, function      0 codes          2 codes                     ff and ss at 1.62 V and        extracted core      not met
-                                                                    125 C, fs at 1.62 V, -40 C
-crossed, other rows    as above         79.9 Ohm, 53.5 deg, 0, 0    ss_hot, ff_rc_high             extracted core      met
+crossed, function      0 codes          0 codes                     every crossing                 extracted core      met
+crossed, other rows    as above         76.7 Ohm, 53.5 deg, 0, 0    ss_hot, ff_rc_high             extracted core      met
 =====================  ===============  ==========================  =============================  ==================  =========
 
 The q window rows keep the outer comparison nodes between 0.35 V and
@@ -306,12 +307,13 @@ encoder_pair_loop_short.patch          the ones count stops one pair short, so t
                                        and t6 are never counted
 =====================================  ==========================================  ================
 
-With the reset switch fault the function bench reads 19 wrong codes of 33 at
-tt, 14 at ss_cold and 19 at ff_hot, against none at each without it, and the
-model bench reads 10.5 uA of threshold error at tt, 8.5 uA at ss_cold and
-13.5 uA at ff_hot, against 0.5 uA at each (``signoff sim`` on a patched copy).
-It stays on model_thresholds, although the function row would catch it in a
-single run at tt, because it is the circuit fault that must move a figure of
+In the run above the reset switch fault moved the model's threshold error
+to 8.5 to 13.5 uA over the three corners (13.5 uA at ff_hot), against 0.5 uA
+at each without it. With the earlier 1.26/0.36 um fan-out devices the
+function bench read 19 wrong codes of 33 at tt, 14 at ss_cold and 19 at
+ff_hot with the same fault (``signoff sim`` on a patched copy), so the
+function row would catch it in a single run at tt, but the fault stays on
+model_thresholds, because it is the circuit fault that must move a figure of
 the model.
 
 5. Timing and interface in the loop
@@ -332,18 +334,18 @@ listed in the following table from the model bench of the run in section 4
 ==================================  =====  =======  ======
 figure                              tt     ss_cold  ff_hot
 ==================================  =====  =======  ======
-sampling lead before the edge (ns)  1.526  1.426    1.628
-decision delay after the edge (ns)  0.483  0.694    0.426
+sampling lead before the edge (ns)  1.476  1.351    1.576
+decision delay after the edge (ns)  0.481  0.679    0.419
 ==================================  =====  =======  ======
 
-Over -40 C and 125 C the delay row gives 0.44 and 0.55 ns at tt, 0.68 and
-0.80 ns at ss_cold, and 0.32 and 0.43 ns at ff_hot.
+Over -40 C and 125 C the delay row gives 0.44 and 0.54 ns at tt, 0.68 and
+0.75 ns at ss_cold, and 0.32 and 0.42 ns at ff_hot.
 
 The middle of the low phase lies 0.83 ns before the edge, and the rest of
 the lead is the fan-out's lag. From the sampling instant to a settled output
-the quantizer therefore takes about 2.0 ns at tt and ff_hot and 2.1 ns at
-ss_cold (2.2 ns with the delay at 125 C), and a DAC driven from t1..t6 adds
-its own delay to this.
+the quantizer therefore takes about 2.0 ns at every corner (2.1 ns at
+ss_cold with the delay at 125 C), and a DAC driven from t1..t6 adds its own
+delay to this.
 
 The lead above belongs to a 10 uA step across a middle threshold. A
 full-scale step must arrive earlier to be seen, because the level before it
@@ -352,43 +354,39 @@ fan-out's settling tail still carries part of that current into the window.
 benches/sampling_outer.sp measures this lead about the outer thresholds. The
 input steps from -35 uA to T6 + 5 uA (decided by t6) or from +35 uA to
 T1 - 5 uA (decided by t1), holds the level before each step for at least a
-cycle, and passes the threshold 2.5 to 6.4 ns before the deciding edge in
+cycle, and passes the threshold 1.5 to 6.4 ns before the deciding edge in
 0.1 ns steps. The leads are listed in the following table together with the
 T4 lead of benches/sampling.sp at the same settings. The spread is the largest
 of the three leads less the smallest, and it is the excess delay that a
 full-scale transition sees beyond the small-signal lead. The figures come from
-the runs of ``make lead`` on commits 7670726 and 82e117a (extracted core of
-section 4, schematic comparators, resets and clocks), printed by
-scripts/lead_table.py. The full-scale runs at -40 C and 125 C, other than
-ss_cold at 125 C, were made before the sweep was lengthened from 4.9 to
-6.4 ns, and the steps up to 4.9 ns are the same in both.
+the runs of ``make lead`` on commit 7789fa3 (extracted core of section 4,
+schematic comparators, resets and clocks), printed by scripts/lead_table.py,
+with the runs made by ``signoff sim`` as the target makes them but more at
+once. The full-scale runs at -40 C were made again with the sweep from 1.5 ns
+instead of 2.5 ns, because every lead from 2.5 ns decided right there, and
+the steps from 2.5 ns on are the same in both.
 
 ==============  ===============  ====================  ====================  ===========
 corner          T4, +-5 uA (ns)  T6, from -35 uA (ns)  T1, from +35 uA (ns)  spread (ns)
 ==============  ===============  ====================  ====================  ===========
-tt, 27 C        1.526            3.042                 3.042                 1.516
-tt, -40 C       1.426            2.651                 2.651                 1.225
-tt, 125 C       1.605            3.949                 3.949                 2.344
-ss_cold, -40 C  1.426            3.545                 3.545                 2.120
-ss_cold, 125 C  1.500            > 6.4                 > 6.4                 > 4.9
-ff_hot, -40 C   1.451            2.646                 2.647                 1.196
-ff_hot, 125 C   1.628            3.543                 3.643                 2.016
+tt, 27 C        1.476            2.742                 2.742                 1.266
+tt, -40 C       1.376            2.451                 2.451                 1.075
+tt, 125 C       1.576            3.144                 3.144                 1.568
+ss_cold, -40 C  1.351            2.442                 2.442                 1.091
+ss_cold, 125 C  1.525            3.251                 3.251                 1.725
+ff_hot, -40 C   1.426            2.446                 2.447                 1.021
+ff_hot, 125 C   1.576            3.145                 3.145                 1.569
 ==============  ===============  ====================  ====================  ===========
 
 The T4 leads agree with those of the model bench in the table above. The
-full-scale lead is the same toward T6 and toward T1 within the 0.1 ns of the
-sweep, because the two sides are mirror images, and it grows by 0.9 to 1.3 ns
-from -40 C to 125 C. At ss_cold and 125 C (ss, 1.62 V) no lead of up to 6.4 ns
-is found: t6 stays low at every edge of the sweep, also where the input has
-held +30 uA across two edges, and t1 likewise stays high. This is the corner
-of the unmet crossed-corner function row (section 4.2), whose cause is the
-fan-out's settling. The thresholds bench without mismatch puts T6 at
-25.375 uA there (doc/matching.rst, section 4), so the missing decisions come
-from the settling and not from the threshold. A loop designed for
-full-scale transitions must therefore allow 1.2 to 2.3 ns of excess delay
-beyond the small-signal lead at tt and ff_hot over -40 to 125 C and 2.1 ns at
-ss_cold and -40 C, and must not rely on a full-scale step being decided within
-two cycles at ss, 1.62 V and 125 C.
+full-scale lead is the same toward T6 and toward T1, because the two sides
+are mirror images, and it grows with temperature. A loop designed for
+full-scale transitions must therefore allow 1.0 to 1.1 ns of excess delay
+beyond the small-signal lead at -40 C, 1.3 ns at 27 C and 1.6 to 1.7 ns at
+125 C. With the earlier 1.26/0.36 um fan-out devices (``make lead`` on
+commits 7670726 and 82e117a) the spread was 1.5 ns at tt, 27 C and up to
+2.3 ns at 125 C, and at ss, 1.62 V and 125 C no full-scale step was decided
+within 6.4 ns, where it now takes 3.25 ns (design notes, entry 48).
 
 5.2 Delay spread and the retiming register
 ------------------------------------------
@@ -447,8 +445,9 @@ ff_hot, 125 C   0.454            0.20                          0.18
 
 The common-mode loop holds each fan-out at I_M while its trim has range, so
 the common-mode current that each summing node receives must stay inside the
-range listed in the following table (``make curves-range``, the function
-staircase with a common-mode current added to both nodes, extracted core).
+range listed in the following table (``make curves-range`` on commit
+7789fa3, the function staircase with a common-mode current added to both
+nodes, extracted core).
 The range counts the current that the bench's 10 kOhm returns to vmid feed in
 at the node's own level (33.5 uA at tt and 15.4 uA at ss_cold). Outside it
 the outer comparison nodes leave their window of 0.35 V to vdd - 0.4 V.
@@ -456,7 +455,7 @@ the outer comparison nodes leave their window of 0.35 V to vdd - 0.4 V.
 ==============  =================================  ===============================
 corner          added to each node (uA)            total into each node (uA)
 ==============  =================================  ===============================
-tt, 27 C        -30 to +40                         3.5 to 73.5
+tt, 27 C        -30 to +30                         3.5 to 63.5
 ss_cold, -40 C  -10 to +40                         5.4 to 55.4
 ==============  =================================  ===============================
 
@@ -508,19 +507,19 @@ in the following table.
 parameter                          tt      ss_cold  ff_hot
 =================================  ======  =======  ======
 T_1 (uA)                           -24.50  -24.50   -24.50
-T_2 (uA)                           -14.50  -14.50   -14.50
+T_2 (uA)                           -15.50  -15.50   -15.50
 T_3 (uA)                           -4.50   -4.50    -4.50
-T_4 (uA)                           +4.50   +5.50    +4.50
-T_5 (uA)                           +14.50  +15.50   +14.50
+T_4 (uA)                           +4.50   +4.50    +4.50
+T_5 (uA)                           +14.50  +14.50   +14.50
 T_6 (uA)                           +24.50  +24.50   +24.50
-sampling lead (ns)                 1.526   1.426    1.628
-tau_f (ns)                         0.798   0.647    1.162
-model lead less transistors' (ps)  -8      +7       -5
-t_d (ns)                           0.483   0.694    0.426
-Z_in (Ohm)                         50.6    48.7     68.7
-SNDR, transistors (dB)             18.07   18.25    18.32
-SNDR, model (dB)                   18.19   18.32    18.32
-sndr_error_db (dB)                 0.13    0.06     0.00
+sampling lead (ns)                 1.476   1.351    1.576
+tau_f (ns)                         0.715   0.539    0.920
+model lead less transistors' (ps)  -3      +2       -8
+t_d (ns)                           0.481   0.679    0.419
+Z_in (Ohm)                         48.6    42.7     66.8
+SNDR, transistors (dB)             18.32   18.32    18.25
+SNDR, model (dB)                   18.32   17.97    17.97
+sndr_error_db (dB)                 0.00    0.35     0.29
 model threshold error (uA)         0.50    0.50     0.50
 =================================  ======  =======  ======
 
@@ -534,8 +533,8 @@ high tone (bin 2731, 100.0 MHz), each at full scale and at -6 dBFS. The ramp
 runs from -40 to +40 uA over 16384 cycles and gives the INL of every
 threshold and the DNL of every inner code. The tables, with every corner, are
 doc/model_spectra.rst and doc/model_linearity.rst, made with the parameters
-of the run in section 4. At tt the full-scale low tone gives 18.05 dB of SNDR
-and the -6 dBFS low tone 13.66 dB, and the INL stays within 0.05 LSB and the
+of the run in section 4. At tt the full-scale low tone gives 18.11 dB of SNDR
+and the -6 dBFS low tone 12.94 dB, and the INL stays within 0.05 LSB and the
 DNL within 0.1 LSB at every corner, the resolution of the thresholds that the
 model takes. The model carries no mismatch, so these figures show the
 systematic thresholds alone.
@@ -657,7 +656,7 @@ The stretch row on the summing-node impedance (50 Ohm) is missed, with
 82.1 Ohm at ss_cold and 125 C.
 
 Each summing node must receive 5.4 to 55.4 uA of common-mode current at
-ss_cold (3.5 to 73.5 uA at tt), because the trim of the common-mode loop has
+ss_cold (3.5 to 63.5 uA at tt), because the trim of the common-mode loop has
 little room below its ss_cold setting (section 5.4, doc/design_notes.rst,
 entry 39).
 
@@ -669,8 +668,8 @@ connection to the quantizer is not drawn.
 =========
 
 Every plot below is a small PNG in doc/, written by a committed script from a
-run named beside it. The output spectrum of the sndr run at tt on the
-extracted core (``make plots``, scripts/spectrum.py):
+run named beside it. The output spectrum of the sndr run at tt of section 4
+on the extracted core (scripts/spectrum.py, as ``make plots`` draws it):
 
 .. image:: sndr_spectrum.png
    :width: 60%

@@ -715,11 +715,25 @@ fs_cold of signoff/crossed.toml (2 each before at the first two and at
 fs_cold), 0 start-up codes at ss_cold and ff_hot (1 each before), and 0
 wrong decisions on the delay bench at every corner at -40 and 125 C (5 at
 ss_cold, 125 C before), with the delay at 0.754 ns worst (0.797 ns before),
-the sndr at tt unchanged at 18.067 dB, zin at 78.5 Ohm worst and the q
-windows at 63 and 16 mV at ss_cold. The stability bench was run on the lvt
-variant only (52.2 degrees worst) before the whole sign-off. The thresholds
-row stays unmet: the fan-out's mismatch is that of the landed mirror, since
-sigma(I) of a strong-inversion copy goes with 1/L rather than with the area.
+zin at 78.5 Ohm worst and the q windows at 63 and 16 mV at ss_cold. The
+whole sign-off run of .ci/run on commit 7789fa3 gave the same figures, with
+every row met but thresholds (8.125 uA worst, 9.125 uA before), the sndr at
+18.32 dB at tt (18.07 dB before), stability at 52.2 degrees and every crossed
+corner passing. The thresholds row stays unmet: the fan-out's mismatch is
+that of the earlier mirror, since sigma(I) of a strong-inversion copy goes
+with 1/L rather than with the area.
+
+The wider mirror also changed the figures that follow the fan-out's lag and
+its gain loss (runs on the extracted core of commit 7789fa3, recorded in the
+datasheet and doc/matching.rst). The nominal thresholds no longer move
+between -40 C and 125 C, with 0.25 uA of hysteresis at every setting
+(0.75 uA and 0.625 uA outside ideal at ss, 1.62 V, 125 C before), and T6
+still sits 0.625 uA inside ideal on tt and ff. The full-scale sampling lead
+exceeds the T4 lead by 1.0 to 1.7 ns over the corners and temperatures, and
+at ss, 1.62 V and 125 C, where no full-scale step was decided within 6.4 ns
+before, it is 3.25 ns. The common-mode input range at tt closes at +30 uA of
+added current instead of +40 uA, where the low outer comparison nodes leave
+their window by 11 mV, and the ss_cold range is unchanged.
 
 49. Power of a driven gate line
 ===============================

@@ -146,26 +146,27 @@ temperature range, since the thresholds row runs each corner at its own
 temperature only. The following table gives the six thresholds of the
 thresholds bench without mismatch at -40 C and 125 C on every corner's
 process and supply, from ``signoff sim signoff/valley_flash.toml thresholds
---samples 0 --at temp=-40,125`` on commit a1028a3 (extracted core, full
-ramp, 0.125 uA resolution).
+--samples 0 --at temp=-40,125`` on commit 7789fa3 (extracted core with the
+3.6/0.36 um fan-out devices, full ramp, 0.125 uA resolution).
 
-==============  ======  ======  ======  =====  =====  =====  ==========  ==========
-corner          T1      T2      T3      T4     T5     T6     error (uA)  hysteresis
-==============  ======  ======  ======  =====  =====  =====  ==========  ==========
-tt, -40 C       -24.63  -15.13  -4.88   4.88   14.88  24.38  0.625       0.25
-tt, 125 C       -24.88  -15.13  -4.88   4.88   14.88  24.63  0.375       0.25
-ss_cold, -40 C  -24.88  -15.13  -4.88   4.88   14.88  24.63  0.375       0.25
-ss_cold, 125 C  -25.63  -15.63  -5.13   4.88   15.38  25.38  0.625       0.75
-ff_hot, -40 C   -24.63  -15.13  -5.13   4.88   14.88  24.38  0.625       0.25
-ff_hot, 125 C   -24.63  -15.13  -5.13   4.88   14.88  24.38  0.625       0.25
-==============  ======  ======  ======  =====  =====  =====  ==========  ==========
+==============  =======  =======  ======  =====  ======  ======  ==========  ==========
+corner          T1       T2       T3      T4     T5      T6      error (uA)  hysteresis
+==============  =======  =======  ======  =====  ======  ======  ==========  ==========
+tt, -40 C       -24.625  -15.125  -4.875  4.875  14.875  24.375  0.625       0.25
+tt, 125 C       -24.625  -15.125  -4.875  4.875  14.875  24.375  0.625       0.25
+ss_cold, -40 C  -24.625  -15.125  -4.875  4.875  14.875  24.625  0.375       0.25
+ss_cold, 125 C  -24.625  -15.125  -4.875  4.875  14.875  24.625  0.375       0.25
+ff_hot, -40 C   -24.625  -15.125  -5.125  4.875  14.875  24.375  0.625       0.25
+ff_hot, 125 C   -24.625  -15.125  -5.125  4.875  14.875  24.375  0.625       0.25
+==============  =======  =======  ======  =====  ======  ======  ==========  ==========
 
-Four of the six settings miss the 0.5 uA aim by one step of the bench. At
--40 C on tt and ff and at 125 C on ff the outer thresholds sit 0.375 to
-0.625 uA inside ideal, a gain 1.5 to 2.5 % low that the 1.6 % trim of the
-units does not cover at those settings. At ss, 1.62 V and 125 C they sit 0.625 uA outside,
-with 0.75 uA of hysteresis, because the fan-out there lags the ramp (the
-mean of both crossings keeps the lag out of the threshold only while it is
-the same up and down). The trim of the units was not changed, since a driven
-fan-out changes the mirror's gain loss and must set it again (entry 43 of the
-design notes).
+Four of the six settings miss the 0.5 uA aim by one step of the bench, all
+at T6, which sits 0.625 uA inside ideal on tt and ff, a gain about 2 % low
+that the 1.6 % trim of the units does not cover. Every threshold is the same
+at both temperatures of a corner, and the hysteresis is 0.25 uA everywhere.
+With the earlier 1.26/0.36 um devices (commit a1028a3) the thresholds moved
+by up to 0.75 uA between the two temperatures, and at ss, 1.62 V and 125 C
+they sat 0.625 uA outside ideal with 0.75 uA of hysteresis, because the
+fan-out lagged the ramp there. The trim of the units was not changed, since a
+driven fan-out would change the mirror's gain loss and set it again (entry
+43 of the design notes).

@@ -16,30 +16,29 @@ the known limits. This page covers building and checking the project.
 ## 1. Results
 
 Every figure below comes from the whole sign-off run of .ci/run on a fresh
-clone of commit 11ff7b6 with an empty HOME (`signoff run` on the three
-configurations in signoff/), which gave the same figures as the runs on
-75136e9 and ab23013 in every row they share. The core is its extracted
-layout, and the comparators, resets and clock buffer are schematics. The
-datasheet gives every row with its corner and temperature.
+clone of commit 7789fa3 with an empty HOME (`signoff run` on the three
+configurations in signoff/). The core is its extracted layout, and the
+comparators, resets and clock buffer are schematics. The datasheet gives
+every row with its corner and temperature.
 
 | row | limit | worst figure | from | status |
 |---|---|---|---|---|
-| sndr | at least 16 dB | 18.07 dB (tt) | extracted core | met |
-| thresholds, 10 mismatch samples a corner | at most 3 uA | 9.125 uA (ss_cold, sample 9) | extracted core | not met, pending |
-| delay | at most 1.4 ns | 0.797 ns (ss_cold, 125 C) | extracted core | met |
-| zin | at most 100 Ohm | 82.1 Ohm (ss_cold, 125 C) | extracted core | met |
+| sndr | at least 16 dB | 18.25 dB (ff_hot), 18.32 dB at tt | extracted core | met |
+| thresholds, 10 mismatch samples a corner | at most 3 uA | 8.125 uA (ss_cold, sample 1) | extracted core | not met, pending |
+| delay | at most 1.4 ns | 0.754 ns (ss_cold, 125 C) | extracted core | met |
+| zin | at most 100 Ohm | 78.5 Ohm (ss_cold, 125 C) | extracted core | met |
 | power | at most 5.5 mW | 4.12 mW (tt) | extracted core | met |
 | function, function_typical | 0 codes | 0 codes | extracted core | met |
-| stability | at least 45 deg | 52.0 deg (ff_hot, 125 C) | schematic of the loops' blocks | met |
-| model_agreement | at most 1.5 dB | 0.13 dB (tt) | model against extracted core | met |
+| stability | at least 45 deg | 52.2 deg (ff_hot, 125 C) | schematic of the loops' blocks | met |
+| model_agreement | at most 1.5 dB | 0.35 dB (ss_cold) | model against extracted core | met |
 | encoder_bench, encoder_reset | 0 | 0, 0 | RTL in Icarus | met |
 | encoder_setup, encoder_hold | at least 0 ns | 0.403 ns, 0.159 ns | routed encoder | met |
 | encoder_routing | 0 markers | 0 | routed encoder | met |
-| vf_core DRC, LVS, zin | 0, match, at most 100 Ohm | 0, match, 82.1 Ohm | drawn and extracted core | met |
+| vf_core DRC, LVS, zin | 0, match, at most 100 Ohm | 0, match, 78.5 Ohm | drawn and extracted core | met |
 | model_thresholds (project) | at most 3 uA | 0.5 uA | model | met |
-| startup_codes (project) | 0 codes | 1 code (ss_cold, ff_hot) | extracted core | not met, pending |
-| wrong_decisions (project) | 0 decisions | 5 of 24 (ss_cold, 125 C) | extracted core | not met, pending |
-| crossed corners, function | 0 codes | 2 codes (three corners at 1.62 V) | extracted core | not met, pending |
+| startup_codes (project) | 0 codes | 0 codes | extracted core | met |
+| wrong_decisions (project) | 0 decisions | 0 | extracted core | met |
+| crossed corners, function | 0 codes | 0 codes | extracted core | met |
 
 ## 2. Use
 
@@ -107,7 +106,7 @@ figures.
 | power | as sndr, 128 cycles, on the quantizer built from its block schematics with a supply a block | summing_mw, cmfb_mw, references_mw, comparators_mw, resets_mw, clocks_mw, total_mw (no row) |
 | offsets | vf_core alone, comparison nodes held at vmid, input ramped slowly from -50 to +50 uA | t1_ua .. t6_ua, error_max_ua (no row, see doc/matching.rst) |
 | sampling | steps from T4 - 5 uA to T4 + 5 uA and back at 0.6 to 2.25 ns before the edge | sampling_lead_ns (run by the model bench and by `make lead`) |
-| sampling_outer | three-cycle steps from -35 uA to T6 + 5 uA (side = 1) or from +35 uA to T1 - 5 uA (side = -1), passing the threshold 2.5 to 6.4 ns before the edge | sampling_lead_t6_ns or sampling_lead_t1_ns (no row, `make lead`) |
+| sampling_outer | three-cycle steps from -35 uA to T6 + 5 uA (side = 1) or from +35 uA to T1 - 5 uA (side = -1), passing the threshold 1.5 to 6.4 ns before the edge | sampling_lead_t6_ns or sampling_lead_t1_ns (no row, `make lead`) |
 | vmid | as sndr, 8 settling and 16 recorded cycles, with the vmid source resistance (rsource) and decoupling (cdec) as parameters | charge into the pin each half cycle and each edge's pulse, bounce after each edge, bounce left at the next edge (no row, `make vmid`) |
 | model_thresholds | ramp up from -45 to +45 uA in 2 uA steps, then down offset by 1 uA | thresholds (run by the model bench) |
 | settling | -40 uA, +40 uA from 0.3 ns after edge 3 and -40 uA from 0.3 ns after edge 8 | rise_fraction, fall_fraction, fold and fan-out input lags (no row, see doc/settling.rst) |
@@ -123,25 +122,25 @@ figures.
 The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
 
-The whole of .ci/run on a fresh clone of commit 11ff7b6 with an empty HOME
-(set-up, tests and `signoff run` on all three configurations) took 62.6 min of
-wall time and 371.3 min of CPU time (user), with nothing else running on the
-machine. The valley_flash configuration took 46.6 min for its rows and
-11.0 min for its planted faults, the crossed-corner configuration 2.6 min and
-vf_core.toml about a minute. The 30 thresholds runs took 7 to 8 min each with
-eight running at once, and the sndr runs 3.5 to 4 min each. This misses the
-aims of 30 min of wall time and 150 min of CPU time. The work of each run did
-not grow: the thresholds, start-up and function decks and the model bench's
-decks now use KLU, and the model bench's sampling sweep starts later
-(design notes, entries 45 and 46). The host was slower instead. The sndr
-bench at tt alone on the idle machine took about 190 s of CPU time after this run,
-against 136 s for the same deck with KLU on the host of the earlier runs. On commit
-75136e9 the same run took 25.8 min of wall time, and on cd65d91 24.1 min and
-140.5 min of CPU time, both with nothing else running. The run on commit
-ee579ee, which changes only documents, gave the same figure in every row in
-64.8 min of wall time and 375.2 min of CPU time, again with nothing else
-running. On a 2-core machine as slow as this host the run would take well
-over the 120 min that CI allows.
+The whole of .ci/run on a fresh clone of commit 7789fa3 with an empty HOME
+(set-up, tests and `signoff run` on all three configurations) took 41.6 min of
+wall time and 264.2 min of CPU time (user), with nothing else running on the
+machine. The valley_flash configuration took 31.6 min for its rows and
+6.0 min for its planted faults, the crossed-corner configuration 2.3 min and
+vf_core.toml about a minute. This still misses the aims of 30 min of wall
+time and 150 min of CPU time, and a 2-core machine this fast would need
+about 130 min, over the 120 min that CI allows. The thresholds row's 30 runs
+remain the largest part (design notes, entry 46).
+
+The run on commit 11ff7b6, with the earlier 1.26/0.36 um fan-out devices,
+took 62.6 min of wall time and 371.3 min of CPU time on the same machine,
+also with nothing else running, and the run on ee579ee (documents only)
+64.8 min and 375.2 min. The work of each run did not grow between those runs
+and the one on 7789fa3: the decks are the same but for the fan-out devices,
+and the run on 11ff7b6 had the same planted faults. How much of the
+difference comes from the circuit and how much from the machine was not
+measured. On commit 75136e9 the same run took 25.8 min of wall time, and on
+cd65d91 24.1 min and 140.5 min of CPU time, both with nothing else running.
 
 Before the model, the encoder and its flow, the run took 14.1 min of wall
 time and 89.6 min of CPU time (commit ae6827b), and before layout/reduce.py
@@ -150,10 +149,11 @@ merged the extracted fingers (613 devices against 115) it took 56.6 min
 and `make offsets` about a minute a corner on two cores, with the machine
 otherwise idle. `make spectra` and `make linearity` take about 6 min each with
 their model bench, and `make curves` about 30 min on two cores, both with
-other work sharing the machine. The runs of `make lead` took 46 min on two
-cores with the full-scale sweep ending at 4.9 ns, and each full-scale run
-takes about 1.6 times as long with the sweep to 6.4 ns. Those of `make vmid`
-took about 20 min on two cores.
+other work sharing the machine. The runs of `make lead` on commit 7789fa3
+took about 13 min with up to nine simulations at once on the machine, each
+full-scale run about 4 min with the sweep from 2.5 to 6.4 ns, and the six
+runs at -40 C with the sweep from 1.5 ns about 11 min three at a time beside
+other runs. Those of `make vmid` took about 20 min on two cores.
 
 ## 5. Documents
 
