@@ -50,8 +50,9 @@ Every crossing passes. With the earlier fan-out devices (1.26/0.36 um) the
 input node sat near 1.0 V and left the folded cascode 0.10 to 0.17 V at
 ff_hot_low, ss_hot and fs_cold, and the first cycle after a +-40 uA jump of
 the function staircase read 2 wrong codes at each (design notes, entries 26
-and 48). The rows keep their split: function_hot_low holds these three
-crossings and function_cold the other three.
+and 48). Those three crossings then stood in a row of their own,
+function_hot_low, beside function_cold for the other three, and one row,
+function, now holds all six.
 
 3. Before this step
 ===================

@@ -731,7 +731,11 @@ between -40 C and 125 C, with 0.25 uA of hysteresis at every setting
 still sits 0.625 uA inside ideal on tt and ff. The full-scale sampling lead
 exceeds the T4 lead by 1.0 to 1.7 ns over the corners and temperatures, and
 at ss, 1.62 V and 125 C, where no full-scale step was decided within 6.4 ns
-before, it is 3.25 ns. The common-mode input range at tt closes at +30 uA of
+before, it is 3.25 ns. At -40 C every lead of the outer sampling bench's
+sweep (2.5 to 6.4 ns) decided right, so the bench gave no figure there and
+its sweep now starts at 1.5 ns (leads of 2.44 to 2.45 ns). The crossed
+corners' function rows, split while three crossings failed, are one row
+again. The common-mode input range at tt closes at +30 uA of
 added current instead of +40 uA, where the low outer comparison nodes leave
 their window by 11 mV, and the ss_cold range is unchanged.
 

@@ -276,7 +276,7 @@ were worked as the review's findings were.
      - Mirror devices at L = 0.36 um for speed, then widened to 3.6/0.36 um,
        which lowers the input node by about 0.2 V and leaves the folded
        cascode 0.23 to 0.30 V there (design notes, entry 48).
-     - row function_hot_low of signoff/crossed.toml
+     - row function of signoff/crossed.toml, every crossing
    * - 21
      - The booster output sat 0.14 V under vdd at fs, 1.62 V, -40 C.
      - risks zin and the booster loop
