@@ -253,7 +253,7 @@ samples holds within 3 uA. The diode-connected fan-out, whose devices are
 small so that a +-40 uA jump settles within a cycle, leaves 2.9 to 3.8 uA of
 static sigma per threshold at ss_cold (doc/matching.rst). Three attempts are
 recorded in doc/design_notes.rst, entry 27, and the driven fan-out that the
-row needs in entries 42 and 49. The sndr row gives 18.32 dB at tt and at
+row needs in entries 42, 49 and 50. The sndr row gives 18.32 dB at tt and at
 ss_cold, and the power is 3.41 mW at ss_cold and 5.02 mW at ff_hot, where the
 row does not apply.
 
@@ -301,7 +301,7 @@ patch                                  slip                                     
 cmfb_comp_cap_short.patch              CMFB compensation capacitor at L = 2 um     stability
                                        where 20 um was meant
 reset_switch_narrow.patch              one reset switch at a tenth of its partner  model_thresholds
-layout_fanout_copy_wrong_node.patch    a fan-out copy strapped to q2p where q3p    LVS of vf_core
+layout_fanout_copy_wrong_node.patch    a fan-out copy strapped to q5p where q4p    LVS of vf_core
                                        was meant
 encoder_pair_loop_short.patch          the ones count stops one pair short, so t5  encoder_bench
                                        and t6 are never counted
@@ -646,7 +646,12 @@ diode-connected, with devices of 3.6/0.36 um so that a +-40 uA jump settles
 within a cycle at every corner, and their mismatch sets most of the threshold
 spread. Three attempts are recorded in doc/design_notes.rst (entries 24 to
 27), three attempts at a driven fan-out after step 3 in entry 42, and the
-power that a driven line with large copies would need in entry 49. The
+power that a driven line with large copies would need in entries 49 and 50.
+With an ideal driver, copies long enough for matching settle the 125 C
+corners only as well as the landed mirror or worse at the gain that keeps 48
+to 50 degrees at -40 C, because their own transit frequency is 0.38 to 1.1 GHz, and
+a transistor line buffer with its gain stage would take 2.2 to 2.9 mW for
+both sides against the 1.38 mW that the power limit leaves. The
 settling budget that such a fan-out must meet is in doc/settling.rst. The
 rows that failed in the first cycle after a large step with the earlier
 1.26/0.36 um devices (start-up codes, crossed function at 1.62 V and

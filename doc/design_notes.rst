@@ -489,7 +489,7 @@ delay run waits for the thresholds, and four simulations run at once, which
 brought the run to 24 to 26 min.
 
 42. Driven fan-out after step 3: attempts
-==================================
+=========================================
 
 
 The fan-out was attempted again as a driven gate line, which would hold the
@@ -759,3 +759,82 @@ at 1.8 V, against 1.38 mW left under the specification's 5.5 mW power limit
 phase window narrower than the gm spread or a slow tail from the lead
 capacitor. These are hand estimates from the operating-point figures, not a
 simulated driver.
+
+50. Driven gate line: the copies' own speed and the driver's power
+==================================================================
+
+A driven gate line was tried again on the step bench of entry 42 (schematic
+blocks, every reset closed, 35 fF added on D, the part of the largest jump
+missing from the copies in the first window after it) and on a loop-break
+bench of the same deck (Tian's method at the driver output, the p side only,
+at 0 and +-40 uA). Both are development decks outside the repository. The
+driver's reference was an ideal 0.6 V, and the gain stage was a behavioural
+transconductor on 1 kOhm with a slow integrating path in parallel, so that D
+sat within about 15 mV of the reference at every corner.
+
+A long copy is slow in itself. The operating point of one copy at the corner
+(drain at 0.6 V) gives the following transit frequencies, gm / (2 pi C_gg),
+between 27.5 and 67.5 uA.
+
+============  ===============  ===============  ===============
+copy (um)     ff, -40 C        ff, 125 C        ss, 1.62 V, 125 C
+============  ===============  ===============  ===============
+4.2/2.1       581 to 847 MHz   392 to 484 MHz   380 to 465 MHz
+3.6/1.8       780 to 1137 MHz  531 to 659 MHz   513 to 630 MHz
+3.6/0.36      8.2 to 12.9 GHz  6.5 to 9.7 GHz   6.2 to 9.2 GHz
+============  ===============  ===============  ===============
+
+The channel charge of the input device returns part of its gate current at
+its drain, so the transadmittance from the line into D of a 4.2/2.1 um input
+device under its cascode rises from 0.137 mS to 0.197 mS at 1 GHz with 66
+degrees of lag (tt), a right-half-plane zero near 1 GHz. Every loop through
+the input device crosses within reach of that zero, whatever drives the line.
+
+The following table gives the loops tried, with the worst phase margin at
+ff, -40 C and at ff, 125 C, and the missing part of the jump beside that of
+the landed 3.6/0.36 um diode-connected mirror on the same bench.
+
+======================================  =========  ========  =======  =====  =======  ==========  ==========
+loop                                    PM -40 C   PM 125 C  ss_cold  tt     ff_hot   ff, 1.62 V  ss, 1.62 V
+                                                                                      125 C       125 C
+======================================  =========  ========  =======  =====  =======  ==========  ==========
+landed diode-connected mirror           -          -         3.7 %    6.9 %  12.5 %   11.1 %      14.8 %
+A: 4.2/2.1, ideal driver, gain 1.5      49.6 deg   57.3 deg  1.4 %    5.1 %  17.4 %   16.9 %      17.7 %
+A: 3.6/1.8, ideal driver, gain 2.0      48.0 deg   55.7 deg  1.2 %    4.1 %  12.2 %   10.9 %      13.0 %
+B: 3.6/1.8, follower, ideal gain 1.7    54.0 deg   60.3 deg  1.7 %    4.1 %  9.8 %    7.9 %       11.9 %
+B: as above, gain pole at 3 GHz         40.0 deg   52.6 deg  2.0 %    3.9 %  8.6 %    6.6 %       10.8 %
+======================================  =========  ========  =======  =====  =======  ==========  ==========
+
+A. An ideal driver (a gain stage with no pole and a buffer of no output
+   impedance) behind the landed input cascode. With 4.2/2.1 um copies the
+   gain that keeps 50 degrees at -40 C leaves the 125 C corners 3 to 6
+   points worse than the landed mirror, and a gain of 2 keeps only 32
+   degrees. The shorter 3.6/1.8 um copies (6.5 um2, whose fan-out share,
+   scaled as 1/L from entry 43, is about 0.57 uA at ss_cold) match the landed
+   mirror at a gain of 2 with 48 degrees, before any driver pole.
+B. The input cascode removed, so that D is the input device's drain, and the
+   line driven by a PMOS follower (pfet_01v8, sixteen 5/0.15 um devices, 200
+   uA pulled up from vdd) behind the ideal gain stage. Behind the cascode,
+   whose source sat at 0.32 V (tt, 4.2/2.1 um, vcn at 1.04 V), the loop gain
+   of the side at 67.5 uA had come out 3.6 dB below that of the side at 27.5
+   uA at 100 MHz (ff, -40 C), where the input device's gm should raise it, so
+   the device sat near triode (its gate is at 1.05 V at ff, -40 C and at 1.14
+   to 1.19 V at 125 C). With D at 0.6 V the loop settles better than the
+   landed mirror at every corner, with 54 degrees. The gain stage's own pole
+   then costs the margin: 40.0, 44.3 and 46.9 degrees with the pole at 3, 4.5
+   and 6.4 GHz (200 uA follower), and 46.8 and 41.5 degrees at 3 and 2 GHz
+   with a 400 uA follower. The lower window errors with the 3 GHz pole come
+   from ringing.
+
+The follower's input takes 42 to 54 fF between 0.5 and 1.25 GHz at ff,
+-40 C, so a gain stage with its pole at 3 to 5 GHz needs about 2 mS of load
+conductance and, for a gain of 1.7, about 3.2 mS at its input pair. At the
+gm/Id of 8 to 10 that these short loads and a pair sized for D's capacitance
+allow, that is about 0.4 mA a side, and 0.6 to 0.8 mA a side with the
+follower, 2.2 to 2.9 mW for both sides at 1.8 V against the 1.38 mW left
+under the 5.5 mW power limit (4.12 mW now). This is a hand figure from the
+simulated pole and capacitance, not a simulated gain stage. A landing would
+need D and the copies' drains at 0.6 V or more (vcn above its 1.05 V), I_M
+lowered to 37.5 uA (about 0.2 mW less in the references) and a gain that
+rises with temperature as the mirror's gm falls, none of which was built. The
+thresholds row stays in signoff/pending with the landed mirror.

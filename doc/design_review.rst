@@ -212,6 +212,10 @@ the case once the fan-out is built.
      - not yet covered. Three development loops (entry 42) crossed at
        38 to 485 MHz over the corners and missed the margin or the
        settling, and doc/settling.rst puts the budget at 390 to 680 MHz.
+       With an ideal driver (entry 50) the loop keeps 48 to 50 degrees at
+       ff, -40 C only at a gain that settles the 125 C corners only as well
+       as the landed mirror or worse, since the copies' own transit frequency is
+       0.38 to 1.1 GHz.
        Once built: stability bench broken at the driver output at 0 and
        +-40 uA, every corner at both temperatures and the crossed corners
        (signoff/crossed.toml), function rows
@@ -240,8 +244,10 @@ the case once the fan-out is built.
        reference power.
      - not yet covered (no driver is in the core). A hand estimate from
        operating-point figures puts a loop that integrates on D through a
-       line buffer at about 2.2 mW for both sides (design notes, entry 49).
-       Once built: power row and ``make power``, stability row
+       line buffer at about 2.2 mW for both sides (design notes, entry 49),
+       and the development loops of entry 50 (a transistor PMOS follower
+       behind a gain stage whose pole must lie at 3 to 5 GHz) at 2.2 to
+       2.9 mW. Once built: power row and ``make power``, stability row
 
 4. Cases found in design
 ========================
