@@ -67,149 +67,149 @@ XSr      vbfc  vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=20     L=1    ad=5
 *==============================================================================
 * comparison nodes
 *==============================================================================
-* Array units are 1.6 % narrower than the master units, which cancels the
+* Array units are 0.5 % narrower than the master units, which cancels the
 * signal lost in the fan-out mirror and at the source resistance. Both share
 * one length, so the ratio holds at every corner.
 
 * p1, 3 units and the base
-XBp1     sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUp1_1   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp1_2   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp1_3   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBp1     sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUp1_1   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp1_2   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp1_3   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCp1     p1    vbpc  sp1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=7
 XDp1     p1    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=5 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p2, 4 units and the base
-XBp2     sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUp2_1   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp2_2   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp2_3   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp2_4   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBp2     sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUp2_1   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp2_2   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp2_3   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp2_4   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCp2     p2    vbpc  sp2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
 XDp2     p2    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p3, 5 units and the base
-XBp3     sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUp3_1   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp3_2   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp3_3   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp3_4   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp3_5   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBp3     sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUp3_1   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp3_2   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp3_3   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp3_4   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp3_5   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCp3     p3    vbpc  sp3   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=9
 XDp3     p3    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p4, 6 units and the base
-XBp4     sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUp4_1   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp4_2   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp4_3   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp4_4   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp4_5   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp4_6   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBp4     sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUp4_1   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp4_2   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp4_3   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp4_4   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp4_5   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp4_6   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCp4     p4    vbpc  sp4   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=10
 XDp4     p4    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p5, 7 units and the base
-XBp5     sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUp5_1   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp5_2   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp5_3   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp5_4   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp5_5   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp5_6   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp5_7   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBp5     sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUp5_1   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp5_2   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp5_3   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp5_4   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp5_5   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp5_6   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp5_7   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCp5     p5    vbpc  sp5   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=11
 XDp5     p5    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p6, 8 units and the base
-XBp6     sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUp6_1   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp6_2   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp6_3   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp6_4   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp6_5   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp6_6   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp6_7   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUp6_8   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBp6     sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUp6_1   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp6_2   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp6_3   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp6_4   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp6_5   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp6_6   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp6_7   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUp6_8   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCp6     p6    vbpc  sp6   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=12
 
 * n1, 8 units and the base
-XBn1     sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUn1_1   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn1_2   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn1_3   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn1_4   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn1_5   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn1_6   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn1_7   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn1_8   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBn1     sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUn1_1   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn1_2   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn1_3   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn1_4   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn1_5   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn1_6   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn1_7   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn1_8   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCn1     n1    vbpc  sn1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=12
 
 * n2, 7 units and the base
-XBn2     sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUn2_1   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn2_2   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn2_3   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn2_4   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn2_5   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn2_6   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn2_7   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBn2     sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUn2_1   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn2_2   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn2_3   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn2_4   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn2_5   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn2_6   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn2_7   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCn2     n2    vbpc  sn2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=11
 XDn2     n2    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n3, 6 units and the base
-XBn3     sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUn3_1   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn3_2   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn3_3   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn3_4   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn3_5   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn3_6   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBn3     sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUn3_1   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn3_2   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn3_3   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn3_4   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn3_5   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn3_6   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCn3     n3    vbpc  sn3   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=10
 XDn3     n3    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n4, 5 units and the base
-XBn4     sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUn4_1   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn4_2   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn4_3   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn4_4   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn4_5   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBn4     sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUn4_1   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn4_2   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn4_3   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn4_4   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn4_5   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCn4     n4    vbpc  sn4   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=9
 XDn4     n4    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n5, 4 units and the base
-XBn5     sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUn5_1   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn5_2   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn5_3   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn5_4   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBn5     sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUn5_1   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn5_2   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn5_3   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn5_4   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCn5     n5    vbpc  sn5   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
 XDn5     n5    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n6, 3 units and the base
-XBn6     sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=47.84  L=2.6  ad=13.8736 as=13.8736 pd=96.26  ps=96.26  $ four units of base current, one instance
-XUn6_1   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn6_2   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUn6_3   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
+XBn6     sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XUn6_1   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn6_2   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUn6_3   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XCn6     n6    vbpc  sn6   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=7
 XDn6     n6    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=5 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 *==============================================================================
 * common-mode sense node, 19 units
 *==============================================================================
-XUcm_1   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_2   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_3   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_4   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_5   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_6   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_7   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_8   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_9   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_10  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XUcm_11  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5
-XBcm     scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=95.68  L=2.6  ad=27.7472 as=27.7472 pd=191.94 ps=191.94 $ eight units of base current
+XUcm_1   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_2   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_3   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_4   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_5   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_6   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_7   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_8   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_9   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_10  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XUcm_11  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
+XBcm     scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=96.80  L=2.6  ad=28.072  as=28.072  pd=194.18 ps=194.18 $ eight units of base current
 XCcm     cm    vbpc  scm   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=19
 
 .ends vf_references
