@@ -837,4 +837,20 @@ simulated pole and capacitance, not a simulated gain stage. A landing would
 need D and the copies' drains at 0.6 V or more (vcn above its 1.05 V), I_M
 lowered to 37.5 uA (about 0.2 mW less in the references) and a gain that
 rises with temperature as the mirror's gm falls, none of which was built. The
-thresholds row stays in signoff/pending with the landed mirror.
+offsets runs of entry 43 put their copies under 20/0.5 um cascodes at the
+same vcn, whose sources sit higher than those of the landed 6/0.5 um ones,
+and whether those copies were saturated was not checked. The thresholds row
+stays in signoff/pending with the landed mirror.
+
+51. Unit trim after the wider mirror
+====================================
+
+With the 3.6/0.36 um mirror the nominal T6 sat 0.625 uA inside ideal on tt
+and ff at both temperatures (doc/matching.rst), against the 0.5 uA aim. The
+reference units had been drawn 1.6 % under the master to cancel the signal
+lost in the 1.26/0.36 um mirror, and the wider mirror loses less. The units
+are now 12.10 um against the master's 12.16 um, 1.2 % more current in every
+reference and in the sense node, and the thresholds bench without mismatch
+holds every setting within 0.375 uA (commit 4fe4487, three corners at -40 C
+and 125 C, extracted core). The core was redrawn and extracted with DRC
+clean and LVS matched.

@@ -123,8 +123,8 @@ alone. Without the fan-out the two methods agree within 0.1 uA.
 ===================
 
 The fold source at L = 5.5 um loses little signal through its output
-resistance, and the array units are 1.6 % smaller than the master units
-(W = 11.96 um against 12.16 um at one length), which cancels the signal lost
+resistance, and the array units are 0.5 % smaller than the master units
+(W = 12.10 um against 12.16 um at one length), which cancels the signal lost
 in the fan-out mirror and at the source resistance. The master and the units
 share one length, so the ratio holds at every corner. The nominal offsets
 below are schematic figures of the offsets bench and the thresholds bench
@@ -146,27 +146,28 @@ temperature range, since the thresholds row runs each corner at its own
 temperature only. The following table gives the six thresholds of the
 thresholds bench without mismatch at -40 C and 125 C on every corner's
 process and supply, from ``signoff sim signoff/valley_flash.toml thresholds
---samples 0 --at temp=-40,125`` on commit 7789fa3 (extracted core with the
-3.6/0.36 um fan-out devices, full ramp, 0.125 uA resolution).
+--corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,125`` on commit 4fe4487
+(extracted core with the 3.6/0.36 um fan-out devices and the units 0.5 %
+under the master, full ramp, 0.125 uA resolution).
 
 ==============  =======  =======  ======  =====  ======  ======  ==========  ==========
 corner          T1       T2       T3      T4     T5      T6      error (uA)  hysteresis
 ==============  =======  =======  ======  =====  ======  ======  ==========  ==========
-tt, -40 C       -24.625  -15.125  -4.875  4.875  14.875  24.375  0.625       0.25
-tt, 125 C       -24.625  -15.125  -4.875  4.875  14.875  24.375  0.625       0.25
-ss_cold, -40 C  -24.625  -15.125  -4.875  4.875  14.875  24.625  0.375       0.25
-ss_cold, 125 C  -24.625  -15.125  -4.875  4.875  14.875  24.625  0.375       0.25
-ff_hot, -40 C   -24.625  -15.125  -5.125  4.875  14.875  24.375  0.625       0.25
-ff_hot, 125 C   -24.625  -15.125  -5.125  4.875  14.875  24.375  0.625       0.25
+tt, -40 C       -24.625  -15.125  -5.125  4.875  14.875  24.875  0.375       0.25
+tt, 125 C       -24.875  -15.125  -5.125  4.875  14.875  24.875  0.125       0.25
+ss_cold, -40 C  -24.875  -15.125  -5.125  4.875  14.875  24.875  0.125       0.25
+ss_cold, 125 C  -24.875  -15.125  -5.125  4.875  14.875  24.875  0.125       0.25
+ff_hot, -40 C   -24.625  -15.125  -5.125  4.875  14.875  24.875  0.375       0.25
+ff_hot, 125 C   -24.875  -15.125  -5.125  4.875  14.875  24.875  0.125       0.25
 ==============  =======  =======  ======  =====  ======  ======  ==========  ==========
 
-Four of the six settings miss the 0.5 uA aim by one step of the bench, all
-at T6, which sits 0.625 uA inside ideal on tt and ff, a gain about 2 % low
-that the 1.6 % trim of the units does not cover. Every threshold is the same
-at both temperatures of a corner, and the hysteresis is 0.25 uA everywhere.
-With the earlier 1.26/0.36 um devices (commit a1028a3) the thresholds moved
-by up to 0.75 uA between the two temperatures, and at ss, 1.62 V and 125 C
-they sat 0.625 uA outside ideal with 0.75 uA of hysteresis, because the
-fan-out lagged the ramp there. The trim of the units was not changed, since a
-driven fan-out would change the mirror's gain loss and set it again (entry
-43 of the design notes).
+Every setting holds within 0.375 uA, the largest error being T1 at -40 C on
+tt and ff, and the hysteresis is 0.25 uA everywhere. With the units 1.6 %
+under the master (commit 7789fa3, the same core otherwise) T6 sat 0.625 uA
+inside ideal on tt and ff at both temperatures, a gain about 2 % low, since
+the wider mirror loses less signal than the 1.26/0.36 um one for which the
+trim was set. The units are now 12.10 um wide against 12.16 um, which raises
+every reference by 1.2 %. With the earlier 1.26/0.36 um devices (commit
+a1028a3) the thresholds moved by up to 0.75 uA between the two temperatures,
+and at ss, 1.62 V and 125 C they sat 0.625 uA outside ideal with 0.75 uA of
+hysteresis, because the fan-out lagged the ramp there.
