@@ -18,10 +18,10 @@ ss_cold    ss       1.62 V  -40 C
 ff_hot     ff       1.98 V  125 C
 =========  =======  ======  =======
 
-Section 3.2 was run on commit 7789fa3, with the fan-out devices at
-3.6/0.36 um. The other sections were run before that commit, with the
-earlier 1.26/0.36 um devices, and were not run again (design notes, entry
-48).
+Sections 1, 2, 3.1 and 4 were run on commit 4fe4487, with the fan-out
+devices at 3.6/0.36 um and the reference units 0.5 % under the master.
+Section 3.2 was run on commit 7789fa3, the same circuit with the units 1.6 %
+under the master (doc/matching.rst, section 4).
 
 ``make curves`` runs every bench below with at most two simulations at once,
 writes each figure into doc/ and prints the tables given here. Each section
@@ -54,49 +54,47 @@ output never had to move because the decision before it was wrong.
 ==============  ======  ====  =======  ======  =====  ======  =====  =====  =====
 corner          output  edge  0.25 uA  0.5 uA  1 uA   2.5 uA  5 uA   10 uA  20 uA
 ==============  ======  ====  =======  ======  =====  ======  =====  =====  =====
-tt, 27 C        t4      rise  0.458    0.451   0.442  0.428   0.417  0.405  0.385
-tt, 27 C        t4      fall  0.566    0.525   0.501  0.482   0.465  0.454  0.433
-tt, 27 C        t6      rise  -        0.446   0.439  0.429   0.419  0.404  0.387
-tt, 27 C        t6      fall  wrong    0.582   0.510  0.482   0.471  0.453  0.435
-tt, -40 C       t4      rise  0.420    0.416   0.408  0.396   0.386  0.370  0.352
-tt, -40 C       t4      fall  0.514    0.477   0.454  0.438   0.429  0.409  0.391
-tt, -40 C       t6      rise  -        0.411   0.406  0.398   0.386  0.372  0.352
-tt, -40 C       t6      fall  wrong    0.516   0.464  0.440   0.429  0.411  0.392
-tt, 125 C       t4      rise  0.508    0.502   0.491  0.475   0.463  0.449  0.433
-tt, 125 C       t4      fall  0.665    0.592   0.574  0.543   0.530  0.513  0.497
-tt, 125 C       t6      rise  0.503    0.496   0.488  0.475   0.464  0.453  0.435
-tt, 125 C       t6      fall  wrong    wrong   0.582  0.551   0.532  0.521  0.500
-ss_cold, -40 C  t4      rise  0.659    0.654   0.646  0.621   0.598  0.555  0.513
-ss_cold, -40 C  t4      fall  0.775    0.750   0.708  0.683   0.662  0.619  0.567
-ss_cold, -40 C  t6      rise  0.662    0.656   0.644  0.624   0.591  0.556  0.513
-ss_cold, -40 C  t6      fall  wrong    0.756   0.718  0.686   0.667  0.629  0.579
-ss_cold, 125 C  t4      rise  0.750    0.729   0.717  0.695   0.675  0.656  0.637
-ss_cold, 125 C  t4      fall  0.877    0.845   0.814  0.787   0.762  0.741  0.729
-ss_cold, 125 C  t6      rise  wrong    wrong   wrong  0.737   0.686  0.657  0.632
-ss_cold, 125 C  t6      fall  -        -       -      0.763   0.755  0.744  0.720
-ff_hot, -40 C   t4      rise  0.309    0.304   0.298  0.289   0.281  0.275  0.264
-ff_hot, -40 C   t4      fall  0.387    0.351   0.336  0.323   0.311  0.305  0.294
-ff_hot, -40 C   t6      rise  -        -       0.296  0.287   0.281  0.276  0.264
-ff_hot, -40 C   t6      fall  wrong    wrong   0.346  0.324   0.313  0.304  0.295
-ff_hot, 125 C   t4      rise  0.393    0.389   0.380  0.367   0.358  0.350  0.339
-ff_hot, 125 C   t4      fall  0.529    0.462   0.440  0.421   0.407  0.399  0.387
-ff_hot, 125 C   t6      rise  -        -       0.377  0.367   0.358  0.351  0.340
-ff_hot, 125 C   t6      fall  wrong    wrong   0.458  0.427   0.409  0.400  0.388
+tt, 27 C        t4      rise  0.459    0.451   0.442  0.427   0.416  0.403  0.382
+tt, 27 C        t4      fall  0.547    0.519   0.496  0.480   0.464  0.451  0.430
+tt, 27 C        t6      rise  0.459    0.451   0.440  0.429   0.418  0.403  0.385
+tt, 27 C        t6      fall  0.552    0.519   0.500  0.478   0.467  0.450  0.429
+tt, -40 C       t4      rise  0.421    0.416   0.408  0.395   0.386  0.369  0.352
+tt, -40 C       t4      fall  0.493    0.471   0.452  0.437   0.428  0.408  0.390
+tt, -40 C       t6      rise  0.424    0.414   0.408  0.399   0.387  0.372  0.352
+tt, -40 C       t6      fall  0.508    0.472   0.453  0.438   0.426  0.410  0.390
+tt, 125 C       t4      rise  0.508    0.500   0.487  0.470   0.460  0.444  0.428
+tt, 125 C       t4      fall  0.616    0.582   0.564  0.538   0.521  0.507  0.492
+tt, 125 C       t6      rise  0.505    0.497   0.487  0.472   0.460  0.448  0.430
+tt, 125 C       t6      fall  0.640    0.588   0.564  0.537   0.526  0.509  0.491
+ss_cold, -40 C  t4      rise  0.657    0.652   0.642  0.613   0.591  0.544  0.497
+ss_cold, -40 C  t4      fall  0.753    0.718   0.703  0.671   0.646  0.605  0.552
+ss_cold, -40 C  t6      rise  0.667    0.656   0.642  0.619   0.588  0.546  0.502
+ss_cold, -40 C  t6      fall  0.749    0.718   0.702  0.676   0.639  0.596  0.556
+ss_cold, 125 C  t4      rise  0.711    0.699   0.679  0.659   0.641  0.615  0.579
+ss_cold, 125 C  t4      fall  0.847    0.806   0.783  0.746   0.733  0.700  0.665
+ss_cold, 125 C  t6      rise  0.714    0.696   0.681  0.662   0.643  0.619  0.584
+ss_cold, 125 C  t6      fall  0.845    0.806   0.777  0.751   0.729  0.702  0.664
+ff_hot, -40 C   t4      rise  0.310    0.305   0.299  0.289   0.281  0.275  0.264
+ff_hot, -40 C   t4      fall  0.368    0.349   0.335  0.323   0.310  0.304  0.294
+ff_hot, -40 C   t6      rise  0.310    0.305   0.298  0.288   0.281  0.275  0.264
+ff_hot, -40 C   t6      fall  0.433    0.353   0.337  0.322   0.311  0.304  0.294
+ff_hot, 125 C   t4      rise  0.392    0.387   0.378  0.366   0.357  0.349  0.337
+ff_hot, 125 C   t4      fall  0.474    0.452   0.435  0.417   0.404  0.397  0.384
+ff_hot, 125 C   t6      rise  0.391    0.386   0.379  0.366   0.357  0.350  0.339
+ff_hot, 125 C   t6      fall  0.499    0.461   0.438  0.418   0.405  0.397  0.383
 ==============  ======  ====  =======  ======  =====  ======  =====  =====  =====
 
 A rising output is faster than a falling one by 30 to 90 ps at 20 uA, because
 the NAND SR latch raises q straight from its set input, while a falling q
 waits for qb to rise through the other gate. The gap grows at small overdrive
 because the nominal thresholds are not exactly ideal. At tt, 27 C they sit at
-4.875 uA and 24.625 uA (nominal run of section 4), so at 0.25 uA the falling
-side of t4 sees 0.125 uA of real overdrive and the rising side 0.375 uA. For
-the same reason t6 decides wrong at 0.25 uA at every setting, at 0.5 uA at
-tt, 125 C and at both ff_hot temperatures (its threshold below 24.5 uA), and
-up to 1 uA at ss_cold, 125 C (its threshold above 26 uA). These misses are
-threshold errors, not timing faults. At the delay row's overdrive of 2.5 uA
-(LSB/4) every decision is right, and the slowest is 0.787 ns (ss_cold, 125 C,
-t4 falling). The slowest decision of the whole table is 0.877 ns at 0.25 uA
-on the same output, and the fastest is 0.264 ns (ff_hot, -40 C, 20 uA).
+4.875 uA and 24.875 uA (nominal run of section 4), so at 0.25 uA the falling
+side of each output sees 0.125 uA of real overdrive and the rising side
+0.375 uA. Every decision of the table is right, down to 0.25 uA at every
+setting. At the delay row's overdrive of 2.5 uA (LSB/4) the slowest is
+0.751 ns (ss_cold, 125 C, t6 falling). The slowest decision of the whole table
+is 0.847 ns at 0.25 uA (ss_cold, 125 C, t4 falling), and the fastest is
+0.264 ns (ff_hot, -40 C, 20 uA).
 
 The spread that a DAC driven straight from t1..t6 would see is given below
 for each corner and output, in ns. "rise-fall" is the largest difference
@@ -107,27 +105,27 @@ directions.
 ==============  ======  ==============  ==========
 corner          output  rise-fall (ns)  range (ns)
 ==============  ======  ==============  ==========
-tt, 27 C        t4      0.109           0.182
-tt, 27 C        t6      0.136           0.195
-tt, -40 C       t4      0.094           0.161
-tt, -40 C       t6      0.105           0.164
-tt, 125 C       t4      0.156           0.232
-tt, 125 C       t6      0.094           0.148
-ss_cold, -40 C  t4      0.117           0.263
-ss_cold, -40 C  t6      0.100           0.243
-ss_cold, 125 C  t4      0.126           0.240
-ss_cold, 125 C  t6      0.087           0.131
-ff_hot, -40 C   t4      0.079           0.124
-ff_hot, -40 C   t6      0.050           0.081
-ff_hot, 125 C   t4      0.135           0.189
-ff_hot, 125 C   t6      0.082           0.118
+tt, 27 C        t4      0.088           0.165
+tt, 27 C        t6      0.093           0.167
+tt, -40 C       t4      0.072           0.141
+tt, -40 C       t6      0.084           0.157
+tt, 125 C       t4      0.109           0.188
+tt, 125 C       t6      0.134           0.209
+ss_cold, -40 C  t4      0.096           0.255
+ss_cold, -40 C  t6      0.082           0.247
+ss_cold, 125 C  t4      0.136           0.269
+ss_cold, 125 C  t6      0.130           0.260
+ff_hot, -40 C   t4      0.058           0.105
+ff_hot, -40 C   t6      0.123           0.169
+ff_hot, 125 C   t4      0.082           0.137
+ff_hot, 125 C   t6      0.107           0.160
 ==============  ======  ==============  ==========
 
 Such a DAC would switch its units at these instants, so the charge that it
 delivers in a cycle would depend on the direction of each output and on the
-input's distance from the threshold. At ss_cold, -40 C the range is 0.263 ns,
-7.9 % of the 3.33 ns period. On one 10 uA unit that is the charge of 0.79 uA
-held over a whole cycle, a signal-dependent error at the summing node. The
+input's distance from the threshold. At ss_cold, 125 C the range is
+0.269 ns, 8.1 % of the 3.33 ns period. On one 10 uA unit that is the charge
+of 0.81 uA held over a whole cycle, a signal-dependent error at the summing node. The
 DAC must therefore be driven from a register clocked by the quantizer clock,
 so that every unit switches at the register's own clock-to-output time
 whatever the decision. The encoder registers t1..t6 on the next rising edge,
@@ -136,7 +134,7 @@ the same flip-flops, taken before the thermometer-to-binary encoding, drive
 the DAC with one full clock of excess loop delay, which the loop's direct
 path must compensate. Hold is safe, since no output moves earlier than
 0.264 ns after the edge. A register on the falling edge would halve the
-excess delay, but it leaves only 1.667 - 0.877 = 0.79 ns at ss_cold, 125 C
+excess delay, but it leaves only 1.667 - 0.847 = 0.82 ns at ss_cold, 125 C
 for its setup time and the clock skew, and no bench here checks that.
 
 2. Summing-node impedance
@@ -161,22 +159,22 @@ column is the largest difference between the two nodes.
 ==============  ====================  =============  =======================  ===========  ===============  ==============
 corner          max to 100 MHz (Ohm)  100 MHz (Ohm)  over 100 Ohm from (MHz)  1 GHz (Ohm)  peak (Ohm)       inp to inn (%)
 ==============  ====================  =============  =======================  ===========  ===============  ==============
-tt, 27 C        50.6                  50.6           251                      300          300 at 1000 MHz  0.43
-ss_cold, -40 C  48.7                  48.7           282                      266          266 at 1000 MHz  0.39
-ff_hot, 125 C   68.7                  68.7           178                      351          353 at 891 MHz   0.41
-tt, -40 C       39.6                  39.6           316                      249          249 at 1000 MHz  0.45
-tt, 125 C       73.5                  73.5           158                      377          377 at 891 MHz   0.41
-ss_cold, 125 C  82.1                  82.1           158                      397          399 at 891 MHz   0.34
-ff_hot, -40 C   39.1                  39.1           355                      234          234 at 1000 MHz  0.46
+tt, 27 C        48.5                  48.5           251                      302          302 at 1000 MHz  0.49
+ss_cold, -40 C  42.6                  42.6           282                      270          270 at 1000 MHz  0.48
+ff_hot, 125 C   66.8                  66.8           178                      351          354 at 891 MHz   0.49
+tt, -40 C       38.1                  38.1           316                      251          251 at 1000 MHz  0.51
+tt, 125 C       70.4                  70.4           158                      378          378 at 891 MHz   0.49
+ss_cold, 125 C  78.5                  78.5           141                      396          401 at 891 MHz   0.47
+ff_hot, -40 C   37.7                  37.7           355                      236          236 at 1000 MHz  0.52
 ==============  ====================  =============  =======================  ===========  ===============  ==============
 
 The admittance of a summing node is the common-gate transconductance times
 the booster's loop gain, so the impedance rises as that gain falls with
-frequency, from 4 to 8 Ohm at 1 MHz to 234 to 399 Ohm near 1 GHz. The limit
-holds at every setting with at least 17.9 Ohm to spare, ss_cold at 125 C
-being the worst (82.1 Ohm, the zin row's figure), and 100 Ohm is crossed no
-lower than 158 MHz. The stretch limit of 50 Ohm holds only at -40 C. The two
-nodes agree within 0.5 %.
+frequency, to 236 to 401 Ohm near 1 GHz. The limit holds at every setting
+with at least 21.5 Ohm to spare, ss_cold at 125 C being the worst (78.5 Ohm,
+the zin row's figure), and 100 Ohm is crossed no lower than 141 MHz. The
+stretch limit of 50 Ohm holds at -40 C and at tt, 27 C. The two nodes agree
+within 0.6 %.
 
 3. Summing-node common mode
 ===========================
@@ -202,9 +200,9 @@ deviations after the rising and after the falling edges.
 ==============  ========  =====================  ===========  =====================  ===========
 corner          mean (V)  after rise, peak (mV)  median (mV)  after fall, peak (mV)  median (mV)
 ==============  ========  =====================  ===========  =====================  ===========
-tt, 27 C        0.5652    0.18                   0.17         0.16                   0.15
-ss_cold, -40 C  0.6556    0.16                   0.14         0.12                   0.11
-ff_hot, 125 C   0.4536    0.20                   0.18         0.18                   0.17
+tt, 27 C        0.5652    0.17                   0.16         0.17                   0.15
+ss_cold, -40 C  0.6556    0.14                   0.12         0.13                   0.11
+ff_hot, 125 C   0.4536    0.18                   0.17         0.19                   0.17
 ==============  ========  =====================  ===========  =====================  ===========
 
 The summing nodes stay within 0.2 mV of their level through every edge at
@@ -310,27 +308,27 @@ extremes over the ten samples, in uA.
 ======  ==========  ============  =========  ==========  ==========  =============
 output  ideal (uA)  nominal (uA)  mean (uA)  sigma (uA)  least (uA)  greatest (uA)
 ======  ==========  ============  =========  ==========  ==========  =============
-t1      -25         -24.625       -24.700    2.664       -29.375     -20.625
-t2      -15         -15.125       -14.300    3.490       -19.375     -7.375
-t3      -5          -4.875        -4.075     2.392       -8.875      -0.875
-t4      +5          +4.875        +5.175     2.571       +3.125      +10.625
-t5      +15         +14.875       +14.650    3.872       +7.375      +20.625
-t6      +25         +24.625       +23.125    2.279       +18.875     +26.375
+t1      -25         -24.875       -25.100    2.957       -30.125     -20.125
+t2      -15         -15.125       -14.675    3.454       -20.125     -8.625
+t3      -5          -5.125        -3.975     3.067       -10.125     -1.625
+t4      +5          +4.875        +5.700     2.833       +1.375      +8.875
+t5      +15         +14.875       +14.750    3.346       +9.375      +19.875
+t6      +25         +24.875       +24.900    3.814       +17.875     +29.875
 ======  ==========  ============  =========  ==========  ==========  =============
 
-The nominal thresholds sit within 0.375 uA of ideal, and the mean over the
-samples within 1.9 uA. The sigma of 2.3 to 3.9 uA per threshold is the
+The nominal thresholds sit within 0.125 uA of ideal, and the mean over the
+samples within 1.1 uA. The sigma of 2.8 to 3.8 uA per threshold is the
 mismatch of the diode-connected fan-out and the static devices of the core
 (doc/matching.rst). Much of it is common to the six thresholds of a sample
-(sample 5 sits 1.1 to 6.1 uA low on all six), and no sample puts two
+(sample 5 sits 0.6 to 5.1 uA low on all six), and no sample puts two
 thresholds out of order. The worst error of each sample is given below, in
-uA. Two of the ten samples hold within the specification's 3 uA, so the
+uA. None of the ten samples holds within the specification's 3 uA, so the
 thresholds row stays unmet, as signoff/pending records.
 
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 sample  1      2      3      4      5      6      7      8      9      10
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-error   2.375  2.125  5.625  7.625  6.125  5.625  4.125  4.375  7.625  4.625
+error   5.625  6.375  4.375  3.875  5.125  7.125  3.375  3.375  4.875  3.375
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 5. Run time
@@ -338,7 +336,9 @@ error   2.375  2.125  5.625  7.625  6.125  5.625  4.125  4.375  7.625  4.625
 
 The whole of ``make curves`` took 29.2 minutes of wall time and 51.9 minutes
 of CPU time on this project's 8-core machine, two simulations at a time,
-while other work shared the machine. The table gives each target's share.
+while other work shared the machine, on a commit before 7789fa3. The table
+gives each target's share. The runs on commit 4fe4487 were made target by
+target, with the same commands, beside other work, and were not timed.
 
 ================  ====  =========
 target            runs  wall time

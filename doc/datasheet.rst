@@ -123,45 +123,46 @@ level at that edge, and "left" is the largest distance from that level at the
 next edge. A source is adequate when vmid is back within 1 mV by the next
 edge, that is, when the resets begin to open and again when they close, and
 when vmid's mean stays within 10 mV of vdd/2. The figures are listed in the
-following table (``make vmid`` with benches/vmid.sp of commit 7670726, on
-the extracted core with the earlier 1.26/0.36 um fan-out devices, 16 cycles
-recorded after 8 of settling, charges
-averaged over the cycles), printed by scripts/vmid_table.py. The 25 Ohm runs
-were added to the target after the others and made with the same command.
+following table (the runs of ``make vmid`` on commit 4fe4487, extracted
+core with the 3.6/0.36 um fan-out devices, 16 cycles recorded after 8 of
+settling, charges averaged over the cycles), printed by
+scripts/vmid_table.py.
 
 ==============  ==============  =========  =========  ===============  ===============  =========  ==========
 corner          source          rise (pC)  fall (pC)  after rise (mV)  after fall (mV)  left (mV)  settled
 ==============  ==============  =========  =========  ===============  ===============  =========  ==========
-tt, 27 C        25 Ohm          -0.196     +0.196     40.2             -97.2            0.09       yes
-tt, 27 C        50 Ohm          -0.189     +0.190     74.9             -163.2           0.19       yes
-tt, 27 C        100 Ohm         -0.170     +0.185     131.9            -280.9           0.81       yes
-tt, 27 C        150 Ohm         -0.148     +0.181     179.1            -366.8           3.18       no
-tt, 27 C        1 kOhm, 0.3 nF  -0.204     +0.215     0.7              -0.7             0.72       yes
-tt, 27 C        1 kOhm, 1 nF    -0.204     +0.238     0.2              -0.2             0.21       yes
-ss_cold, -40 C  25 Ohm          -0.110     +0.146     22.0             -66.3            0.61       yes
-ss_cold, -40 C  50 Ohm          -0.092     +0.145     43.1             -121.4           1.78       no
-ss_cold, -40 C  100 Ohm         -0.065     +0.142     81.8             -190.7           5.15       no
-ss_cold, -40 C  150 Ohm         -0.048     +0.139     114.0            -259.3           9.09       no
-ss_cold, -40 C  1 kOhm, 0.3 nF  -0.125     +0.168     0.5              -0.5             0.53       yes
-ss_cold, -40 C  1 kOhm, 1 nF    -0.125     +0.168     0.2              -0.1             0.16       yes
-ff_hot, 125 C   25 Ohm          -0.254     +0.254     58.7             -116.1           0.10       yes
-ff_hot, 125 C   50 Ohm          -0.240     +0.242     108.7            -216.7           0.19       yes
-ff_hot, 125 C   100 Ohm         -0.216     +0.228     183.0            -341.4           0.77       yes
-ff_hot, 125 C   150 Ohm         -0.190     +0.220     241.0            -420.9           2.42       no
+tt, 27 C        25 Ohm          -0.195     +0.196     40.2             -97.3            0.13       yes
+tt, 27 C        50 Ohm          -0.189     +0.190     74.8             -163.2           0.26       yes
+tt, 27 C        75 Ohm          -0.180     +0.188     103.3            -222.0           0.50       yes
+tt, 27 C        100 Ohm         -0.170     +0.185     131.3            -281.3           0.92       yes
+tt, 27 C        150 Ohm         -0.148     +0.182     178.2            -366.9           3.34       no
+tt, 27 C        1 kOhm, 0.3 nF  -0.202     +0.256     0.7              -0.7             0.73       yes
+tt, 27 C        1 kOhm, 1 nF    -0.202     +0.256     0.2              -0.2             0.22       yes
+ss_cold, -40 C  25 Ohm          -0.108     +0.146     21.8             -66.3            0.61       yes
+ss_cold, -40 C  50 Ohm          -0.090     +0.145     42.8             -121.4           1.72       no
+ss_cold, -40 C  75 Ohm          -0.075     +0.144     62.8             -160.4           3.17       no
+ss_cold, -40 C  100 Ohm         -0.064     +0.142     81.1             -190.5           4.75       no
+ss_cold, -40 C  150 Ohm         -0.048     +0.139     112.8            -258.8           8.18       no
+ss_cold, -40 C  1 kOhm, 0.3 nF  -0.123     +0.169     0.5              -0.5             0.52       yes
+ss_cold, -40 C  1 kOhm, 1 nF    -0.123     +0.168     0.2              -0.1             0.15       yes
+ff_hot, 125 C   25 Ohm          -0.253     +0.254     58.7             -116.1           0.15       yes
+ff_hot, 125 C   50 Ohm          -0.240     +0.242     108.7            -216.7           0.27       yes
+ff_hot, 125 C   75 Ohm          -0.229     +0.233     149.6            -289.3           0.48       yes
+ff_hot, 125 C   100 Ohm         -0.216     +0.228     182.9            -341.5           0.92       yes
+ff_hot, 125 C   150 Ohm         -0.190     +0.220     240.7            -421.1           2.68       no
 ff_hot, 125 C   1 kOhm, 0.3 nF                                                                     no (level)
 ff_hot, 125 C   1 kOhm, 1 nF                                                                       no (level)
 ==============  ==============  =========  =========  ===============  ===============  =========  ==========
 
-The charge of each edge varies by less than 0.04 pC over the sine. A
+The charge of each edge varies by less than 0.05 pC over the sine. A
 resistive source settles within 1 mV at 100 Ohm at tt and ff_hot, but
-ss_cold leaves 1.78 mV at the fixture's 50 Ohm and 0.61 mV at 25 Ohm, so
+ss_cold leaves 1.72 mV at the fixture's 50 Ohm and 0.61 mV at 25 Ohm, so
 vmid must be driven from at most 25 Ohm up to the clock frequency. A 1 nF
 capacitor at the pin also settles the bounce behind 1 kOhm at tt and ss_cold.
-At ff_hot, however, the operating point behind 1 kOhm put vmid at 0.37 V, where
-the pin draws 0.62 mA, and vmid had only risen to 0.39 V by the end of the
-run, so its mean lay 0.6 V below vdd/2. A decoupled high-resistance source is
-therefore not shown to work, and its bounce figures are left out. The benches
-themselves keep the fixture's 50 Ohm.
+At ff_hot, however, vmid behind 1 kOhm lay 0.71 to 0.75 V below vdd/2 on
+average over the record, where the pin draws 0.38 to 0.47 mA. A decoupled
+high-resistance source is therefore not shown to work, and its bounce figures
+are left out. The benches themselves keep the fixture's 50 Ohm.
 
 The encoder's ports are listed in the following table.
 
@@ -233,7 +234,7 @@ delay                          <= 1.4 ns        0.754 ns                    ss_c
 delay, stretch                 <= 1.0 ns        0.754 ns                    ss_cold, 125 C         extracted core          met
 zin                            <= 100 Ohm       78.5 Ohm                    ss_cold, 125 C         extracted core          met
 zin, stretch                   <= 50 Ohm        78.5 Ohm                    ss_cold, 125 C         extracted core          missed
-zin, core alone                <= 100 Ohm       82.1 Ohm                    ss_cold, 125 C         extracted core          met
+zin, core alone                <= 100 Ohm       78.5 Ohm                    ss_cold, 125 C         extracted core          met
 power                          <= 5.5 mW        4.12 mW                     tt, 27 C               extracted core          met
 function_typical               0 codes          0 codes                     tt                     extracted core          met
 function                       0 codes          0 codes                     every corner           extracted core          met
@@ -396,23 +397,23 @@ The delay depends on the overdrive and on the direction of the output
 than a falling one, because the NAND SR latch raises q straight from its set
 input while a falling q waits for qb. The spread is listed in the following
 table for a middle and an outer comparator, over overdrives of 0.25 to 20 uA
-(extracted core).
+(extracted core, commit 4fe4487).
 
 ==============  ======  ==========================  =========================
 corner          output  rise less fall, worst (ns)  slowest less fastest (ns)
 ==============  ======  ==========================  =========================
-tt, 27 C        t4      0.109                       0.182
-tt, 27 C        t6      0.136                       0.195
-ss_cold, -40 C  t4      0.117                       0.263
-ss_cold, 125 C  t4      0.126                       0.240
-ff_hot, 125 C   t4      0.135                       0.189
+tt, 27 C        t4      0.088                       0.165
+tt, 27 C        t6      0.093                       0.167
+ss_cold, -40 C  t4      0.096                       0.255
+ss_cold, 125 C  t4      0.136                       0.269
+ff_hot, 125 C   t4      0.082                       0.137
 ==============  ======  ==========================  =========================
 
 A DAC driven straight from t1..t6 would switch each unit at these instants, so
 the charge that it delivers in a cycle would depend on the decision's
-direction and on the input's distance from the threshold. At ss_cold, -40 C
-the spread is 0.263 ns, 7.9 % of the period, or on one 10 uA unit the charge
-of 0.79 uA held for a whole cycle. The direct-path DAC must therefore be
+direction and on the input's distance from the threshold. At ss_cold, 125 C
+the spread is 0.269 ns, 8.1 % of the period, or on one 10 uA unit the charge
+of 0.81 uA held for a whole cycle. The direct-path DAC must therefore be
 driven from a register on the quantizer clock, so that every unit switches at
 the register's own clock-to-output time whatever the decision. The encoder's
 comparator register, which samples t1..t6 on the next rising edge, is that
@@ -420,7 +421,7 @@ register, and its outputs come out of the encoder as thermometer[6:1] (section
 7). They give the DAC exactly one clock of excess loop delay, which the loop's
 direct path must compensate. Hold is safe, since no output moves earlier than
 0.264 ns after the edge. A register on the falling edge would halve the excess
-delay but leave only 1.667 - 0.877 = 0.79 ns at ss_cold and 125 C for its
+delay but leave only 1.667 - 0.847 = 0.82 ns at ss_cold and 125 C for its
 setup time and the clock skew, and no bench here checks that.
 
 5.3 Summing-node common mode
@@ -430,14 +431,14 @@ The summing nodes sit at the gate-source voltage of the booster's input
 device, and the loop filter's outputs must work into that level. During the
 full-scale sine each clock edge disturbs the common mode of the two nodes by
 no more than 0.2 mV (doc/curves.rst, section 3, ``make curves-summing``). Both
-figures are listed in the following table (extracted core).
+figures are listed in the following table (extracted core, commit 4fe4487).
 
 ==============  ===============  ============================  =============================
 corner          common mode (V)  after rising edge, peak (mV)  after falling edge, peak (mV)
 ==============  ===============  ============================  =============================
-tt, 27 C        0.565            0.18                          0.16
-ss_cold, -40 C  0.656            0.16                          0.12
-ff_hot, 125 C   0.454            0.20                          0.18
+tt, 27 C        0.565            0.17                          0.17
+ss_cold, -40 C  0.656            0.14                          0.13
+ff_hot, 125 C   0.454            0.18                          0.19
 ==============  ===============  ============================  =============================
 
 5.4 Common-mode input current
@@ -625,18 +626,19 @@ referred to the differential input current.
 =====================================  ==============  ===================================
 source                                 rms in window   from
 =====================================  ==============  ===================================
-summing stages, fan-outs, references   215.6 nA        .noise, extracted core
-comparator input pair                  40.9 nA         .noise of the pair, node gain from
+summing stages, fan-outs, references   246.9 nA        .noise, extracted core
+comparator input pair                  40.8 nA         .noise of the pair, node gain from
                                                        a transient
-reset kT/C                             21.3 nA         node capacitance from a transient
-total                                  220.5 nA        extracted core
+reset kT/C                             21.2 nA         node capacitance from a transient
+total                                  251.2 nA        extracted core
 =====================================  ==============  ===================================
 
 Against the rms quantization noise of a 10 uA LSB (2.89 uA) the total lowers
-the SNDR of the full-scale tone by 0.02 dB (18.067 to 18.045 dB at tt). The
-summing stages carry 58 % of the core's noise power and the fan-outs 32 %,
-with the bias sinks, the fan-out copies and diodes and the fold sources
-leading, and flicker noise dominates below about 5 MHz.
+the SNDR of the full-scale tone by 0.03 dB (18.315 to 18.285 dB at tt, make
+noise on commit 4fe4487). The summing stages carry 49 % of the core's noise
+power and the fan-outs 44 %, with the bias sinks, the fan-out copies and
+diodes and the fold sources leading, and flicker noise dominates below about
+5 MHz.
 
 9. Known limits
 ===============
@@ -658,7 +660,7 @@ rows that failed in the first cycle after a large step with the earlier
 wrong_decisions) are met since the devices were widened (entry 48).
 
 The stretch row on the summing-node impedance (50 Ohm) is missed, with
-82.1 Ohm at ss_cold and 125 C.
+78.5 Ohm at ss_cold and 125 C.
 
 Each summing node must receive 5.4 to 55.4 uA of common-mode current at
 ss_cold (3.5 to 63.5 uA at tt), because the trim of the common-mode loop has

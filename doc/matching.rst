@@ -87,16 +87,17 @@ row simulates, Magic's extraction with its fingers merged (mult = m = N, so
 each merged device draws the sigma of N fingers; design notes, entry 29).
 The 1.26/0.36 line is from ``make offsets`` on commit ae6827b (the
 extraction as Magic writes it gave 2.90 to 3.28 uA and 3.41 to 3.85 uA with
-other draws), and the 3.6/0.36 line from the same bench at ss_cold only on
+other draws), and the 3.6/0.36 line from the same bench at ss_cold on
 commit 9da43c9, beside a rerun of the 1.26/0.36 core with the same seeds
-(3.22 to 3.85 uA again). The schematic
+(3.22 to 3.85 uA again), and at tt on commit 4fe4487, whose reference units
+are 1.2 % wider (section 4). The schematic
 lines draw one finger's sigma for every device written with m = N (the
 reference cascodes and dummy drains), which overstates those small shares.
 
 ====================================================  ============  ============
 run                                                   tt (uA)       ss_cold (uA)
 ====================================================  ============  ============
-landed core, mirror 3.6/0.36, extracted layout        not run       2.94 to 3.80
+landed core, mirror 3.6/0.36, extracted layout        2.69 to 3.42  2.94 to 3.80
 earlier core, mirror 1.26/0.36, extracted layout      2.71 to 3.28  3.22 to 3.85
 same, mirror 3.6/0.36 lvt, extracted layout           not run       4.17 to 5.40
 driven fan-out, 8.5/2, schematic                      0.65 to 0.85  not run

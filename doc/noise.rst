@@ -19,9 +19,11 @@ transient, so the figures below are an estimate from .noise at tt (27 C,
 1.8 V), with the node gain and the comparator's decision window taken from a
 short transient. They are not a simulation of the clocked circuit. Noise is referred to the
 differential input current by the gain from the input to pair 4 at the test
-tone (16.4 MHz, 0.981). The estimate comes to 0.22 uA rms, about a
-thirteenth of the rms quantization noise of a 10 uA LSB (2.89 uA), and it
-lowers the SNDR of the full-scale tone by 0.02 dB.
+tone (16.4 MHz, 0.988). The estimate comes to 0.25 uA rms, about a
+twelfth of the rms quantization noise of a 10 uA LSB (2.89 uA), and it
+lowers the SNDR of the full-scale tone by 0.03 dB. Every figure below comes
+from ``make noise``'s three runs on commit 4fe4487 (fan-out devices of
+3.6/0.36 um).
 
 ``make noise`` makes every table in this document. It runs the benches
 through ``signoff sim`` at tt and prints the tables with
@@ -52,12 +54,12 @@ the same figure on the extracted core.
 f (MHz)    pair 4           gain    input            input,
            (pA/rtHz)                (pA/rtHz)        extracted
 =========  ===============  ======  ===============  ===============
-0.01       182.9            0.983   186.0            186.0
-1          29.4             0.983   29.9             29.9
-16.4       15.3             0.981   15.6             15.7
-100        12.8             0.905   14.2             14.4
-300        10.0             0.602   16.6             17.3
-1000       7.0              0.175   40.0             52.8
+0.01       215.9            0.989   218.3            219.6
+1          34.2             0.989   34.5             34.8
+16.4       17.0             0.988   17.2             17.4
+100        14.3             0.933   15.3             15.6
+300        12.0             0.677   17.7             18.4
+1000       8.7              0.211   41.1             51.9
 =========  ===============  ======  ===============  ===============
 
 Flicker noise sets the spectrum below about 5 MHz, and the thermal noise of
@@ -73,29 +75,30 @@ drives both sides alike and cancels in the pair.
 ===========================  ========  =========
 block                        rms (nA)  share (%)
 ===========================  ========  =========
-summing stages, both sides   166.1     57.9
-fan-outs, both sides         124.3     32.4
-references and bias          67.8      9.6
-common-mode amplifier        0.1       0.0
-core, schematic              218.3     100
-core, extracted              215.6
-bench source (10 kOhm)       25.0      not counted
+summing stages, both sides   173.3     48.8
+fan-outs, both sides         164.0     43.7
+references and bias          67.7      7.4
+common-mode amplifier        0.4       0.0
+core, schematic              248.0     100
+core, extracted              246.9
+bench source (10 kOhm)       26.0      not counted
 ===========================  ========  =========
 
-Five kinds of device, one of each on either side, carry 86 % of the power,
+Five kinds of device, one of each on either side, carry 88 % of the power,
 as the next table shows. The bias sinks (XMsnk, 94/6.5 at gm/Id near 6) lead
 because their whole drain noise enters the summing node. The fan-out's copy
-and diode and the fold sources follow.
+and diode follow, closer behind than with the earlier 1.26/0.36 um devices,
+because the wider devices carry the same current at a higher gm.
 
 =========================  =============  ======================
 device                     rms, one side  share, both sides (%)
                            (nA)
 =========================  =============  ======================
-bias sinks, XMsnk          84.4           29.9
-fan-out copy 4, XMb4       63.9           17.1
-fold sources, XMfld        63.6           16.9
-fan-out diodes, XMb0       59.5           14.9
-trims, XMtrm               40.7           7.0
+bias sinks, XMsnk          87.8           25.0
+fan-out copy 4, XMb4       83.8           22.8
+fan-out diodes, XMb0       79.6           20.6
+fold sources, XMfld        66.1           14.2
+trims, XMtrm               42.1           5.8
 =========================  =============  ======================
 
 Only pair 4 is run. The other pairs see the same summing stages, diodes and
@@ -134,18 +137,18 @@ extracted core.
 
 The later phases of the StrongARM are not counted. Their noise is divided by
 the gain that the first phase has built, and even twice the comparator term
-would raise the total only from 220.5 nA to 231.6 nA.
+would raise the total only from 251.2 nA to 260.9 nA.
 
 ======================================  =====================
 term                                    value
 ======================================  =====================
-comparison node gain                    11.01 mV/uA
+comparison node gain                    11.03 mV/uA
 node capacitance, T / gain              151 fF
 pair copy bias, gm                      361 uA, 3.40 mS
 first phase, effective window T1        65 ps, 34.2 ps
 comparator, at its input                0.450 mV rms
-comparator, input-referred              40.9 nA rms
-reset kT/C, input-referred              21.3 nA rms
+comparator, input-referred              40.8 nA rms
+reset kT/C, input-referred              21.2 nA rms
 ======================================  =====================
 
 4. Total and SNDR penalty
@@ -158,10 +161,10 @@ record (2.34 MHz), which the sndr measurement counts as DC.
 ==========================  ========  ====================
 term                        rms (nA)  above 2.34 MHz (nA)
 ==========================  ========  ====================
-core, extracted             215.6     205.9
-comparator                  40.9
-reset kT/C                  21.3
-total                       220.5
+core, extracted             246.9     235.3
+comparator                  40.8
+reset kT/C                  21.2
+total                       251.2
 ==========================  ========  ====================
 
 The SNDR penalty follows from the power of the full-scale tone (35 uA peak)
@@ -172,8 +175,8 @@ run on the extracted core at tt, which has no noise.
 =======================================  ============  ===============  ============
 case                                     without (dB)  with noise (dB)  penalty (dB)
 =======================================  ============  ===============  ============
-ideal 7-level quantizer                  18.663        18.638           0.025
-transistors, extracted core, tt          18.067        18.045           0.022
+ideal 7-level quantizer                  18.663        18.630           0.033
+transistors, extracted core, tt          18.315        18.285           0.030
 =======================================  ============  ===============  ============
 
 5. What is not counted

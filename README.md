@@ -122,12 +122,13 @@ figures.
 The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
 
-The whole of .ci/run on a fresh clone of commit 7789fa3 with an empty HOME
-(set-up, tests and `signoff run` on all three configurations) took 41.6 min of
-wall time and 264.2 min of CPU time (user), with nothing else running on the
-machine. The valley_flash configuration took 31.6 min for its rows and
-6.0 min for its planted faults, the crossed-corner configuration 2.3 min and
-vf_core.toml about a minute. This still misses the aims of 30 min of wall
+The whole of .ci/run on a fresh clone of commit bf99321 with an empty HOME
+(set-up, tests and `signoff run` on all three configurations) took 43.0 min of
+wall time and 266.5 min of CPU time (user), with nothing else running on the
+machine. The valley_flash configuration took 33.1 min for its rows and
+6.8 min for its planted faults, the crossed-corner configuration 1.6 min for
+its rows and vf_core.toml about a minute. The run on 7789fa3, the same
+circuit, took 41.6 min and 264.2 min. This still misses the aims of 30 min of wall
 time and 150 min of CPU time, and a 2-core machine this fast would need
 about 130 min, over the 120 min that CI allows. The thresholds row's 30 runs
 remain the largest part (design notes, entry 46).
