@@ -43,12 +43,12 @@ Vclk    clks  0  pulse({vdd} 0 {tclk0-tclk/2-tedge/2} {tedge} {tedge} {tclk/2-te
 Bid     id  0  v = (cycle() < 0 || slot() >= nsweep) ? -({side})*swing : ({side})*(span*stepped() - swing)
 
 * The 25 ps step keeps each threshold crossing on the record within a few ps.
-* The run ends 0.67 ns after the edge that follows the last deciding one,
-* which lies at tedge0 + slots*nsweep*tclk.
+* The run ends 0.67 ns after the edge that follows the last deciding one.
+.csparam tstop = {tedge0 + slots*nsweep*tclk + 0.67n}
 .control
 set num_threads=1
 save v(clk) v(id) v(t1) v(t6)
-tran 25p 516n
+tran 25p $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata sampling_outer.txt v(clk) v(id) v(t1) v(t6)
