@@ -37,7 +37,7 @@ Vq6n    q6n    0      {vmid}
 Hq4p    o4p    0      Vq4p  1
 Hq4n    o4n    0      Vq4n  1
 
-* lone poly resistor, the size of XRs and XRf, to check its thermal noise
+* lone poly resistor, the size of XRf, to check its thermal noise
 Ikit    0      rkit   dc 1u ac 1
 XRkit   rkit   0      0   sky130_fd_pr__res_high_po_0p35 l=50
 Bkelvin kelvin 0      v = temper + 273.15

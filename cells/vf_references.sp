@@ -40,13 +40,13 @@ XCc      vcn   vbpc  bc1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XMc      vcn   vcn   vss   vss  sky130_fd_pr__nfet_01v8     W=0.42   L=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ narrow diode holds vcn near 1.05 V at every corner
 
 * vbs, 20 uA, density of the bias sinks
-XUs      bs1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
+XUs      bs1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5   m=4 $ four array units; the 6/1.5 units lost 1 uA from -40 to 125 C, 10 uA at the trim
 XCs      vbs   vbpc  bs1   vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
 XMs      vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     W=10.17  L=6.5  ad=2.9493 as=2.9493 pd=20.92  ps=20.92
 * The summing nodes take more common-mode current from the vmid return as vmid
 * rises and the booster threshold falls. Current from vmid into the diode
-* follows that, so the trim stays near mid-range at every corner.
-XRs      vmid  vbs   vss  sky130_fd_pr__res_high_po_0p35 l=50
+* follows vmid only, because vbs sits near the diode's zero-temperature point.
+XRs      vmid  vbs   vss  sky130_fd_pr__res_high_po_0p35 l=35 $ about 35 kOhm; 50 kOhm left the trim at ss_cold about 15 uA under tt
 
 * vbw, 20 uA, weak-inversion sinks of the fold bias
 XUw      bw1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units

@@ -104,7 +104,9 @@ cmfb.Mo             pfet_lvt  4      0.5    1   trimo        cmfb.b  vdd        
 ref.Mpc             pfet_lvt  0.5    1      1   vbpc         vbpc    vdd         ref_c
 ref.Un              pfet      24     1.5    4   vbn          iref    vdd         ref_c
 ref.Uc              pfet      6      1.5    1   ref.bc1      iref    vdd         ref_c
-ref.Us              pfet      24     1.5    4   ref.bs1      iref    vdd         ref_c
+# Us keeps the array's 11.96 um fingers: the kit bins its models by width, and
+# eight 5.98 um fingers copy 7 % more of iref, 6 to 13 uA less trim.
+ref.Us              pfet      47.84  2.6    4   ref.bs1      iref    vdd         ref_c
 ref.Uw              pfet      24     1.5    4   ref.bw1      iref    vdd         ref_c
 ref.Mf              pfet      32     5.5    4   vbf          vbf     vdd         ref_c
 ref.Mr              pfet_lvt  14     0.5    2   vbfc         vbfc    ref.rf      ref_c
@@ -170,7 +172,7 @@ ref.Ucm_1:11        pfet      11.96  2.6    1   ref.scm      iref    vdd        
 ref.Bcm             pfet      95.68  2.6    8   ref.scm      iref    vdd         ref_grid
 
 # poly resistors of the vbs and vbfc generators
-ref.Rs              res_po    0.35   50     1   vmid         vbs     vss         passive
+ref.Rs              res_po    0.35   35     1   vmid         vbs     vss         passive
 ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss         passive
 """
 
