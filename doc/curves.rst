@@ -20,8 +20,9 @@ ff_hot     ff       1.98 V  125 C
 
 Sections 1, 2, 3.1 and 4 were run on commit 4fe4487, with the fan-out
 devices at 3.6/0.36 um and the reference units 0.5 % under the master.
-Section 3.2 was run on commit 7789fa3, the same circuit with the units 1.6 %
-under the master (doc/matching.rst, section 4).
+Section 3.2 was run on commit 81406f4, which re-centred the common-mode trim
+on the units 1.6 % under the master (doc/matching.rst, section 4). The
+landed core carries both changes.
 
 ``make curves`` runs every bench below with at most two simulations at once,
 writes each figure into doc/ and prints the tables given here. Each section
@@ -226,8 +227,9 @@ the q_window rows. The trim gate is the common-mode loop's output, taken as
 its median over the run.
 
 The figure below comes from the runs of ``make curves-range`` on the
-extracted core of commit 7789fa3 (3.6/0.36 um fan-out devices), at tt and
-ss_cold, with icm from -60 to +60 uA in 10 uA steps. The room is the
+extracted core of commit 81406f4 (3.6/0.36 um fan-out devices, the
+common-mode trim re-centred, the reference units still 1.6 % under the
+master), at tt and ss_cold, with icm from -60 to +60 uA in 10 uA steps. The room is the
 distance of the outer nodes from the edges of their window, negative outside
 it, and a red cross marks a setting at which the quantizer does not convert.
 
@@ -239,51 +241,53 @@ edges of the window and the trim gate at each setting.
 ==============  ========  ===========  ============  =============  =============  ========
 corner          icm (uA)  wrong codes  low room (V)  high room (V)  trim gate (V)  converts
 ==============  ========  ===========  ============  =============  =============  ========
-tt, 27 C        -60       8 of 33      0.435         -0.143         0.239          no
-tt, 27 C        -50       0 of 33      0.365         -0.090         0.238          no
-tt, 27 C        -40       0 of 33      0.265         -0.002         0.238          no
-tt, 27 C        -30       0 of 33      0.154         0.122          0.539          yes
-tt, 27 C        -20       0 of 33      0.153         0.120          0.682          yes
-tt, 27 C        -10       0 of 33      0.155         0.119          0.740          yes
-tt, 27 C        0         0 of 33      0.155         0.119          0.785          yes
-tt, 27 C        10        0 of 33      0.155         0.120          0.824          yes
-tt, 27 C        20        0 of 33      0.154         0.122          0.859          yes
-tt, 27 C        30        0 of 33      0.130         0.149          0.886          yes
-tt, 27 C        40        0 of 33      -0.011        0.317          0.886          no
-tt, 27 C        50        0 of 33      -0.134        0.460          0.886          no
-tt, 27 C        60        0 of 33      -0.224        0.508          0.885          no
-ss_cold, -40 C  -60       22 of 33     0.407         -0.382         0.310          no
-ss_cold, -40 C  -50       24 of 33     0.407         -0.376         0.310          no
-ss_cold, -40 C  -40       24 of 33     0.398         -0.366         0.310          no
-ss_cold, -40 C  -30       4 of 33      0.298         -0.298         0.305          no
-ss_cold, -40 C  -20       0 of 33      0.145         -0.081         0.302          no
-ss_cold, -40 C  -10       0 of 33      0.062         0.018          0.679          yes
-ss_cold, -40 C  0         0 of 33      0.063         0.016          0.749          yes
-ss_cold, -40 C  10        0 of 33      0.064         0.015          0.793          yes
-ss_cold, -40 C  20        0 of 33      0.064         0.016          0.828          yes
-ss_cold, -40 C  30        0 of 33      0.063         0.018          0.859          yes
-ss_cold, -40 C  40        0 of 33      0.005         0.082          0.877          yes
-ss_cold, -40 C  50        0 of 33      -0.139        0.257          0.875          no
-ss_cold, -40 C  60        4 of 33      -0.246        0.390          0.873          no
+tt, 27 C        -60       8 of 33      0.434         -0.143         0.239          no
+tt, 27 C        -50       0 of 33      0.366         -0.090         0.238          no
+tt, 27 C        -40       0 of 33      0.261         0.002          0.238          yes
+tt, 27 C        -30       0 of 33      0.153         0.122          0.566          yes
+tt, 27 C        -20       0 of 33      0.152         0.120          0.686          yes
+tt, 27 C        -10       0 of 33      0.154         0.119          0.744          yes
+tt, 27 C        0         0 of 33      0.154         0.119          0.788          yes
+tt, 27 C        10        0 of 33      0.154         0.121          0.827          yes
+tt, 27 C        20        0 of 33      0.153         0.122          0.861          yes
+tt, 27 C        30        0 of 33      0.119         0.161          0.886          yes
+tt, 27 C        40        0 of 33      -0.028        0.334          0.886          no
+tt, 27 C        50        0 of 33      -0.150        0.480          0.885          no
+tt, 27 C        60        0 of 33      -0.233        0.509          0.885          no
+ss_cold, -40 C  -60       23 of 33     0.407         -0.377         0.310          no
+ss_cold, -40 C  -50       24 of 33     0.407         -0.371         0.310          no
+ss_cold, -40 C  -40       6 of 33      0.342         -0.323         0.306          no
+ss_cold, -40 C  -30       0 of 33      0.182         -0.150         0.303          no
+ss_cold, -40 C  -20       0 of 33      0.061         0.018          0.649          yes
+ss_cold, -40 C  -10       0 of 33      0.062         0.016          0.737          yes
+ss_cold, -40 C  0         0 of 33      0.063         0.015          0.784          yes
+ss_cold, -40 C  10        0 of 33      0.063         0.016          0.821          yes
+ss_cold, -40 C  20        0 of 33      0.062         0.017          0.852          yes
+ss_cold, -40 C  30        0 of 33      0.039         0.043          0.877          yes
+ss_cold, -40 C  40        0 of 33      -0.115        0.225          0.875          no
+ss_cold, -40 C  50        2 of 33      -0.234        0.377          0.873          no
+ss_cold, -40 C  60        5 of 33      -0.281        0.420          0.871          no
 ==============  ========  ===========  ============  =============  =============  ========
 
 The common-mode loop holds the fan-out current at I_M as long as its trim
 has range. Beyond it the fan-outs carry more or less than the references,
 every comparison pair integrates the difference in common, and the nodes
 leave their window: upwards when too little common-mode current comes in,
-downwards when too much does. The quantizer converts from -30 to +30 uA at tt
-and from -10 to +40 uA at ss_cold. Counted together with the current that the
-source resistance feeds in (section 3.1), each summing node must receive 3.5
-to 63.5 uA of common-mode current at tt and 5.4 to 55.4 uA at ss_cold. With
-the earlier 1.26/0.36 um fan-out devices tt converted up to +40 uA, and the
-ss_cold range was the same. At the
-lower end the trim gate stops at 0.24 V (tt) and 0.30 V (ss_cold) with its
-device off, and at the upper end, near 0.88 V, the trim carries the whole
-60 uA tail of the error amplifier. At ss_cold the trim sits at 10 to 20 uA of
-that range with no added current, against about 30 uA at tt, so the lower end
-is the tighter one there. The codes stay right
-somewhat beyond the window (down to -50 uA at tt and -20 uA at ss_cold), but
-that margin belongs to the window and is not range to be used.
+downwards when too much does. The quantizer converts from -40 to +30 uA at tt
+(at -40 uA with only 2 mV of room in the window) and from -20 to +30 uA at
+ss_cold. Counted together with the current that the source resistance feeds
+in (section 3.1), each summing node must receive -6.5 to 63.5 uA of
+common-mode current at tt and -4.6 to 45.4 uA at ss_cold, a negative figure
+being current drawn out of the node. Before the trim was re-centred (commit
+7789fa3) the ranges were -30 to +30 uA at tt and -10 to +40 uA at ss_cold,
+where the trim sat at 14.7 uA of its 60 uA range with no added current. It
+now sits at 22.5 uA at ss_cold and 31.7 uA at tt. At the lower end the trim
+gate stops at 0.24 V (tt) and 0.30 V (ss_cold) with its device off, and at
+the upper end, near 0.88 V, the trim carries the whole 60 uA tail of the
+error amplifier, which now closes the range at both corners. The codes stay
+right somewhat beyond the window (down to -50 uA at tt and -30 uA at
+ss_cold), but that margin belongs to the window and is not range to be
+used.
 
 4. Threshold transfer under mismatch
 ====================================

@@ -77,7 +77,7 @@ klayout.db script. The two summing stages are mirrored about the vertical
 axis, each fan-out is one interdigitated row with dummies at both ends, and
 the reference units sit in a common-centroid grid inside a ring of dummies,
 with the CMFB and its capacitor beside them. The cell is 223.65 um by
-454.00 um and holds 201 devices. It is clean in Magic and KLayout DRC, matches
+458.52 um and holds 201 devices. It is clean in Magic and KLayout DRC, matches
 its schematic in netgen LVS, and every quantizer bench simulates its
 extraction (capacitance only), with parallel fingers merged by
 layout/reduce.py. The comparators, resets and clock buffer stay schematics
@@ -447,8 +447,8 @@ ff_hot, 125 C   0.454            0.18                          0.19
 The common-mode loop holds each fan-out at I_M while its trim has range, so
 the common-mode current that each summing node receives must stay inside the
 range listed in the following table (``make curves-range`` on commit
-7789fa3, the function staircase with a common-mode current added to both
-nodes, extracted core).
+81406f4, the function staircase with a common-mode current added to both
+nodes, extracted core, the reference units still 1.6 % under the master).
 The range counts the current that the bench's 10 kOhm returns to vmid feed in
 at the node's own level (33.5 uA at tt and 15.4 uA at ss_cold). Outside it
 the outer comparison nodes leave their window of 0.35 V to vdd - 0.4 V.
@@ -456,8 +456,8 @@ the outer comparison nodes leave their window of 0.35 V to vdd - 0.4 V.
 ==============  =================================  ===============================
 corner          added to each node (uA)            total into each node (uA)
 ==============  =================================  ===============================
-tt, 27 C        -30 to +30                         3.5 to 63.5
-ss_cold, -40 C  -10 to +40                         5.4 to 55.4
+tt, 27 C        -40 to +30                         -6.5 to 63.5
+ss_cold, -40 C  -20 to +30                         -4.6 to 45.4
 ==============  =================================  ===============================
 
 6. Real-number model
@@ -662,10 +662,11 @@ wrong_decisions) are met since the devices were widened (entry 48).
 The stretch row on the summing-node impedance (50 Ohm) is missed, with
 78.5 Ohm at ss_cold and 125 C.
 
-Each summing node must receive 5.4 to 55.4 uA of common-mode current at
-ss_cold (3.5 to 63.5 uA at tt), because the trim of the common-mode loop has
-little room below its ss_cold setting (section 5.4, doc/design_notes.rst,
-entry 39).
+Each summing node must receive -4.6 to 45.4 uA of common-mode current at
+ss_cold (-6.5 to 63.5 uA at tt, section 5.4), a negative figure being
+current drawn out of the node. The upper end is set by the 60 uA tail of the
+common-mode amplifier at both corners (doc/design_notes.rst, entries 39 and
+52).
 
 The comparators, resets and clock buffer are not drawn, and the wire loads
 between them and the core are estimates. The encoder is routed alone and its

@@ -854,3 +854,56 @@ reference and in the sense node, and the thresholds bench without mismatch
 holds every setting within 0.375 uA (commit 4fe4487, three corners at -40 C
 and 125 C, extracted core). The core was redrawn and extracted with DRC
 clean and LVS matched.
+
+52. Common-mode trim across temperature
+=======================================
+
+With no current added, the trim of the common-mode loop sat at 14.7 uA of
+its 0 to 60 uA range at ss_cold against 31.0 uA at tt, and it rose by 24 to
+25 uA from -40 C to 125 C at every process (operating points of the extracted
+core, XMtd's current), so the common-mode input range at ss_cold was only
+-10 to +40 uA. Two causes share the slope. The 10 kOhm returns feed the
+summing nodes about 13 uA more at 125 C, and the fixed sinks lost about
+11 uA, about 10 uA of it because the vbs source XUs (four 6/1.5 um devices)
+is no true copy of the 12.16/2.6 um master, so its 20 uA fell by 1.1 uA with
+temperature and the 9.2:1 sink mirror multiplied that. The vmid resistor XRs
+cannot correct it, because vbs sits at 0.855 to 0.865 V everywhere, near the
+diode's zero-temperature point. A sweep of XRs (25 to 60 kOhm), of the diode
+XMs (9.5 and 11 um), of the sinks XMsnk (90 and 98 um) and of a 70 uA
+amplifier tail showed that XMs and XMsnk shift every corner alike, that XRs
+trades ss against ff until ff at -40 C collapses, and that the tail moves only
+the top of the range.
+
+XUs is now four 11.96/2.6 um devices at the master's length, which removes
+about 10 uA of the slope, and XRs is 35 kOhm. The trim runs at 20.9 to 40.7 uA
+over the three corners at -40 C, 27 C and 125 C (22.5 uA at ss_cold, 31.7 uA
+at tt), and at 18.1 to 48.5 uA over the crossed corners, where every
+function run reads 0 codes. The common-mode range is -20 to +30 uA at ss_cold
+and -40 to +30 uA at tt (doc/curves.rst, section 3.2). Two tries failed. Eight
+5.98 um fingers for XUs, to keep the row's height, copied 7 % more of iref
+because the kit bins its models by width, and took 6 to 13 uA from the trim
+at every corner, so the drawn fingers are 11.96 um wide. XUs written as one
+47.84 um device carried 19.0 uA against 19.68 uA for the drawn fingers, so
+the schematic writes it as four. The checks on the extracted core after the
+change (function at the three corners, zin at ss_cold and 125 C, stability at
+ff_hot and 125 C and at ss_cold and -40 C, start-up at ss_cold, sndr at tt)
+met their rows, with stability at 51.96 degrees (52.2 before), zin at
+78.46 Ohm, the q windows at 63.1 and 15.4 mV at ss_cold and the sndr at
+18.315 dB. Common-mode loop
+probes on the extracted core, a development deck, gave 53.3 degrees worst
+against 53.4 degrees before, with the common-mode loop itself 4.7 degrees
+lower at most.
+
+53. Schematic devices written wider than drawn
+==============================================
+
+Several multi-finger devices of the core are written in the schematics as one
+wide instance but drawn as fingers, for example XUw and XUn in
+vf_references.sp as one 24/1.5 um device against four 6/1.5 um fingers. The
+kit bins its models by the width of a finger, so the drawn fingers carry
+about 8 % more current. The extracted core, which every row but stability
+simulates, has the drawn fingers. The block schematics put the trim at tt at
+16.7 uA against 31.7 uA on the extracted core, and writing every multi-finger
+instance as its fingers gives 31.66 uA. The stability row and ``make power``
+and the schematic lines of ``make noise`` run on those schematics, so their
+bias differs from the drawn core's. The schematics were not rewritten.

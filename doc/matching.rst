@@ -149,7 +149,9 @@ thresholds bench without mismatch at -40 C and 125 C on every corner's
 process and supply, from ``signoff sim signoff/valley_flash.toml thresholds
 --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,125`` on commit 4fe4487
 (extracted core with the 3.6/0.36 um fan-out devices and the units 0.5 %
-under the master, full ramp, 0.125 uA resolution).
+under the master, full ramp, 0.125 uA resolution). The same run on commit
+343ca7a, after the common-mode trim was re-centred (design notes, entry 52),
+gave the same thresholds at every setting.
 
 ==============  =======  =======  ======  =====  ======  ======  ==========  ==========
 corner          T1       T2       T3      T4     T5      T6      error (uA)  hysteresis
