@@ -323,3 +323,23 @@ were worked as the review's findings were.
        the schematics' m = N devices stay, so schematic samples overstate
        their share.
      - tests/test_reduce.py, every mismatch row on the extracted core
+   * - 26
+     - The trim of the common-mode loop rose by 24 to 25 uA from -40 C to
+       125 C and sat at 14.7 uA of its 60 uA range at ss_cold, because the
+       vbs source (6/1.5 um devices) copied iref with a temperature slope
+       that the 9.2:1 sink mirror multiplied.
+     - narrows the common-mode input range (-10 to +40 uA at ss_cold)
+     - vbs copied by four 11.96/2.6 um devices at the master's length and a
+       35 kOhm vmid resistor: trim 20.9 to 40.7 uA over corners and
+       temperatures (design notes, entry 52).
+     - ``make curves-range`` (-20 to +30 uA at ss_cold), function rows at
+       every corner and crossing
+   * - 27
+     - Multi-finger devices written in the schematics as one wide instance
+       carry about 8 % less than their drawn fingers, since the kit bins its
+       models by finger width. The block schematics put the trim at tt at
+       16.7 uA against 31.7 uA on the extracted core.
+     - misstates the stability row's bias
+     - none yet: the schematics were not rewritten as their fingers (design
+       notes, entry 53).
+     - not covered. Every row but stability runs the extracted core.

@@ -106,7 +106,7 @@ bias, and their own copies and reference currents are the same size, so
 their figures should differ little, but they were not run.
 
 The kit's devices were checked to make noise in .noise. The bench places one
-lone res_high_po_0p35 of the size of XRs and XRf, and its noise at 1 MHz is
+lone res_high_po_0p35 of the size of XRf, and its noise at 1 MHz is
 1.00 times 4kTR. The poly resistors of the core (XRs, XRf) sit in the bias
 and add 0.3 nA. Every MOS device that carries current reads positive drain
 noise with a flicker part. The script refuses a run whose device
