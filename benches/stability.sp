@@ -9,8 +9,8 @@ valley-flash stability bench
 * that every loop can be broken at its own port: booster output (a) to
 * common-gate gate (b), and CMFB diode (a) to both trim gates (b). Every
 * reset switch is closed and holds its pair at vmid, as in the reset phase.
-* The blocks are their schematics, since the drawn core joins every loop
-* inside.
+* The blocks are their schematics, each multi-finger device written as the
+* fingers that the core draws.
 
 .include ../cells/vf_summing.sp
 .include ../cells/vf_cmfb.sp

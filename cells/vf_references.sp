@@ -27,7 +27,7 @@ XCm      iref  vbpc  mc    vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 * vbn, 20 uA
 * vbn has no cascode, because every cascode hangs on vbpc and vbpc is sunk
 * from vbn. With one, both lines can rest at zero current after power-up.
-XUn      vbn   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
+XUn      vbn   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=6      L=1.5  ad=1.74   as=1.74   pd=12.145 ps=12.145  m=4 $ four units
 XMn      vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     W=4      L=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA/sq, mirrored by the CMFB tail
 
 * vbpc, 5 uA
@@ -41,7 +41,7 @@ XMc      vcn   vcn   vss   vss  sky130_fd_pr__nfet_01v8     W=0.42   L=2    ad=0
 
 * vbs, 20 uA, density of the bias sinks
 XUs      bs1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=11.96  L=2.6  ad=3.4684 as=3.4684 pd=24.5   ps=24.5   m=4 $ four 11.96/2.6 units at the master's length; the 6/1.5 units lost 1 uA from -40 to 125 C, 10 uA at the trim
-XCs      vbs   vbpc  bs1   vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
+XCs      vbs   vbpc  bs1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.145  ps=8.145  m=4
 XMs      vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     W=10.17  L=6.5  ad=2.9493 as=2.9493 pd=20.92  ps=20.92
 * The summing nodes take more common-mode current from the vmid return as vmid
 * rises and the booster threshold falls. Current from vmid into the diode
@@ -49,20 +49,20 @@ XMs      vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     W=10.17  L=6.5  ad=2
 XRs      vmid  vbs   vss  sky130_fd_pr__res_high_po_0p35 l=35 $ about 35 kOhm; 50 kOhm left the trim at ss_cold about 15 uA under tt
 
 * vbw, 20 uA, weak-inversion sinks of the fold bias
-XUw      bw1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=24     L=1.5  ad=6.96   as=6.96   pd=48.58  ps=48.58  $ four units
-XCw      vbw   vbpc  bw1   vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
-XMw      vbw   vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=40     L=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 0.5 uA/sq, so its copies saturate 0.1 V above ground
+XUw      bw1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=6      L=1.5  ad=1.74   as=1.74   pd=12.145 ps=12.145  m=4 $ four units
+XCw      vbw   vbpc  bw1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.145  ps=8.145  m=4
+XMw      vbw   vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=10     L=1    ad=2.9    as=2.9    pd=20.145 ps=20.145  m=4 $ 0.5 uA/sq, so its copies saturate 0.1 V above ground
 
 * vbf, 20 uA, density of the fold sources
-XSf      vbf   vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=40     L=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ vbf sits near 0.2 V at ss_cold
-XMf      vbf   vbf   vdd   vdd  sky130_fd_pr__pfet_01v8     W=32     L=5.5  ad=9.28   as=9.28   pd=64.58  ps=64.58
+XSf      vbf   vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=10     L=1    ad=2.9    as=2.9    pd=20.145 ps=20.145  m=4 $ vbf sits near 0.2 V at ss_cold
+XMf      vbf   vbf   vdd   vdd  sky130_fd_pr__pfet_01v8     W=8      L=5.5  ad=2.32   as=2.32   pd=16.145 ps=16.145  m=4
 
 * vbfc, 10 uA through a replica of the folded cascode
 * The replica's source sits one resistor drop below vdd, and so does the fold
 * node, which leaves the fold source that drop whatever vbfc must be.
 XRf      vdd   rf    vss  sky130_fd_pr__res_high_po_0p35 l=50
-XMr      vbfc  vbfc  rf    vdd  sky130_fd_pr__pfet_01v8_lvt W=14     L=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58  $ density of the folded cascode
-XSr      vbfc  vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=20     L=1    ad=5.8    as=5.8    pd=40.58  ps=40.58
+XMr      vbfc  vbfc  rf    vdd  sky130_fd_pr__pfet_01v8_lvt W=7      L=0.5  ad=2.03   as=2.03   pd=14.29  ps=14.29  m=2 $ density of the folded cascode
+XSr      vbfc  vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=10     L=1    ad=2.9    as=2.9    pd=20.29  ps=20.29  m=2
 
 *==============================================================================
 * comparison nodes
@@ -72,7 +72,7 @@ XSr      vbfc  vbw   vss   vss  sky130_fd_pr__nfet_01v8     W=20     L=1    ad=5
 * one length, so the ratio holds at every corner.
 
 * p1, 3 units and the base
-XBp1     sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBp1     sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUp1_1   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp1_2   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp1_3   sp1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -80,7 +80,7 @@ XCp1     p1    vbpc  sp1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDp1     p1    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=5 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p2, 4 units and the base
-XBp2     sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBp2     sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUp2_1   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp2_2   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp2_3   sp2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -89,7 +89,7 @@ XCp2     p2    vbpc  sp2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDp2     p2    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p3, 5 units and the base
-XBp3     sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBp3     sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUp3_1   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp3_2   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp3_3   sp3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -99,7 +99,7 @@ XCp3     p3    vbpc  sp3   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDp3     p3    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p4, 6 units and the base
-XBp4     sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBp4     sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUp4_1   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp4_2   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp4_3   sp4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -110,7 +110,7 @@ XCp4     p4    vbpc  sp4   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDp4     p4    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p5, 7 units and the base
-XBp5     sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBp5     sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUp5_1   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp5_2   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp5_3   sp5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -122,7 +122,7 @@ XCp5     p5    vbpc  sp5   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDp5     p5    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * p6, 8 units and the base
-XBp6     sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBp6     sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUp6_1   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp6_2   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUp6_3   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -134,7 +134,7 @@ XUp6_8   sp6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3
 XCp6     p6    vbpc  sp6   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=12
 
 * n1, 8 units and the base
-XBn1     sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBn1     sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUn1_1   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn1_2   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn1_3   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -146,7 +146,7 @@ XUn1_8   sn1   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3
 XCn1     n1    vbpc  sn1   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=12
 
 * n2, 7 units and the base
-XBn2     sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBn2     sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUn2_1   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn2_2   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn2_3   sn2   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -158,7 +158,7 @@ XCn2     n2    vbpc  sn2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDn2     n2    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n3, 6 units and the base
-XBn3     sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBn3     sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUn3_1   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn3_2   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn3_3   sn3   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -169,7 +169,7 @@ XCn3     n3    vbpc  sn3   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDn3     n3    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=2 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n4, 5 units and the base
-XBn4     sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBn4     sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUn4_1   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn4_2   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn4_3   sn4   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -179,7 +179,7 @@ XCn4     n4    vbpc  sn4   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDn4     n4    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=3 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n5, 4 units and the base
-XBn5     sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBn5     sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUn5_1   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn5_2   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn5_3   sn5   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -188,7 +188,7 @@ XCn5     n5    vbpc  sn5   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1
 XDn5     n5    vdd   vdd   vdd  sky130_fd_pr__pfet_01v8     W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4 $ dummy drains, standard Vt since lvt leaks 1 uA at 125 C
 
 * n6, 3 units and the base
-XBn6     sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=48.40  L=2.6  ad=14.036  as=14.036  pd=97.38  ps=97.38  $ four units of base current, one instance
+XBn6     sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.345 ps=24.345  m=4 $ four units of base current
 XUn6_1   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn6_2   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUn6_3   sn6   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
@@ -209,7 +209,7 @@ XUcm_8   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3
 XUcm_9   scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUcm_10  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
 XUcm_11  scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.10  L=2.6  ad=3.509  as=3.509  pd=24.78  ps=24.78
-XBcm     scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=96.80  L=2.6  ad=28.072  as=28.072  pd=194.18 ps=194.18 $ eight units of base current
+XBcm     scm   iref  vdd   vdd  sky130_fd_pr__pfet_01v8     W=12.1   L=2.6  ad=3.509   as=3.509   pd=24.273 ps=24.273  m=8 $ eight units of base current
 XCcm     cm    vbpc  scm   vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=19
 
 .ends vf_references

@@ -181,14 +181,12 @@ ref.Rf              res_po    0.35   50     1   ref.rf       vdd     vss        
 # ==============================================================================
 # Rows from the bottom up, each centred on the axis. A mirrored row puts its
 # .p half left of the axis and its .n half, reversed, to the right. Fan-out
-# halves get a dummy at both ends. The 20 pF lead-zero capacitors take the
-# bottom row, where no strap but vss and their own has to pass, and the fold
-# sources the row above, so that only the fold nodes and vbf run past the
-# summing nodes. The gate-line drivers sit between the summing stages and the
-# fan-out. The comparison cascodes sit right above the fan-out and under the
-# unit grid, mirrored as the fan-out is, so that the two nodes of each pair
-# see the same wiring. The CMFB and the bias sinks follow the references, and
-# the remaining resistors and hold capacitors take the top row.
+# halves get a dummy at both ends. The fold sources take the bottom row, so
+# that only the fold nodes and vbf run past the summing nodes. The comparison
+# cascodes sit right above the fan-out and under the unit grid, mirrored as
+# the fan-out is, so that the two nodes of each pair see the same wiring. The
+# CMFB and the bias sinks follow the references, and the poly resistors take
+# the top row.
 
 ROWS = [
     # name      style      dummies
