@@ -27,23 +27,27 @@ ff_rc_high     ff       1.98 V  125 C    high
 
 The table below gives each bench's figure at each crossing on the extracted
 core, from ``signoff run signoff/crossed.toml`` in the whole .ci/run on a
-fresh clone of commit 7789fa3 (3.6/0.36 um fan-out devices). The function
+fresh clone of commit e0d5bca (3.6/0.36 um fan-out devices, both trims
+re-set), but for stability, which comes from ``signoff sim
+signoff/crossed.toml stability`` on commit f58c11c, whose block schematics
+write each multi-finger device as its drawn fingers. The function
 bench covers the summing stages, fan-out and references together (every code
 and the +-40 uA jumps), the margin bench the comparators and resets at
 0.25 uA of overdrive, the zin bench the summing stages and the stability
 bench every feedback loop. The last column gives the folded cascode's
-source-drain voltage at the function bench's operating point.
+source-drain voltage at the function bench's operating point, from the run on
+commit 7789fa3 (the same fan-out before the trims).
 
 =============  ==============  ============  ==========  =============  ===============
 corner         function        reset order   zin         stability      folded cascode
                (wrong codes)   (early)       (Ohm)       (deg)          (V)
 =============  ==============  ============  ==========  =============  ===============
-ff_hot_low     0               0             72.3        53.9           0.280
-ss_hot         0               0             76.7        53.9           0.301
-sf_cold        0               0             40.5        53.6           0.349
-fs_cold        0               0             45.5        57.9           0.233
-ss_rc_low      0               0             41.3        55.6           0.361
-ff_rc_high     0               0             68.9        53.5           0.534
+ff_hot_low     0               0             72.3        54.2           0.280
+ss_hot         0               0             76.6        54.3           0.301
+sf_cold        0               0             40.5        54.2           0.349
+fs_cold        0               0             45.6        60.2           0.233
+ss_rc_low      0               0             41.2        57.0           0.361
+ff_rc_high     0               0             68.6        53.6           0.534
 =============  ==============  ============  ==========  =============  ===============
 
 Every crossing passes. With the earlier fan-out devices (1.26/0.36 um) the

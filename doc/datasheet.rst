@@ -215,30 +215,34 @@ ff_hot     ff       1.98 V  125 C   low
 -----------------------------
 
 The figures below come from the whole sign-off run of .ci/run on a fresh
-clone of commit 7789fa3 with an empty HOME (``signoff run`` on
+clone of commit e0d5bca with an empty HOME (``signoff run`` on
 signoff/valley_flash.toml, signoff/vf_core.toml and signoff/crossed.toml), in
-ngspice with the kit's models, with the fan-out devices at 3.6/0.36 um. The
+ngspice with the kit's models, with the fan-out devices at 3.6/0.36 um and
+both trims re-set (doc/design_notes.rst, entries 51 and 52). The stability
+figures come from ``signoff sim`` of the same rows on commit f58c11c, whose
+block schematics write each multi-finger device as its drawn fingers (entry
+53). The
 core is the extracted layout of vf_core, and the comparators,
 resets and clock buffer are schematics with junction areas and the estimated
 wire loads of vf_quantizer.sp. The stability row alone runs on the schematics
-of the loops' blocks, because the drawn core closes every loop inside. Each
+of the loops' blocks, so that each loop is broken at its own port. Each
 row gives its worst figure over the corners (and over -40 C and 125 C where
 the row runs both) and where it fell.
 
 =============================  ===============  ==========================  =====================  ======================  =========
 row                            limit            worst figure                where                  from                    status
 =============================  ===============  ==========================  =====================  ======================  =========
-sndr                           >= 16 dB         18.25 dB                    ff_hot, 125 C          extracted core          met
-thresholds (10 samples each)   <= 3 uA          8.125 uA                    ss_cold, sample 1      extracted core          not met
-delay                          <= 1.4 ns        0.754 ns                    ss_cold, 125 C         extracted core          met
-delay, stretch                 <= 1.0 ns        0.754 ns                    ss_cold, 125 C         extracted core          met
-zin                            <= 100 Ohm       78.5 Ohm                    ss_cold, 125 C         extracted core          met
-zin, stretch                   <= 50 Ohm        78.5 Ohm                    ss_cold, 125 C         extracted core          missed
-zin, core alone                <= 100 Ohm       78.5 Ohm                    ss_cold, 125 C         extracted core          met
-power                          <= 5.5 mW        4.12 mW                     tt, 27 C               extracted core          met
+sndr                           >= 16 dB         18.27 dB                    ff_hot, 125 C          extracted core          met
+thresholds (10 samples each)   <= 3 uA          5.75 uA or more, 5 samples  ss_cold, tt, ff_hot    extracted core          not met
+delay                          <= 1.4 ns        0.753 ns                    ss_cold, 125 C         extracted core          met
+delay, stretch                 <= 1.0 ns        0.753 ns                    ss_cold, 125 C         extracted core          met
+zin                            <= 100 Ohm       78.4 Ohm                    ss_cold, 125 C         extracted core          met
+zin, stretch                   <= 50 Ohm        78.4 Ohm                    ss_cold, 125 C         extracted core          missed
+zin, core alone                <= 100 Ohm       78.4 Ohm                    ss_cold, 125 C         extracted core          met
+power                          <= 5.5 mW        4.13 mW                     tt, 27 C               extracted core          met
 function_typical               0 codes          0 codes                     tt                     extracted core          met
 function                       0 codes          0 codes                     every corner           extracted core          met
-stability                      >= 45 deg        52.2 deg                    ff_hot, 125 C          schematic               met
+stability                      >= 45 deg        52.4 deg                    ff_hot, 125 C          schematic               met
 model_agreement                <= 1.5 dB        0.35 dB                     ss_cold                model and extracted     met
 encoder_bench                  0 errors         0                           RTL with the model     Icarus                  met
 encoder_reset                  0 bits           0                           RTL                    Icarus                  met
@@ -248,15 +252,16 @@ encoder_routing                0 markers        0                           deta
 vf_core DRC and LVS            0, match         0 errors, 201 devices       drawn core             layout                  met
 =============================  ===============  ==========================  =====================  ======================  =========
 
-The thresholds row stays unmet. Over its 30 samples the worst threshold error
-is 7.125 uA at tt, 8.125 uA at ss_cold and 6.125 uA at ff_hot, and 1 of 30
-samples holds within 3 uA. The diode-connected fan-out, whose devices are
-small so that a +-40 uA jump settles within a cycle, leaves 2.9 to 3.8 uA of
-static sigma per threshold at ss_cold (doc/matching.rst). Three attempts are
-recorded in doc/design_notes.rst, entry 27, and the driven fan-out that the
-row needs in entries 42, 49 and 50. The sndr row gives 18.32 dB at tt and at
-ss_cold, and the power is 3.41 mW at ss_cold and 5.02 mW at ff_hot, where the
-row does not apply.
+The thresholds row stays unmet. In 5 of its 30 samples (tt sample 1, ss_cold
+samples 1, 5 and 8, ff_hot sample 1) an outer threshold lies at or beyond the
+end of the bench's ramp of +-31 uA, 5.75 uA or more from ideal, so those runs
+give no figure. The other 25 give 2.125 to 6.625 uA (worst 5.875 uA at tt,
+6.625 uA at ss_cold and 5.125 uA at ff_hot), and 3 of the 30 samples hold
+within 3 uA. The diode-connected fan-out, whose devices are small so that a
++-40 uA jump settles within a cycle, leaves 2.9 to 3.8 uA of static sigma per
+threshold at ss_cold (doc/matching.rst). Three attempts are recorded in
+doc/design_notes.rst, entry 27, and the driven fan-out that the row needs in
+entries 42, 49 and 50. The sndr row gives 18.32 dB at tt and at ss_cold.
 
 4.2 Project rows
 ----------------
@@ -270,12 +275,12 @@ q_window_low           >= 0 V           0.063 V                     ss_cold, -40
 q_window_high          >= 0 V           0.016 V                     ss_cold, -40 C                 extracted core      met
 reset_order            0 cycles         0                           every corner, both temps       extracted core      met
 register_levels        0 levels         0                           every corner, both temps       extracted core      met
-startup_branch         <= 150 mV        66.5 mV                     ff_hot                         extracted core      met
+startup_branch         <= 150 mV        30.2 mV                     ff_hot                         extracted core      met
 startup_codes          0 codes          0 codes                     every corner                   extracted core      met
 wrong_decisions        0 decisions      0                           every corner, both temps       extracted core      met
 model_thresholds       <= 3 uA          0.5 uA                      every corner                   model               met
 crossed, function      0 codes          0 codes                     every crossing                 extracted core      met
-crossed, other rows    as above         76.7 Ohm, 53.5 deg, 0, 0    ss_hot, ff_rc_high             extracted core      met
+crossed, other rows    as above         76.6 Ohm, 53.6 deg, 0, 0    ss_hot, ff_rc_high             extracted core      met
 =====================  ===============  ==========================  =============================  ==================  =========
 
 The q window rows keep the outer comparison nodes between 0.35 V and
@@ -310,7 +315,8 @@ encoder_pair_loop_short.patch          the ones count stops one pair short, so t
 
 In the run above the reset switch fault moved the model's threshold error
 to 8.5 to 13.5 uA over the three corners (13.5 uA at ff_hot), against 0.5 uA
-at each without it. With the earlier 1.26/0.36 um fan-out devices the
+at each without it, and the capacitor fault dropped the stability margin to
+-8.7 degrees (-6.8 degrees on commit f58c11c). With the earlier 1.26/0.36 um fan-out devices the
 function bench read 19 wrong codes of 33 at tt, 14 at ss_cold and 19 at
 ff_hot with the same fault (``signoff sim`` on a patched copy), so the
 function row would catch it in a single run at tt, but the fault stays on
@@ -511,16 +517,16 @@ T_1 (uA)                           -24.50  -24.50   -24.50
 T_2 (uA)                           -15.50  -15.50   -15.50
 T_3 (uA)                           -4.50   -4.50    -4.50
 T_4 (uA)                           +4.50   +4.50    +4.50
-T_5 (uA)                           +14.50  +14.50   +14.50
+T_5 (uA)                           +14.50  +14.50   +15.50
 T_6 (uA)                           +24.50  +24.50   +24.50
 sampling lead (ns)                 1.476   1.351    1.576
 tau_f (ns)                         0.715   0.539    0.920
 model lead less transistors' (ps)  -3      +2       -8
-t_d (ns)                           0.481   0.679    0.419
-Z_in (Ohm)                         48.6    42.7     66.8
-SNDR, transistors (dB)             18.32   18.32    18.25
-SNDR, model (dB)                   18.32   17.97    17.97
-sndr_error_db (dB)                 0.00    0.35     0.29
+t_d (ns)                           0.482   0.680    0.421
+Z_in (Ohm)                         48.5    42.6     66.6
+SNDR, transistors (dB)             18.32   18.32    18.27
+SNDR, model (dB)                   18.32   17.97    18.04
+sndr_error_db (dB)                 0.00    0.35     0.23
 model threshold error (uA)         0.50    0.50     0.50
 =================================  ======  =======  ======
 
@@ -596,22 +602,23 @@ The routed encoder's slack and markers are given in section 4.1.
 
 The power of each block, below, comes from ``make power``: the sndr stimulus on
 the quantizer built from its block schematics, each block on a supply of its
-own (benches/power.sp, 128 recorded cycles). Its totals lie 0.09 to 0.11 mW
-under the sndr row's figures on the extracted core, whose wiring capacitance
-the block schematics leave out. The references carry the 40 uA drawn from
+own (benches/power.sp, 128 recorded cycles, commit f58c11c). Its total at tt
+equals the power row's 4.134 mW on the extracted core to within 0.001 mW.
+Before the schematics wrote each multi-finger device as the fingers that the
+core draws (design notes, entry 53), the totals lay 0.09 to 0.11 mW under. The references carry the 40 uA drawn from
 iref, and the fan-outs draw their current from the summing stages' fold
 sources. The encoder is not counted.
 
 ===================================================  ========  ========  ========
 block                                                tt (mW)   ss_cold   ff_hot
 ===================================================  ========  ========  ========
-summing stages and fan-outs (vf_summing, vf_fanout)  1.06      0.91      1.20
-common-mode amplifier (vf_cmfb)                      0.16      0.11      0.20
-references and bias (vf_references)                  1.40      1.25      1.54
+summing stages and fan-outs (vf_summing, vf_fanout)  1.12      0.97      1.26
+common-mode amplifier (vf_cmfb)                      0.16      0.13      0.20
+references and bias (vf_references)                  1.44      1.29      1.59
 comparators (6 x vf_comparator)                      0.57      0.41      0.85
 resets (6 x vf_reset)                                0.59      0.44      0.80
 clock buffer (vf_clocks)                             0.25      0.19      0.33
-total                                                4.02      3.32      4.91
+total                                                4.13      3.43      5.02
 ===================================================  ========  ========  ========
 
 8.2 Noise

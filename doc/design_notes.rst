@@ -906,4 +906,12 @@ simulates, has the drawn fingers. The block schematics put the trim at tt at
 16.7 uA against 31.7 uA on the extracted core, and writing every multi-finger
 instance as its fingers gives 31.66 uA. The stability row and ``make power``
 and the schematic lines of ``make noise`` run on those schematics, so their
-bias differs from the drawn core's. The schematics were not rewritten.
+bias differed from the drawn core's. The 34 such instances of vf_summing,
+vf_cmfb and vf_references are now written as their fingers (W per finger and
+m = N, diffusion figures per finger), and netgen still matches the drawn core.
+On commit f58c11c the stability row reads 52.41 degrees worst (ff_hot, 125 C)
+against 51.91 degrees in the CI run on e0d5bca, the crossed corners 53.61
+against 53.28 degrees, the planted capacitor fault still drops the margin to
+-6.8 degrees, and the block power at tt is 4.134 mW, the power row's figure
+on the extracted core. The schematic lines of doc/noise.rst were run before
+the change.

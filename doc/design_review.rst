@@ -340,6 +340,8 @@ were worked as the review's findings were.
        models by finger width. The block schematics put the trim at tt at
        16.7 uA against 31.7 uA on the extracted core.
      - misstates the stability row's bias
-     - none yet: the schematics were not rewritten as their fingers (design
-       notes, entry 53).
-     - not covered. Every row but stability runs the extracted core.
+     - The 34 instances written as their fingers with m = N (design notes,
+       entry 53).
+     - stability row on the block schematics, every corner at both
+       temperatures and the crossed corners; ``make power`` matches the
+       power row

@@ -16,25 +16,27 @@ the known limits. This page covers building and checking the project.
 ## 1. Results
 
 Every figure below comes from the whole sign-off run of .ci/run on a fresh
-clone of commit 7789fa3 with an empty HOME (`signoff run` on the three
-configurations in signoff/). The core is its extracted layout, and the
-comparators, resets and clock buffer are schematics. The datasheet gives
-every row with its corner and temperature.
+clone of commit e0d5bca with an empty HOME (`signoff run` on the three
+configurations in signoff/), except stability, which was run again with
+`signoff sim` on commit f58c11c after the block schematics were written as
+the fingers that the core draws (same corners and temperatures). The core is
+its extracted layout, and the comparators, resets and clock buffer are
+schematics. The datasheet gives every row with its corner and temperature.
 
 | row | limit | worst figure | from | status |
 |---|---|---|---|---|
-| sndr | at least 16 dB | 18.25 dB (ff_hot), 18.32 dB at tt | extracted core | met |
-| thresholds, 10 mismatch samples a corner | at most 3 uA | 8.125 uA (ss_cold, sample 1) | extracted core | not met, pending |
-| delay | at most 1.4 ns | 0.754 ns (ss_cold, 125 C) | extracted core | met |
-| zin | at most 100 Ohm | 78.5 Ohm (ss_cold, 125 C) | extracted core | met |
-| power | at most 5.5 mW | 4.12 mW (tt) | extracted core | met |
+| sndr | at least 16 dB | 18.27 dB (ff_hot), 18.32 dB at tt | extracted core | met |
+| thresholds, 10 mismatch samples a corner | at most 3 uA | 6.625 uA (ss_cold, sample 4) among 25 samples; in 5 more an outer threshold lies at or beyond the end of the bench's +-31 uA ramp | extracted core | not met, pending |
+| delay | at most 1.4 ns | 0.753 ns (ss_cold, 125 C) | extracted core | met |
+| zin | at most 100 Ohm | 78.4 Ohm (ss_cold, 125 C) | extracted core | met |
+| power | at most 5.5 mW | 4.13 mW (tt) | extracted core | met |
 | function, function_typical | 0 codes | 0 codes | extracted core | met |
-| stability | at least 45 deg | 52.2 deg (ff_hot, 125 C) | schematic of the loops' blocks | met |
+| stability | at least 45 deg | 52.4 deg (ff_hot, 125 C) | schematic of the loops' blocks | met |
 | model_agreement | at most 1.5 dB | 0.35 dB (ss_cold) | model against extracted core | met |
 | encoder_bench, encoder_reset | 0 | 0, 0 | RTL in Icarus | met |
 | encoder_setup, encoder_hold | at least 0 ns | 0.403 ns, 0.159 ns | routed encoder | met |
 | encoder_routing | 0 markers | 0 | routed encoder | met |
-| vf_core DRC, LVS, zin | 0, match, at most 100 Ohm | 0, match, 78.5 Ohm | drawn and extracted core | met |
+| vf_core DRC, LVS, zin | 0, match, at most 100 Ohm | 0, match, 78.4 Ohm | drawn and extracted core | met |
 | model_thresholds (project) | at most 3 uA | 0.5 uA | model | met |
 | startup_codes (project) | 0 codes | 0 codes | extracted core | met |
 | wrong_decisions (project) | 0 decisions | 0 | extracted core | met |
@@ -122,13 +124,14 @@ figures.
 The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
 
-The whole of .ci/run on a fresh clone of commit bf99321 with an empty HOME
-(set-up, tests and `signoff run` on all three configurations) took 43.0 min of
-wall time and 266.5 min of CPU time (user), with nothing else running on the
-machine. The valley_flash configuration took 33.1 min for its rows and
-6.8 min for its planted faults, the crossed-corner configuration 1.6 min for
-its rows and vf_core.toml about a minute. The run on 7789fa3, the same
-circuit, took 41.6 min and 264.2 min. This still misses the aims of 30 min of wall
+The whole of .ci/run on a fresh clone of commit e0d5bca with an empty HOME
+(set-up, tests and `signoff run` on all three configurations) took 45.7 min of
+wall time and 280.7 min of CPU time (user), with nothing else running on the
+machine. The valley_flash configuration took 33.6 min for its rows and
+8.3 min for its planted faults, the crossed-corner configuration 1.9 min for
+its rows and vf_core.toml about a minute. The runs on bf99321 and 7789fa3, the
+circuit before the two trims, took 43.0 min and 266.5 min, and 41.6 min and
+264.2 min. This still misses the aims of 30 min of wall
 time and 150 min of CPU time, and a 2-core machine this fast would need
 about 130 min, over the 120 min that CI allows. The thresholds row's 30 runs
 remain the largest part (design notes, entry 46).
