@@ -295,9 +295,11 @@ used.
 The thresholds bench ramps the input up from -31 to +31 uA in 0.5 uA steps
 and back down 0.25 uA off the up ramp, and takes each threshold as the mean
 of its two crossings, to 0.125 uA. Its nominal run and the ten fixed-seed
-mismatch samples of the thresholds row are both run at tt. The samples are
-the same draws that the row uses, because signoff draws sample k with the
-same seed every time.
+mismatch samples of the thresholds row are both run at tt. On the same
+extracted netlist the samples are the draws that the row uses, because
+signoff draws sample k with the same seed every time. After the trim
+re-centring redrew the reference rows (commit 81406f4), the row's samples in
+the CI run on e0d5bca came out different (doc/datasheet.rst, section 4.1).
 
 The figure below comes from ``make curves-transfer`` on the extracted core
 at tt. It gives the code against the input on the up ramp for the nominal
