@@ -272,7 +272,7 @@ The project adds the rows in the following table, from the same run.
 row                    limit            worst figure                where                          from                status
 =====================  ===============  ==========================  =============================  ==================  =========
 q_window_low           >= 0 V           0.063 V                     ss_cold, -40 C                 extracted core      met
-q_window_high          >= 0 V           0.016 V                     ss_cold, -40 C                 extracted core      met
+q_window_high          >= 0 V           0.015 V                     ss_cold, -40 C                 extracted core      met
 reset_order            0 cycles         0                           every corner, both temps       extracted core      met
 register_levels        0 levels         0                           every corner, both temps       extracted core      met
 startup_branch         <= 150 mV        30.2 mV                     ff_hot                         extracted core      met
