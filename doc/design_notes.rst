@@ -914,4 +914,9 @@ against 51.91 degrees in the CI run on e0d5bca, the crossed corners 53.61
 against 53.28 degrees, the planted capacitor fault still drops the margin to
 -6.8 degrees, and the block power at tt is 4.134 mW, the power row's figure
 on the extracted core. The schematic lines of doc/noise.rst were run before
-the change.
+the change. Written with m = N alone, those 34 devices would each have drawn
+one finger's mismatch in a schematic sample (entry 29), so every m = N
+instance of the three core schematics, the reference cascodes and dummy
+drains among them, now carries mult = m = N as the extraction does. mult
+enters only the kit's mismatch terms, and the stability row at ff_hot, 125 C
+reads the same 52.41 degrees with it.

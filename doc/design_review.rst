@@ -319,9 +319,9 @@ were worked as the review's findings were.
        ngspice, since the kit divides sigma(Vth) by sqrt(W L mult) and m
        leaves mult at 1 (design notes, entry 29).
      - misstates thresholds
-     - The merged extracted netlist gives every merged device mult = m = N;
-       the schematics' m = N devices stay, so schematic samples overstate
-       their share.
+     - The merged extracted netlist gives every merged device mult = m = N,
+       and the core's schematics write their multi-finger devices the same
+       way (design notes, entry 53).
      - tests/test_reduce.py, every mismatch row on the extracted core
    * - 26
      - The trim of the common-mode loop rose by 24 to 25 uA from -40 C to
@@ -340,8 +340,8 @@ were worked as the review's findings were.
        models by finger width. The block schematics put the trim at tt at
        16.7 uA against 31.7 uA on the extracted core.
      - misstates the stability row's bias
-     - The 34 instances written as their fingers with m = N (design notes,
-       entry 53).
+     - The 34 instances written as their fingers with mult = m = N
+       (design notes, entry 53).
      - stability row on the block schematics, every corner at both
        temperatures and the crossed corners; ``make power`` matches the
        power row

@@ -91,8 +91,10 @@ other draws), and the 3.6/0.36 line from the same bench at ss_cold on
 commit 9da43c9, beside a rerun of the 1.26/0.36 core with the same seeds
 (3.22 to 3.85 uA again), and at tt on commit 4fe4487, whose reference units
 are 1.2 % wider (section 4). The schematic
-lines draw one finger's sigma for every device written with m = N (the
-reference cascodes and dummy drains), which overstates those small shares.
+lines were run while the schematics wrote the reference cascodes and dummy
+drains with m = N alone, which draws one finger's sigma and overstates those
+small shares. The schematics now write every multi-finger device with
+mult = m = N, as the extraction does (design notes, entry 53).
 
 ====================================================  ============  ============
 run                                                   tt (uA)       ss_cold (uA)
