@@ -97,7 +97,9 @@ pin     direction  function
 inp     input      positive summing node, low impedance, sits near the booster Vgs
 inn     input      negative summing node
 clk     input      300 MHz clock, 0 to vdd; decisions on the rising edge
-iref    bias       40 uA drawn out of the pin by an external sink
+iref    bias       40 uA drawn out of the pin by an external sink; the pin sits 0.32 V
+                   (ss_cold) to 0.93 V (ff_hot) above vss, and the sink must hold
+                   40 uA down to 0.32 V (table below)
 vmid    bias       reset level of the comparison nodes, vdd/2, driven from at most 25 Ohm,
                    returns 0.11 to 0.25 pC at each rising edge and draws 0.15 to 0.25 pC
                    back at each falling edge (section 2.1)
@@ -106,6 +108,23 @@ t1..t6  output     latched decisions, t1 at the lowest threshold; each drives on
 vdd     supply     1.62 to 1.98 V
 vss     supply     ground
 ======  =========  ==========================================================================
+
+The iref pin is the gate line of the PMOS reference master, one source-gate
+voltage below vdd. A sink that needs the pin near mid-supply to stay
+saturated leaves saturation at ss_cold, and every reference unit, bias and
+threshold follows its current. The pin's voltage is listed in the following table, from an
+operating point of vf_quantizer on commit 19e4d89 (extracted core, no input,
+40 uA drawn, clock held high and held low with the same result, each corner
+at its own temperature), taken from the zin bench's deck with its analyses
+replaced by ``op``.
+
+==============  ======  ======
+corner          vdd     iref
+==============  ======  ======
+tt, 27 C        1.80 V  0.60 V
+ss_cold, -40 C  1.62 V  0.32 V
+ff_hot, 125 C   1.98 V  0.93 V
+==============  ======  ======
 
 2.1 vmid
 --------
@@ -288,11 +307,18 @@ vdd - 0.4 V on the whole staircase. reset_order and register_levels hold the
 comparators at 0.25 uA of overdrive: every decision must finish before its
 own reset closes, and every output must be at a valid level at the next
 rising edge, where the encoder registers it. startup_branch and startup_codes
-ramp the supply with the clock running. wrong_decisions counts the decisions
-of the delay bench, at LSB/4 of overdrive, that do not follow their own
-cycle's input. model_thresholds holds the model's thresholds, which come from
-the transistors without mismatch, to the 0.3 LSB of the specification. The
-crossed-corner runs are described in doc/crossed_corners.rst.
+ramp the supply with the clock running: benches/startup.sp raises vdd, vmid,
+iref and the clock's amplitude from zero over 1 us, and every code it reads,
+from 0.87 us after the ramp's end, is right at every corner (the run above).
+The reference gate line and the fold bias settle only after the ramp
+(doc/design_notes.rst, entries 22 and 23), and the bench reads no earlier
+cycle, so codes before that time are not valid: the loop, or the encoder's
+reset, must be held until 0.87 us after vdd, vmid and iref reach their
+levels. wrong_decisions counts the decisions of the delay bench, at LSB/4 of
+overdrive, that do not follow their own cycle's input. model_thresholds
+holds the model's thresholds, which come from the transistors without
+mismatch, to the 0.3 LSB of the specification. The crossed-corner runs are
+described in doc/crossed_corners.rst.
 
 4.3 Planted faults
 ------------------

@@ -345,3 +345,9 @@ were worked as the review's findings were.
      - stability row on the block schematics, every corner at both
        temperatures and the crossed corners; ``make power`` matches the
        power row
+   * - 28
+     - The datasheet gave neither the iref pin's voltage (0.32 V at
+       ss_cold) nor the time from power-up to valid codes.
+     - misleads the sink and the loop's start
+     - Both stated, in datasheet sections 2 and 4.2.
+     - an operating point at the three corners; row startup_codes
