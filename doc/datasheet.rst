@@ -112,11 +112,11 @@ vss     supply     ground
 The iref pin is the gate line of the PMOS reference master, one source-gate
 voltage below vdd. A sink that needs the pin near mid-supply to stay
 saturated leaves saturation at ss_cold, and every reference unit, bias and
-threshold follows its current. The pin's voltage is listed in the following table, from an
-operating point of vf_quantizer on commit 19e4d89 (extracted core, no input,
-40 uA drawn, clock held high and held low with the same result, each corner
-at its own temperature), taken from the zin bench's deck with its analyses
-replaced by ``op``.
+threshold follows its current. The pin's voltage is listed in the following
+table, from an operating point of vf_quantizer on commit 19e4d89 (extracted
+core, no input, 40 uA drawn, clock held high and held low with the same
+result, each corner at its own temperature), taken from the zin bench's deck
+with its analyses replaced by ``op``.
 
 ==============  ======  ======
 corner          vdd     iref
