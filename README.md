@@ -124,19 +124,18 @@ figures.
 The times below are records, not timed tests, each with the load it was
 taken under on this project's 8-core machine.
 
-The whole of .ci/run on a fresh clone of commit 472c240 (the circuit of
-e0d5bca and 19e4d89, documents changed) with an empty HOME, timed with
-`/usr/bin/time -v`, took 24.7 min of wall time and 144.9 min of CPU time
-(user, 1.1 min more of system), with nothing else running on the machine.
-That meets the aims of 30 min of wall time and 150 min of CPU time, and a
-2-core machine this fast would need about 75 min, within the 120 min that
-CI allows; the CPU time leaves only 3 % of margin. Earlier runs took much
-longer: 45.7 min and 280.7 min on e0d5bca, whose core and benches are those
-of 472c240, and 43.0 min and 266.5 min on bf99321 and 41.6 min and
-264.2 min on 7789fa3, the core before the two trims. Since e0d5bca ran the
-same work, the machine's speed likely makes the difference, but that was not
-measured. The thresholds row's 30 runs remain the largest part (design
-notes, entry 46).
+The whole of .ci/run on a fresh clone with an empty HOME, timed with
+`/usr/bin/time -v` and with nothing else running on the machine, took
+30.6 min of wall time and 183.7 min of CPU time (user) on commit 506a3d8,
+and 24.7 min and 144.9 min on 472c240. The two commits run the same work;
+only documents and signoff/pending differ. The faster run meets the aims of
+30 min of wall time and 150 min of CPU time and the slower misses both, so
+the aims are not met on every run. A 2-core machine as fast as the slower
+run would need about 95 min, within the 120 min that CI allows, and one as
+slow as the run on e0d5bca (45.7 min and 280.7 min, the same core and
+benches) about 140 min. The runs on bf99321 and 7789fa3, the core before the
+two trims, took 43.0 min and 266.5 min, and 41.6 min and 264.2 min. The
+thresholds row's 30 runs remain the largest part (design notes, entry 46).
 
 The run on commit 11ff7b6, with the earlier 1.26/0.36 um fan-out devices,
 took 62.6 min of wall time and 371.3 min of CPU time on the same machine,
